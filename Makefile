@@ -1,0 +1,61 @@
+# grucap: netlists, logic, benches and sign-off
+
+SHELL := /bin/bash
+export PDK ?= ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/grucap.toml
+LEAVES := grucap_bias grucap_osc grucap_trim grucap_swap grucap_cref grucap_tpbuf
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CX ?= 4.7p
+MODE ?= fast
+SEEDS ?= 30
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlist typ corners mc layout model datasheet check test clean
+
+all: netlist rtl
+
+include mk/rtl.mk
+
+# leaf netlists
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.spice $<
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# one conversion at the typical corner
+typ: netlist rtl
+	signoff sim $(CONFIG) one --corner typ --at cx=$(CX),mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
+
+# the transistor benches at every corner
+corners: netlist rtl
+	signoff sim $(CONFIG) convert ratio_gain startup -j $(JOBS) --out build/corners
+
+# oscillator mismatch and trim over fixed seeds
+mc: netlist rtl
+	signoff sim $(CONFIG) trim --corner typ --samples $(SEEDS) -j $(JOBS) --out build/mc
+
+layout model datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+
+# the test command of CI
+check: netlist rtl
+	$(PYTHON) -m pytest -q tests
+	@echo "== signoff/pending"; cat signoff/pending
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+grucap_bias start-up from a supply ramp and from EN toggling, with one oscillator and trim leg on PB
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/grucap_bias.spice
+.include ../build/netlist/grucap_osc.spice
+.include ../build/netlist/grucap_trim.spice
+
+.param vdd=1.2
+.param ramp=1e-5
+.param ten=5u
+.csparam vdd={vdd}
+.csparam ramp={ramp}
+.csparam ten={ten}
+
+* reference copy, started in the working state; gate loads do not move the DC current
+vref vdd_r 0 {vdd}
+xbr vdd_r 0 vdd_r pb_r nb_r grucap_bias
+xpr ipr_r pb_r vdd_r vdd_r sg13_lv_pmos w=24u l=10u ng=24 m=1
+vpr_r ipr_r 0 0
+.nodeset v(pb_r)={vdd-0.3} v(nb_r)=0.15
+
+* supply ramp from 0 V, EN tied to VDDA
+vsup vsup_s 0 pwl(0 0 {ramp} {vdd})
+rsup vsup_s vdd_a 10
+cdec vdd_a 0 100p
+ren vdd_a en_a 10k
+xba vdd_a 0 en_a pb_a nb_a grucap_bias
+xoa vdd_a 0 pb_a nb_a 0 t_a out_a grucap_osc
+xta vdd_a 0 pb_a 0 vdd_a 0 0 0 t_a grucap_trim
+xpa ipr_a pb_a vdd_a vdd_a sg13_lv_pmos w=24u l=10u ng=24 m=1
+vpr_a ipr_a 0 0
+
+* settled supply, EN high, low and high again
+vsupe vdd_e 0 {vdd}
+ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {ten+30u} {vdd} {ten+30u+2n} 0 {ten+35u} 0 {ten+35u+2n} {vdd})
+ren2 en_s en_e 100
+xbe vdd_e 0 en_e pb_e nb_e grucap_bias
+xoe vdd_e 0 pb_e nb_e 0 t_e out_e grucap_osc
+xte vdd_e 0 pb_e 0 vdd_e 0 0 0 t_e grucap_trim
+xpe ipr_e pb_e vdd_e vdd_e sg13_lv_pmos w=24u l=10u ng=24 m=1
+vpr_e ipr_e 0 0
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save vpr_r#branch
+op
+let iref = vpr_r#branch
+let iref_na = iref * 1e9
+echo "iref_na = $&iref_na"
+
+* the copy that is not being timed sits at 0 V supply, so it costs little
+save vdd_a vpr_a#branch
+alter vsupe 0
+let tstop = ramp + 160u
+tran 10n $&tstop uic
+let ia = vpr_a#branch
+let bad_a = abs(ia / op1.iref - 1) gt 0.02
+let tbad_a = vecmax(time * bad_a)
+let last_a = length(time) - 1
+let end_bad_a = bad_a[last_a]
+let v90 = 0.9 * vdd
+meas tran t90 when v(vdd_a)=$&v90 rise=1
+
+save vpr_e#branch
+alter vsupe $&vdd
+alter @vsup[pwl] = [ 0 0 1 0 ]
+tran 10n 100u uic
+
+* settling: last sample outside the 2 % band, counted from VDDA at 90 % or from the last EN edge
+let ie = vpr_e#branch
+let bad_e = abs(ie / op1.iref - 1) gt 0.02
+let tbad_e = vecmax(time * bad_e)
+let ten_last = ten + 35u
+let ts_a = tran1.tbad_a - tran1.t90
+let ts_e = tbad_e - ten_last
+if ts_a lt 0
+  let ts_a = 0
+end
+if ts_e lt 0
+  let ts_e = 0
+end
+
+* a bias left at leakage never enters the band, so its time is the whole run
+let last_e = length(time) - 1
+if tran1.end_bad_a gt 0
+  let ts_a = 1
+end
+if bad_e[last_e] gt 0
+  let ts_e = 1
+end
+let tstart_ramp_us = ts_a * 1e6
+let tstart_en_us = ts_e * 1e6
+let tstart_us = tstart_ramp_us
+if tstart_en_us gt tstart_us
+  let tstart_us = tstart_en_us
+end
+echo "tstart_ramp_us = $&tstart_ramp_us"
+echo "tstart_en_us = $&tstart_en_us"
+echo "tstart_us = $&tstart_us"
+.endc
+
+.end

@@ -1,0 +1,169 @@
+"""Measurements on grucap conversions and oscillator runs."""
+
+import math
+import re
+
+import numpy as np
+
+MIM_AREA_F_PER_M2 = 1.5e-3
+MIM_PERIMETER_F_PER_M = 40e-12
+TRIM_MAX = 15
+
+# cap corner to MIM area factor, keyed as SIGNOFF_CAP names them
+CAP_AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+# sensor pad at CX = 0.4 V, typical (cparasitic 200 fF plus both ESD diodes)
+CPAD_NOMINAL = 252.1e-15
+
+# trim step per LSB as a share of the charge current, from the oscillator block bench at typical
+# (schematic); it is 0.416 to 0.431 % over the corners
+TRIM_STEP = 0.0043
+
+_VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
+
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {value}")
+    return value
+
+
+def _finite_array(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} holds something that is not a number") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be a flat sequence")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def code_lsb(n, m, swapped):
+    """Conversion result in LSB of Cref/m: n direct, m*m/n swapped."""
+    n = _finite("n", n)
+    m = _finite("m", m)
+    if m <= 0:
+        raise ValueError(f"m must be positive, got {m}")
+    if n < 0:
+        raise ValueError(f"n must not be negative, got {n}")
+    if not swapped:
+        return n
+    if n <= 0:
+        raise ValueError("a swapped conversion needs n > 0")
+    return m * m / n
+
+
+def endpoint_inl(caps, codes):
+    """Largest |code - line| over the interior points, for the line through the end points."""
+    caps = _finite_array("caps", caps)
+    codes = _finite_array("codes", codes)
+    if caps.size != codes.size:
+        raise ValueError(f"{caps.size} caps against {codes.size} codes")
+    if caps.size < 3:
+        raise ValueError("the endpoint fit needs at least 3 points")
+    if np.any(np.diff(caps) <= 0):
+        raise ValueError("caps must be strictly ascending")
+
+    slope = (codes[-1] - codes[0]) / (caps[-1] - caps[0])
+    line = codes[0] + slope * (caps - caps[0])
+    return float(np.max(np.abs(codes[1:-1] - line[1:-1])))
+
+
+def err_lsb(code, m, cx, cpad, cref):
+    """Code error |code - m (cx + cpad) / cref| in LSB."""
+    code = _finite("code", code)
+    m = _finite("m", m)
+    cx = _finite("cx", cx)
+    cpad = _finite("cpad", cpad)
+    cref = _finite("cref", cref)
+    if cref <= 0 or m <= 0:
+        raise ValueError("cref and m must be positive")
+    return abs(code - m * (cx + cpad) / cref)
+
+
+def cref_corner(units=16, w=9.1e-6, l=9.1e-6, area_factor=1.0):
+    """Reference capacitance of the cap_cmim array at a cap corner's area factor."""
+    for name, value in (("w", w), ("l", l), ("area_factor", area_factor)):
+        if _finite(name, value) <= 0:
+            raise ValueError(f"{name} must be positive, got {value}")
+    if int(units) != units or units < 1:
+        raise ValueError(f"units must be a positive whole number, got {units}")
+    unit = w * l * MIM_AREA_F_PER_M2 * area_factor + 2 * (w + l) * MIM_PERIMETER_F_PER_M
+    return units * unit
+
+
+def period(times, min_cycles=4):
+    """Mean period from rising-edge times over at least min_cycles periods."""
+    times = _finite_array("times", times)
+    if min_cycles < 1:
+        raise ValueError("min_cycles must be at least 1")
+    if times.size < min_cycles + 1:
+        raise ValueError(f"{times.size} edges give fewer than {min_cycles} periods")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("edge times must be strictly ascending")
+    return float((times[-1] - times[0]) / (times.size - 1))
+
+
+def gain_slope(x, y):
+    """Least-squares slope of y against x."""
+    x = _finite_array("x", x)
+    y = _finite_array("y", y)
+    if x.size != y.size:
+        raise ValueError(f"{x.size} x values against {y.size} y values")
+    if np.unique(x).size < 2:
+        raise ValueError("the slope needs at least two distinct x values")
+    dx = x - x.mean()
+    return float(np.sum(dx * (y - y.mean())) / np.sum(dx * dx))
+
+
+def mismatch_pct(t1, t2):
+    """Signed period mismatch 100 (t1 - t2) / mean, in percent."""
+    t1 = _finite("t1", t1)
+    t2 = _finite("t2", t2)
+    if t1 <= 0 or t2 <= 0:
+        raise ValueError("periods must be positive")
+    return 100.0 * (t1 - t2) / ((t1 + t2) / 2)
+
+
+def trim_pick(t1, t2, step, code1=8, code2=8):
+    """Trim codes (code1, code2) that equalize the periods of OSC1 and OSC2."""
+    step = _finite("step", step)
+    if step <= 0:
+        raise ValueError(f"step must be positive, got {step}")
+    for name, code in (("code1", code1), ("code2", code2)):
+        if int(code) != code or not 0 <= code <= TRIM_MAX:
+            raise ValueError(f"{name} must be a code from 0 to {TRIM_MAX}, got {code}")
+
+    # A slow OSC1 (positive mismatch) needs more current in OSC1 and less in OSC2.
+    needed = mismatch_pct(t1, t2) / 100.0 / step
+    total = int(math.floor(abs(needed) + 0.5))
+    sign = 1 if needed >= 0 else -1
+    share1 = (total + 1) // 2
+    share2 = total // 2
+
+    new1 = min(max(int(code1) + sign * share1, 0), TRIM_MAX)
+    new2 = min(max(int(code2) - sign * share2, 0), TRIM_MAX)
+    return new1, new2
+
+
+def parse_values(text, names):
+    """Values of the wanted 'name = number' lines of an ngspice log, the last one of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = _VALUE_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key not in found:
+            raise ValueError(f"{name} is missing")
+        values[name] = _finite(name, found[key])
+    return values

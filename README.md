@@ -1,0 +1,96 @@
+# grucap
+
+grucap is a capacitance-to-digital converter hard IP for a humidity sensor of 1 to 6.8 pF on
+IHP SG13G2. It compares two identical relaxation oscillators, one loaded by the sensor (Cx) and
+one by an on-chip 2 pF cap_cmim reference (Cref), and counts the edges of one inside a window of
+M periods of the other. Process, supply and temperature move both periods alike, so they cancel
+in the ratio. Fast mode counts M = 16 periods (an LSB of 125 fF) and fine mode M = 64 (31 fF).
+It runs from 0.9 to 1.32 V and 0 to 70 C with no regulator.
+
+```
+                     PB, NB   +--------------------- grucap_core -----------------------------+
+  EN --> grucap_bias -------->| grucap_osc OSC1 + grucap_trim (TRIM1) ---T1--+                 |
+         beta multiplier      | grucap_osc OSC2 + grucap_trim (TRIM2) ---T2--+ grucap_swap ----+--- CX pin --> sensor
+         rhigh, start-up      |                                              |  4 TGs         |
+                              |                             grucap_cref 2 pF +-- CREF ---------+
+                              +-----------+---------------------+---------------------------+
+                                     OSC1 |                OSC2 |     grucap_tpbuf x2 --> TP1, TP2
+                                          v                     v
+  RST_N, EN, START, MODE -->  grucap_ctrl: down-counter (OSC1), up-counter (OSC2), swap decision
+  TEST_EN, TEST_SWAP          --> N[9:0], M[6:0], SWAPPED, DONE, ERR;  OSC1_EN, OSC2_EN, SWAP --> core
+```
+
+## How it converts
+
+In the direct state OSC1 carries Cx and OSC2 carries Cref. START raises both enables together,
+so both ramps leave reset at the same moment and the window opens. The window closes on the
+M-th OSC1 rising edge, and the up-counter holds the number of OSC2 rising edges before it, so
+N = floor(M Tx / Tref). If N >= M the conversion ends with DONE.
+
+If N < M the loads are swapped. SWAP rises on the OSC1 edge that reads the count, while that
+edge's reset pulse discharges Cx. OSC2 runs on Cx until the next OSC1 edge, and is held in reset
+for exactly the OSC1 pulse that opens the swapped window, so both ramps start together as that
+pulse ends. The up-counter is preset to 1, which gives N = ceil(M Tref / Tx). The result is then
+Cx / Cref = N / M in the direct state and M / N in the swapped one. Both cases put every
+quantization error in (-1, 0] LSB.
+
+Each oscillator charges its node from a PMOS mirror of the bias current until a trip detector
+fires. A latch then turns on the reset NMOS for a pulse timed by a small cap_cmim ramp fed from
+the same mirror, so the pulse's share of the period follows the MIM corner. The period is
+T = (C + Cp) VT / I + td, and everything that does not cancel in the ratio shows up as an offset
+C0 = Cp + I td / VT in both oscillators.
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| VDDA, VDDD, VSS | supply | analog and logic supplies (same range, tied at the system), ground |
+| CX | analog | sensor terminal; the sensor's other terminal is VSS |
+| EN | input | bias on; START is ignored while EN is low, and EN falling ends a conversion and clears the result |
+| RST_N | input | asynchronous reset of the logic |
+| START | input | a rising edge starts a conversion; ignored while one runs |
+| MODE | input | 0 is fast (M = 16), 1 is fine (M = 64) |
+| TRIM1[3:0], TRIM2[3:0] | static input | charger trim codes, 1000b is mid-scale |
+| TEST_EN, TEST_SWAP | static input | TEST_EN runs both oscillators to TP1 and TP2, with the swap matrix as TEST_SWAP sets it |
+| N[9:0], M[6:0], SWAPPED | output | the result: Cx/Cref = N/M, or M/N when SWAPPED is high |
+| DONE, ERR | output | result valid; ERR marks a saturated N or a stopped oscillator |
+| TP1, TP2 | output | oscillator test pins, low while TEST_EN is low |
+
+Wait the start-up time after EN rises before the first START. Leave at least 1 us from DONE,
+or from RST_N falling, to the next START, so that the reset pulses can discharge Cx fully.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the machine's tools: ngspice 45 with d_cosim, xschem, Icarus Verilog, the
+IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which judges every row
+of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+ends `SIGNOFF OPEN` still has rows in `signoff/pending`.
+
+```
+make typ CX=4.7p MODE=fast    # one conversion on transistors at the typical corner
+make check                    # the test command: pytest, then signoff run on every configuration
+```
+
+Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `make rtl` (the
+d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make corners` (the
+transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
+seeds). `make layout`, `make model` and `make datasheet` stop with an error, because those parts
+are not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| xschem/ | leaf schematics |
+| spice/ | grucap_core and grucap, the SPICE levels above the leaves |
+| rtl/ | grucap_ctrl and its d_cosim wrapper |
+| tb/ | the logic testbench and its reference model |
+| benches/ | ngspice decks and the scripts that run or read them |
+| grucap_measure/ | the measurements that the benches' scripts compute |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, planted faults and test inputs |
+| doc/ | the design review table and notes on design failures |
