@@ -30,7 +30,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # one conversion at the typical corner
 typ: netlist rtl
-	signoff sim $(CONFIG) one --corner typ --at cx=$(CX),mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
+	signoff sim $(CONFIG) one --corner typ --at cx=$(CX) --at mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
 
 # the transistor benches at every corner
 corners: netlist rtl

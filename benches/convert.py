@@ -1,0 +1,44 @@
+"""Four fast-mode conversions of the whole IP on transistors, each in its own ngspice run."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, code_lsb, cref_corner, endpoint_inl, err_lsb
+from simulate import ROOT, deck, run
+
+SENSORS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
+FIGURES = ["tdone", "tbegin", "n", "m", "swapped", "err", "tconv_us", "pa_uw", "idle_en_na", "idle_off_na"]
+
+
+def convert(index):
+    params = {"cx": SENSORS[index], "mode": 0, "tstart": "20u", "tabort": "45u"}
+    body = (ROOT / "benches/conversion.sp").read_text()
+    return run(f"cx{index + 1}", deck(f"grucap convert at {SENSORS[index] * 1e12:g} pF", body, params), FIGURES)
+
+
+def main():
+    with ThreadPoolExecutor(len(SENSORS)) as pool:
+        results = list(pool.map(convert, range(len(SENSORS))))
+    cref = cref_corner(area_factor=CAP_AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")])
+
+    codes = []
+    for number, (cx, values) in enumerate(zip(SENSORS, results), 1):
+        n, m, swapped = round(values["n"]), round(values["m"]), values["swapped"] > 0.5
+        for name in ("n", "m", "swapped", "err", "tconv_us", "pa_uw"):
+            print(f"{name}_{number} = {values[name]:.6g}")
+        if values["err"] > 0.5:
+            raise SystemExit(f"the conversion at {cx * 1e12:g} pF ended with ERR")
+        codes.append(code_lsb(n, m, swapped))
+        print(f"code_{number} = {codes[-1]:.6g}")
+
+    print(f"idle_en_na = {results[2]['idle_en_na']:.6g}")
+    print(f"idle_off_na = {results[2]['idle_off_na']:.6g}")
+    print(f"inl_lsb = {endpoint_inl(SENSORS, codes):.6g}")
+    print(f"err47_lsb = {err_lsb(codes[2], round(results[2]['m']), SENSORS[2], CPAD_NOMINAL, cref):.6g}")
+    print(f"tconv68_us = {results[3]['tconv_us']:.6g}")
+    print(f"pa47_uw = {results[2]['pa_uw']:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

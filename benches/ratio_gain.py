@@ -1,0 +1,38 @@
+"""Ratio gain: periods in the direct state at Cx = 2.2, 4.7 and 6.8 pF, each in its own ngspice run."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from grucap_measure import CAP_AREA_FACTOR, cref_corner, gain_slope
+from simulate import ROOT, deck, run
+
+SENSORS = [2.2e-12, 4.7e-12, 6.8e-12]
+
+
+def periods(index):
+    cx = SENSORS[index]
+    body = (ROOT / "benches/ratio_gain.sp").read_text().replace("{tstop}", "500u")
+    values = run(f"cx{index + 1}", deck(f"grucap ratio_gain at {cx * 1e12:g} pF", body, {"cx": cx}),
+                 ["tx_first", "tx_last", "tr_first", "tr_last"])
+    return (values["tx_last"] - values["tx_first"]) / 4, (values["tr_last"] - values["tr_first"]) / 4
+
+
+def main():
+    with ThreadPoolExecutor(len(SENSORS)) as pool:
+        results = list(pool.map(periods, range(len(SENSORS))))
+    cref = cref_corner(area_factor=CAP_AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")])
+
+    ratios, period_ratios = [], []
+    for number, (cx, (tx, tr)) in enumerate(zip(SENSORS, results), 1):
+        print(f"tx_us_{number} = {tx * 1e6:.6g}")
+        print(f"tref_us_{number} = {tr * 1e6:.6g}")
+        ratios.append(cx / cref)
+        period_ratios.append(tx / tr)
+
+    print(f"cref_pf = {cref * 1e12:.6g}")
+    print(f"gain = {gain_slope(ratios, period_ratios):.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+"""Decks that a command bench builds around the cells under sign-off, and their ngspice runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from grucap_measure import parse_values
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = "$ROOT/build/rtl/grucap_ctrl_cosim.vvp"
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
+                    r"mismatched XSPICE|Unable to open|^\s*\S+ failed!$")
+
+
+def deck(title, body, params):
+    """The deck text: the sign-off header and cells, the kit's standard cells, the SPICE levels and the IP wrapper."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    link = folder / "ctrl.vvp"
+    try:
+        link.symlink_to(ROOT / "build/rtl/grucap_ctrl_cosim.vvp")
+    except FileExistsError:
+        pass
+    wrapper = folder / "grucap_ip.spice"
+    wrapper.write_text((ROOT / "benches/grucap_ip.spice").read_text().replace(COSIM, "./ctrl.vvp"))
+    stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{stdcells}"', f'.include "{ROOT}/spice/grucap.spice"', f'.include "{wrapper}"',
+             f'.include "{ROOT}/benches/sensor.spice"', *(f".param {name}={value}" for name, value in params.items()), body, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text, names):
+    """Run one deck in SIGNOFF_DIR and return the wanted figures; any ngspice error is fatal."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if done.returncode or ERRORS.search(output):
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp; see {log}")
+    return parse_values(output, names)

@@ -61,7 +61,38 @@ or from RST_N falling, to the next START, so that the reset pulses can discharge
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/grucap.toml` on the schematic (every analog leaf on
+transistors with estimated wire loads, the logic in d_cosim through kit standard cells), before
+the core is drawn. The bench that makes each figure is named in the row. A dash means the run
+did not produce the figure. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs)
+and fast (ff, 1.32 V, 70 C, bcs).
+
+| Row | Limit | typ | slow | fast | Bench, source |
+| --- | --- | --- | --- | --- | --- |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.12 | - | 0.62 | convert, schematic |
+| function_typ and function_all, error at 4.7 pF | 4 LSB | 2.41 | - | 3.73 | convert, schematic |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 759 | - | 442 | convert, schematic |
+| power, analog power at 4.7 pF | 8 uW | 0.68 | | | convert, schematic |
+| gain rows, ratio gain at the corner's supply | reported | 0.9156 | - | - | ratio_gain, schematic |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.9006, 0.9174 | - (1.32 V) | 0.8884 (0.9 V) | ratio_gain, schematic |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 1.94 % | | | trim, schematic |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.29 % | | | trim, schematic |
+| bias_startup, from a supply ramp and from EN | 100 us | 11.3 | never settles | 8.2 | startup, schematic |
+| logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus (55 cases) |
+
+The slow corner of convert and ratio_gain, and ratio_gain at fast and at slow with 1.32 V, stop
+with an ngspice "timestep too small" in the sensor's pad diode, so those rows stand in
+signoff/pending. At the slow corner the bias does not reach its settled current after the
+supply ramp or after EN rises, which is a design fault still open. At typical the whole IP converts 1.0, 2.2, 4.7 and 6.8 pF to codes of 10.24,
+19, 37 and 52 LSB (the 1.0 pF conversion swaps), and a fine-mode conversion of 2.2 pF gives
+N = 76 of M = 64. The analog supply draws 250 nA with EN high and no conversion (convert, typ,
+schematic), and 667 nA with EN low, which is a fault still open. The ratio gain of 0.916 at
+typical means an offset C0 of about 185 fF, and the gain moves by 1.6% between 1.2 and 0.9 V,
+which misses the specification's 1% spread.
+
+The rows of the Python model (noise_fine, inl_fine, model_agreement), of the OpenROAD flow and
+of the drawn core are not built yet and stand in signoff/pending, as do the datasheet and the
+layout and model faults.
 
 ## Using it
 
