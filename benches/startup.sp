@@ -13,9 +13,11 @@ grucap_bias start-up from a supply ramp and from EN toggling, with one oscillato
 .csparam ramp={ramp}
 .csparam ten={ten}
 
-* reference copy, started in the working state; gate loads do not move the DC current
+* reference copy, started in the working state, with the same loads as the timed copies
 vref vdd_r 0 {vdd}
 xbr vdd_r 0 vdd_r pb_r nb_r grucap_bias
+xor vdd_r 0 pb_r nb_r 0 t_r out_r grucap_osc
+xtr vdd_r 0 pb_r 0 vdd_r 0 0 0 t_r grucap_trim
 xpr ipr_r pb_r vdd_r vdd_r sg13_lv_pmos w=24u l=10u ng=24 m=1
 vpr_r ipr_r 0 0
 .nodeset v(pb_r)={vdd-0.3} v(nb_r)=0.15
