@@ -82,11 +82,12 @@ and fast (ff, 1.32 V, 70 C, bcs).
 
 The slow corner of convert and ratio_gain, and ratio_gain at fast and at slow with 1.32 V, stop
 with an ngspice "timestep too small" in the sensor's pad diode, so those rows stand in
-signoff/pending. At the slow corner the bias does not reach its settled current after the
-supply ramp or after EN rises, which is a design fault still open. At typical the whole IP converts 1.0, 2.2, 4.7 and 6.8 pF to codes of 10.24,
-19, 37 and 52 LSB (the 1.0 pF conversion swaps), and a fine-mode conversion of 2.2 pF gives
-N = 76 of M = 64. The analog supply draws 250 nA with EN high and no conversion (convert, typ,
-schematic), and 667 nA with EN low, which is a fault still open. The ratio gain of 0.916 at
+signoff/pending.
+
+At typical the whole IP converts 1.0, 2.2, 4.7 and 6.8 pF to codes of 10.24, 19, 37 and 52 LSB
+(the 1.0 pF conversion swaps), and a fine-mode conversion of 2.2 pF gives N = 76 of M = 64
+(one, typ, schematic). The analog supply draws 260 nA with EN high and no conversion (convert,
+typ, schematic), and 667 nA with EN low, which is a fault still open. The ratio gain of 0.916 at
 typical means an offset C0 of about 185 fF, and the gain moves by 1.6% between 1.2 and 0.9 V,
 which misses the specification's 1% spread.
 
