@@ -82,7 +82,7 @@ Second review
      - blocks every conversion in normal use
      - The start-up circuit acts on the level of the bias nodes, not on the supply's edge.
      - startup bench: a run with VDDA settled and EN high, low and high again
-     - 11.3 us at typ, 16.1 us at slow, 8.2 us at fast
+     - 13.8 us at typ, 16.1 us at slow, 8.2 us at fast
    * - A bias that never starts passes bias_startup, because its settled value is leakage.
      - hides a dead bias
      - The settled Iref comes from a separate run in the working state, and the ramped run

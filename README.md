@@ -77,7 +77,7 @@ and fast (ff, 1.32 V, 70 C, bcs).
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9006, 0.9174 | - (1.32 V) | 0.8884 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.94 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.29 % | | | trim, schematic |
-| bias_startup, from a supply ramp and from EN | 100 us | 11.3 | 16.1 | 8.2 | startup, schematic |
+| bias_startup, from a supply ramp and from EN | 100 us | 13.8 | 16.1 | 8.2 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus (55 cases) |
 
 The slow corner of convert and ratio_gain, and ratio_gain at fast and at slow with 1.32 V, stop
