@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from grucap_measure import parse_values
@@ -10,7 +11,7 @@ from grucap_measure import parse_values
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = "$ROOT/build/rtl/grucap_ctrl_cosim.vvp"
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
-                    r"mismatched XSPICE|Unable to open|^\s*\S+ failed!$")
+                    r"mismatched XSPICE|Unable to open|failed!\s*$")
 
 
 def deck(title, body, params):
@@ -21,8 +22,11 @@ def deck(title, body, params):
         link.symlink_to(ROOT / "build/rtl/grucap_ctrl_cosim.vvp")
     except FileExistsError:
         pass
+    # Parallel runs share the wrapper, so it is replaced in one step while another run may read it.
     wrapper = folder / "grucap_ip.spice"
-    wrapper.write_text((ROOT / "benches/grucap_ip.spice").read_text().replace(COSIM, "./ctrl.vvp"))
+    draft = folder / f"grucap_ip.{threading.get_ident()}.tmp"
+    draft.write_text((ROOT / "benches/grucap_ip.spice").read_text().replace(COSIM, "./ctrl.vvp"))
+    os.replace(draft, wrapper)
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{stdcells}"', f'.include "{ROOT}/spice/grucap.spice"', f'.include "{wrapper}"',

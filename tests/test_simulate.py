@@ -1,0 +1,36 @@
+"""The error screen that the command benches apply to ngspice logs."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from simulate import ERRORS  # noqa: E402
+
+CLEAN = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+tdone               =  5.280733e-04
+n                   =  3.700000e+01
+Note: Simulation executed from .control section
+"""
+
+
+def test_clean_log_passes():
+    assert ERRORS.search(CLEAN) is None
+
+
+def test_stall_is_caught():
+    text = CLEAN + "doAnalyses: TRAN:  Timestep too small; time = 8.18e-05, timestep = 2.5e-19: trouble with node \"pb\"\n"
+    assert ERRORS.search(text)
+
+
+def test_failed_measure_is_caught():
+    assert ERRORS.search(CLEAN + " meas tran tdone when v(done)=0.5 rise=1 failed!\n")
+
+
+def test_dead_logic_is_caught():
+    text = CLEAN + "Instance: a.xip.actl   Message: Warning: mismatched XSPICE/co-simulator input counts: 8/0.\n"
+    assert ERRORS.search(text)
+
+
+def test_error_line_is_caught():
+    assert ERRORS.search("Error: unknown subckt: xip.xbrst\n" + CLEAN)
