@@ -1,8 +1,8 @@
 * one conversion of grucap_ip with the sensor model, as convert.py and one.py run it
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies, ramped in 1 us from 0 V as every node starts
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd})
 
 * pins, each through a source resistance with real edges
 * A conversion that RST_N ends comes first, and START follows RST_N by the least gap of 1 us.
@@ -47,9 +47,10 @@ bm mval 0 v=v(m6)*64+v(m5)*32+v(m4)*16+v(m3)*8+v(m2)*4+v(m1)*2+v(m0)
 .control
 set num_threads=1
 save v(nval) v(mval) v(swapped) v(done) v(err) i(vdda) v(start)
-save v(done_late)
+save v(done_late) v(xip.xmacro.xcore.t1) v(xip.xmacro.xcore.t2) v(xip.osc1) v(xip.osc2)
 stop when v(done_late) > 0.95
 tran 20n 6m 0 200n uic
+wrdata {trips} v(xip.xmacro.xcore.t1) v(xip.osc1) v(xip.xmacro.xcore.t2) v(xip.osc2)
 meas tran tdone when v(done)=0.5 rise=1
 meas tran tread when v(done_late)=0.9 rise=1
 meas tran tbegin when v(start)=0.4 rise=2
@@ -57,15 +58,9 @@ meas tran n find v(nval) at=$&tread
 meas tran m find v(mval) at=$&tread
 meas tran swapped find v(swapped) at=$&tread
 meas tran err find v(err) at=$&tread
-meas tran ioff avg i(vdda) from=5u to=7.9u
-meas tran ion avg i(vdda) from=15u to=19.5u
 let tconv_us = (tdone - tbegin) * 1e6
 echo "tconv_us = $&tconv_us"
 meas tran iavg avg i(vdda) from=$&tbegin to=$&tdone
 let pa_uw = -iavg * vdd * 1e6
 echo "pa_uw = $&pa_uw"
-let idle_en_na = -ion * 1e9
-echo "idle_en_na = $&idle_en_na"
-let idle_off_na = -ioff * 1e9
-echo "idle_off_na = $&idle_off_na"
 .endc

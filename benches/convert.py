@@ -8,13 +8,14 @@ from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, code_lsb, cref_corner,
 from simulate import ROOT, deck, run
 
 SENSORS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
-FIGURES = ["tdone", "tbegin", "n", "m", "swapped", "err", "tconv_us", "pa_uw", "idle_en_na", "idle_off_na"]
+FIGURES = ["tdone", "tbegin", "n", "m", "swapped", "err", "tconv_us", "pa_uw"]
 
 
 def convert(index):
     params = {"cx": SENSORS[index], "mode": 0, "tstart": "20u", "tabort": "45u"}
     body = (ROOT / "benches/conversion.sp").read_text()
-    return run(f"cx{index + 1}", deck(f"grucap convert at {SENSORS[index] * 1e12:g} pF", body, params), FIGURES)
+    return run(f"cx{index + 1}", deck(f"grucap convert at {SENSORS[index] * 1e12:g} pF", body, params), FIGURES,
+               released=20e-6)
 
 
 def main():
@@ -32,8 +33,6 @@ def main():
         codes.append(code_lsb(n, m, swapped))
         print(f"code_{number} = {codes[-1]:.6g}")
 
-    print(f"idle_en_na = {results[2]['idle_en_na']:.6g}")
-    print(f"idle_off_na = {results[2]['idle_off_na']:.6g}")
     print(f"inl_lsb = {endpoint_inl(SENSORS, codes):.6g}")
     print(f"err47_lsb = {err_lsb(codes[2], round(results[2]['m']), SENSORS[2], CPAD_NOMINAL, cref):.6g}")
     print(f"tconv68_us = {results[3]['tconv_us']:.6g}")

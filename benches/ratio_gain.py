@@ -10,11 +10,17 @@ from simulate import ROOT, deck, run
 SENSORS = [2.2e-12, 4.7e-12, 6.8e-12]
 
 
+# Six OSC1 edges after the release at 20 us, with the 70 us budget of the 6.8 pF period
+# scaled down to each sensor, so that the short runs stop early.
+def stop_time(cx):
+    return 20e-6 + 6.5 * 70e-6 * (cx + 0.5e-12) / 7.3e-12
+
+
 def periods(index):
     cx = SENSORS[index]
-    body = (ROOT / "benches/ratio_gain.sp").read_text().replace("{tstop}", "500u")
+    body = (ROOT / "benches/ratio_gain.sp").read_text().replace("{tstop}", f"{stop_time(cx) * 1e6:.0f}u")
     values = run(f"cx{index + 1}", deck(f"grucap ratio_gain at {cx * 1e12:g} pF", body, {"cx": cx}),
-                 ["tx_first", "tx_last", "tr_first", "tr_last"])
+                 ["tx_first", "tx_last", "tr_first", "tr_last"], released=20e-6)
     return (values["tx_last"] - values["tx_first"]) / 4, (values["tr_last"] - values["tr_first"]) / 4
 
 

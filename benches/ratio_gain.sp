@@ -1,8 +1,8 @@
 * the analog macro held in the direct state with one sensor, as ratio_gain.py runs it
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies, ramped in 1 us from 0 V as every node starts
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd})
 
 * enables after the bias settles, through standard cells as the logic drives them
 ven en_s 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -33,6 +33,7 @@ xl2 l2 osc2 vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(osc1) v(osc2)
+save v(osc1) v(osc2) v(xmacro.xcore.t1) v(xmacro.xcore.t2)
 tran 20n {tstop} 0 200n uic
+wrdata {trips} v(xmacro.xcore.t1) v(osc1) v(xmacro.xcore.t2) v(osc2)
 .endc

@@ -6,7 +6,7 @@ import subprocess
 import threading
 from pathlib import Path
 
-from grucap_measure import parse_values
+from grucap_measure import check_trips, parse_values, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = "$ROOT/build/rtl/grucap_ctrl_cosim.vvp"
@@ -34,9 +34,14 @@ def deck(title, body, params):
     return "\n".join(lines) + "\n"
 
 
-def run(name, text, names):
-    """Run one deck in SIGNOFF_DIR and return the wanted figures; any ngspice error is fatal."""
+def run(name, text, names, released=None):
+    """Run one deck in SIGNOFF_DIR and return the wanted figures; any ngspice error is fatal.
+
+    A deck that counts oscillator edges writes T1, OSC1, T2 and OSC2 with `wrdata {trips}`, and
+    every edge after the oscillators are released must come at the trip level.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
+    text = text.replace("{trips}", f"{name}.trips")
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
@@ -44,4 +49,13 @@ def run(name, text, names):
     output = log.read_text()
     if done.returncode or ERRORS.search(output):
         raise RuntimeError(f"ngspice failed on {folder / name}.sp; see {log}")
-    return parse_values(output, names)
+    values = parse_values(output, names)
+
+    if released is not None:
+        time, (t1, osc1, t2, osc2) = read_wrdata(folder / f"{name}.trips", 4)
+        level = float(os.environ["SIGNOFF_VDD"]) / 2
+        for label, node, output_node in (("osc1", t1, osc1), ("osc2", t2, osc2)):
+            trips = check_trips(time, node, output_node, level, released, f"{name} {label}")
+            for key, value in trips.items():
+                print(f"{name}_{label}_trip_{key} = {value:.6g}")
+    return values

@@ -14,6 +14,7 @@ from .measure import (
     period,
     trim_pick,
 )
+from .trips import check_trips, read_wrdata, rising_edges
 
 __all__ = [
     "CAP_AREA_FACTOR",
@@ -28,4 +29,7 @@ __all__ = [
     "parse_values",
     "period",
     "trim_pick",
+    "check_trips",
+    "read_wrdata",
+    "rising_edges",
 ]

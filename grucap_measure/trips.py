@@ -1,0 +1,94 @@
+"""Oscillator edges checked against the level that their timing node reached."""
+
+import numpy as np
+
+# An edge counts as a trip when its ramp peaked within this share of the median peak, and
+# the node was reset below RESET_SHARE of that peak before the next edge. A latch that fires
+# on its own shows as a ramp cut off short of the trip level, or as a runt edge after which
+# the node goes on rising.
+TRIP_TOLERANCE = 0.05
+RESET_SHARE = 0.1
+
+
+def read_wrdata(path, count):
+    """Time and the count value columns of an ngspice wrdata file, which repeats time before each vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * count:
+        raise ValueError(f"{path}: expected {2 * count} columns of at least 2 rows, got {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    time = table[:, 0]
+    for column in range(2, 2 * count, 2):
+        if not np.array_equal(table[:, column], time):
+            raise ValueError(f"{path}: the vectors do not share one time axis")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not strictly ascending")
+    return time, [table[:, column] for column in range(1, 2 * count, 2)]
+
+
+def rising_edges(time, values, level):
+    """Times at which values rise through level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values must be flat and of one length")
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.nonzero(below & above)[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def ramp_peaks(time, node, edges, start):
+    """Highest value of the timing node between each edge and the one before it (or start)."""
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
+    peaks = []
+    for edge in edges:
+        window = (time > start) & (time <= edge)
+        if not np.any(window):
+            raise ValueError(f"no sample of the timing node before the edge at {edge:.6g} s")
+        peaks.append(float(node[window].max()))
+        start = edge
+    return np.array(peaks)
+
+
+def ramp_floors(time, node, edges):
+    """Lowest value of the timing node between each edge and the next."""
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
+    floors = []
+    for edge, following in zip(edges[:-1], edges[1:]):
+        window = (time > edge) & (time < following)
+        if not np.any(window):
+            raise ValueError(f"no sample of the timing node between the edges at {edge:.6g} and {following:.6g} s")
+        floors.append(float(node[window].min()))
+    return np.array(floors)
+
+
+def check_trips(time, node, output, level, start, name, tolerance=TRIP_TOLERANCE):
+    """Edge count and peak range of one oscillator released at start; raises if any ramp peaked away from the median.
+
+    Edges before start are left out, because the output follows the supply as it comes up.
+    """
+    edges = rising_edges(time, output, level)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise ValueError(f"{name}: {edges.size} edges after {start:.6g} s, too few to check")
+    peaks = ramp_peaks(time, node, edges, start)
+    median = float(np.median(peaks))
+    if median <= 0:
+        raise ValueError(f"{name}: the timing node never rose")
+    worst = int(np.argmax(np.abs(peaks / median - 1)))
+    if abs(peaks[worst] / median - 1) > tolerance:
+        raise ValueError(f"{name}: the edge at {edges[worst]:.6g} s came with its timing node at "
+                         f"{peaks[worst]:.4g} V against a median trip level of {median:.4g} V")
+    floors = ramp_floors(time, node, edges)
+    if np.any(floors > RESET_SHARE * median):
+        worst = int(np.argmax(floors))
+        raise ValueError(f"{name}: after the edge at {edges[worst]:.6g} s the timing node stayed at "
+                         f"{floors[worst]:.4g} V or more until the next edge, with no reset")
+    return {"edges": int(edges.size), "low": float(peaks.min()), "high": float(peaks.max())}

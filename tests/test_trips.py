@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from grucap_measure import check_trips, read_wrdata, rising_edges
+
+PERIOD = 10e-6
+TRIP = 0.6
+VDD = 1.2
+
+
+def oscillator(peaks, start=5e-6, step=10e-9):
+    """A sawtooth on T that resets at each given peak, and an output pulse of 200 ns at each reset."""
+    time = np.arange(0, start + len(peaks) * PERIOD + 2e-6, step)
+    node = np.zeros_like(time)
+    output = np.zeros_like(time)
+    begin = start
+    for peak in peaks:
+        end = begin + PERIOD * peak / TRIP
+        ramp = (time >= begin) & (time < end)
+        node[ramp] = TRIP * (time[ramp] - begin) / PERIOD
+        output[(time >= end) & (time < end + 200e-9)] = VDD
+        begin = end + 200e-9
+    return time, node, output
+
+
+# rising_edges
+
+def test_rising_edge_is_interpolated():
+    edges = rising_edges([0, 1, 2, 3], [0, 0, 1, 1], 0.25)
+    assert edges == pytest.approx([1.25], abs=1e-12)
+
+
+def test_falling_crossing_is_no_edge():
+    assert rising_edges([0, 1, 2, 3], [1, 1, 0, 0], 0.5).size == 0
+
+
+def test_rising_edges_refuses_unequal_lengths():
+    with pytest.raises(ValueError):
+        rising_edges([0, 1, 2], [0, 1], 0.5)
+
+
+# check_trips
+
+def test_clean_oscillator_passes_with_every_edge():
+    time, node, output = oscillator([TRIP] * 6)
+    trips = check_trips(time, node, output, VDD / 2, 1e-6, "osc")
+    assert trips["edges"] == 6
+    assert trips["low"] == pytest.approx(TRIP, rel=0.01)
+    assert trips["high"] == pytest.approx(TRIP, rel=0.01)
+
+
+@pytest.mark.parametrize("where", [1, 4])
+def test_false_trip_at_44_percent_fails(where):
+    peaks = [TRIP] * 6
+    peaks[where] = 0.44 * TRIP
+    time, node, output = oscillator(peaks)
+    with pytest.raises(ValueError, match="median trip level"):
+        check_trips(time, node, output, VDD / 2, 1e-6, "osc")
+
+
+def test_tolerance_is_five_percent():
+    time, node, output = oscillator([TRIP, TRIP, 0.97 * TRIP, TRIP, TRIP])
+    assert check_trips(time, node, output, VDD / 2, 1e-6, "osc")["low"] == pytest.approx(0.97 * TRIP, rel=0.01)
+    time, node, output = oscillator([TRIP, TRIP, 0.92 * TRIP, TRIP, TRIP])
+    with pytest.raises(ValueError):
+        check_trips(time, node, output, VDD / 2, 1e-6, "osc")
+
+
+@pytest.mark.parametrize("ramp", [1, 3])
+def test_runt_edge_without_reset_fails(ramp):
+    # The latch flips for a moment at 96% of the trip level and lets go, so the ramp goes on.
+    time, node, output = oscillator([TRIP] * 5)
+    begin = 5e-6 + ramp * (PERIOD + 200e-9)
+    runt = (time >= begin + 0.96 * PERIOD) & (time < begin + 0.96 * PERIOD + 30e-9)
+    output[runt] = VDD
+    with pytest.raises(ValueError, match="no reset"):
+        check_trips(time, node, output, VDD / 2, 1e-6, "osc")
+
+
+def test_edges_before_release_are_left_out():
+    time, node, output = oscillator([TRIP] * 5, start=30e-6)
+    output[(time > 2e-6) & (time < 3e-6)] = VDD
+    with pytest.raises(ValueError):
+        check_trips(time, node, output, VDD / 2, 1e-6, "osc")
+    assert check_trips(time, node, output, VDD / 2, 20e-6, "osc")["edges"] == 5
+
+
+def test_dead_oscillator_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(ValueError, match="too few"):
+        check_trips(time, np.zeros_like(time), np.zeros_like(time), VDD / 2, 0, "osc")
+
+
+# read_wrdata
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "run.trips"
+    path.write_text("0 0.1 0 1.2\n1e-6 0.2 1e-6 0\n2e-6 0.3 2e-6 1.2\n")
+    time, (first, second) = read_wrdata(path, 2)
+    assert time == pytest.approx([0, 1e-6, 2e-6], abs=0)
+    assert first == pytest.approx([0.1, 0.2, 0.3])
+    assert second == pytest.approx([1.2, 0, 1.2])
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "none.trips", 2)
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.1 0 1.2\n1e-6 zero 1e-6 0\n",
+    "0 0.1 0\n1e-6 0.2 1e-6\n",
+    "0 0.1 0 1.2\n1e-6 0.2 2e-6 0\n",
+    "0 0.1 0 1.2\n",
+    "1e-6 0.1 1e-6 1.2\n0 0.2 0 0\n",
+])
+def test_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "run.trips"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_wrdata(path, 2)
