@@ -44,7 +44,8 @@ module grucap_ctrl_tb;
     string misses[$];
 
     longint  reset_pulse = 400_000;
-    realtime t_start, t_done, t_osc1_rise, t_osc1_fall, t_hold;
+    longint  shortest_period = 0;
+    realtime t_start, t_fall, t_done, t_osc1_rise, t_osc1_fall, t_hold, t_result, t_swapped;
     int      sequence_errors = 0;
     int      holds = 0;
     int      enable_rises = 0;
@@ -60,6 +61,8 @@ module grucap_ctrl_tb;
     always @(posedge osc1) t_osc1_rise = $realtime;
     always @(negedge osc1) t_osc1_fall = $realtime;
     always @(posedge done) t_done = $realtime;
+    always @(n or swapped or err) t_result = $realtime;
+    always @(posedge swapped) t_swapped = $realtime;
     always @(posedge osc1_en or posedge osc2_en) enable_rises++;
     always @(posedge osc1 or posedge osc2) oscillator_edges++;
 
@@ -139,17 +142,29 @@ module grucap_ctrl_tb;
     endtask
 
     // stimulus
+    // START at its least width of 1 us. A conversion starts when START falls.
     task automatic pulse_start();
         start = 1'b1;
-        #200;
+        #1000;
         start = 1'b0;
+        t_fall = $realtime;
+        #1;
     endtask
+
+    function automatic longint shortest(input longint a, input longint b);
+        if (a <= 0)
+            return b;
+        if (b <= 0)
+            return a;
+        return a < b ? a : b;
+    endfunction
 
     task automatic set_periods(input longint p1x, input longint p2r, input longint p1r, input longint p2x);
         osc1_model.period_direct  = p1x / 1000.0;
         osc1_model.period_swapped = p1r / 1000.0;
         osc2_model.period_direct  = p2r / 1000.0;
         osc2_model.period_swapped = p2x / 1000.0;
+        shortest_period = shortest(shortest(p1x, p2r), shortest(p1r, p2x));
     endtask
 
     // reset pulse (td) of both oscillators, in ps
@@ -199,6 +214,10 @@ module grucap_ctrl_tb;
             miss($sformatf("enables %b %b after DONE", osc1_en, osc2_en));
         if (swap !== 1'b0)
             miss("SWAP high after DONE");
+        // N, SWAPPED and ERR are read on the DONE edge, so they must have settled an oscillator
+        // period before it
+        if (done === 1'b1 && t_done - t_result < shortest_period / 1000.0)
+            miss($sformatf("results changed %0.3f us before DONE", (t_done - t_result) / 1000.0));
         check_known("after DONE");
     endtask
 
@@ -215,8 +234,8 @@ module grucap_ctrl_tb;
         set_periods(p1x, p2r, p1r, p2x);
         mode = fine;
         watch_sequence();
-        t_start = $realtime;
         pulse_start();
+        t_start = t_fall;
         if (done !== 1'b0)
             miss("DONE still high after START");
         wait_done(limit_us, seen);
@@ -252,8 +271,8 @@ module grucap_ctrl_tb;
         set_periods(p1x, p2r, p1r, p2x);
         mode = fine;
         watch_sequence();
-        t_start = $realtime;
         pulse_start();
+        t_start = t_fall;
         if (done !== 1'b0)
             miss("DONE still high after START");
 
@@ -348,8 +367,8 @@ module grucap_ctrl_tb;
         set_periods(7_100_000, 15_000_000, 15_000_000, 7_100_000);
         mode = 1'b0;
         watch_sequence();
-        t_start = $realtime;
         pulse_start();
+        t_start = t_fall;
         reached = 1'b0;
         fork
             begin
@@ -382,6 +401,114 @@ module grucap_ctrl_tb;
         close_case(name);
     endtask
 
+    // An out-of-range conversion must end within the longest legal one, which is M + 3 periods
+    // at the largest legal ratio of 4, or (M + 3) * 4 Cref periods.
+    task automatic time_case(input string name, input int m_expected, input longint tref);
+        real limit_us;
+        limit_us = (m_expected + 3) * 4 * tref / 1.0e6;
+        if (!(t_done > t_start))
+            miss("no DONE in the last conversion");
+        else if ((t_done - t_start) / 1000.0 > limit_us)
+            miss($sformatf("ended after %0.1f us, longest legal conversion %0.1f us",
+                           (t_done - t_start) / 1000.0, limit_us));
+        close_case(name);
+    endtask
+
+    task automatic wait_done_edge(input real limit_us, output bit seen);
+        seen = 1'b0;
+        fork
+            begin
+                @(posedge done);
+                seen = 1'b1;
+            end
+            #(limit_us * 1000.0);
+        join_any
+        disable fork;
+    endtask
+
+    // START placed against the DONE of a 4.7 pF conversion, offset in ps (negative: before DONE).
+    // A START after DONE must give the exact count of the next conversion, one before DONE must
+    // be ignored.
+    task automatic start_near_done_case(input string name, input longint offset);
+        result_t expected;
+        bit      seen;
+        realtime duration, t_second;
+
+        wait_idle();
+        expected = grucap_ref::convert(16, reset_pulse, 50_300_000, 15_000_000, 15_000_000, 50_300_000);
+        set_periods(50_300_000, 15_000_000, 15_000_000, 50_300_000);
+        mode = 1'b0;
+        watch_sequence();
+
+        // the same conversion twice, to time the START against the DONE of the second
+        pulse_start();
+        t_start = t_fall;
+        wait_done_edge(3000, seen);
+        duration = t_done - t_start;
+        wait_idle();
+        pulse_start();
+        t_start = t_fall;
+        if (offset < 0) begin
+            #(t_start + duration + offset / 1000.0 - $realtime);
+            enable_rises = 0;
+            pulse_start();
+            if (done !== 1'b1)
+                miss("no DONE after a START that came before it");
+            check_result(expected, 16);
+            #(100_000);
+            if (enable_rises != 0 || done !== 1'b1)
+                miss($sformatf("a START %0.1f ns before DONE started a conversion", -offset / 1000.0));
+        end else begin
+            wait_done_edge(3000, seen);
+            if (!seen)
+                miss("no DONE before the START");
+            #(offset / 1000.0);
+            pulse_start();
+            t_second = t_fall;
+            if (done !== 1'b0)
+                miss("DONE still high after START");
+            t_start = t_second;
+            wait_done(3000, seen);
+            if (!seen)
+                miss("no DONE after the START");
+            check_result(expected, 16);
+        end
+        check_sequence();
+        $display("    N %0d M %0d SWAPPED %b ERR %b", n, m, swapped, err);
+        if (!seen)
+            recover();
+        close_case(name);
+    endtask
+
+    // START 0.5 ns after a short RST_N pulse that ends a conversion part-way
+    task automatic start_after_reset_case(input string name);
+        result_t expected;
+        bit      seen;
+
+        wait_idle();
+        expected = grucap_ref::convert(16, reset_pulse, 50_300_000, 15_000_000, 15_000_000, 50_300_000);
+        set_periods(50_300_000, 15_000_000, 15_000_000, 50_300_000);
+        mode = 1'b0;
+        watch_sequence();
+        pulse_start();
+        #(350_000);
+        rst_n = 1'b0;
+        #20;
+        rst_n = 1'b1;
+        #0.5;
+        pulse_start();
+        t_start = t_fall;
+        wait_done(3000, seen);
+        if (!seen)
+            miss("no DONE after the START");
+        check_result(expected, 16);
+        check_sequence();
+        $display("    N %0d M %0d SWAPPED %b ERR %b", n, m, swapped, err);
+        if (!seen)
+            recover();
+        close_case(name);
+    endtask
+
     // cases
     initial begin
         result_t    expected;
@@ -394,6 +521,11 @@ module grucap_ctrl_tb;
         mode = 1'b0;
         test_en = 1'b0;
         test_swap = 1'b0;
+
+        // An enable low shorter than 100 ns leaves a timing node charged. Every legal low (a
+        // START pulse, a reset pulse of OSC1 holding OSC2) is longer.
+        osc1_model.discharge_time = 100.0;
+        osc2_model.discharge_time = 100.0;
 
         reset_check("reset");
         close_case("reset");
@@ -444,14 +576,34 @@ module grucap_ctrl_tb;
 
         // sensor faults
         convert_case("open_sensor", 0, 2_100_000, 15_000_000, 15_000_000, 2_100_000, 3000);
+        convert_case("open_sensor_fine", 1, 2_100_000, 15_000_000, 15_000_000, 2_100_000, 6000);
         convert_case("shorted_direct", 0, 0, 15_000_000, 15_000_000, 0, 20000);
+        time_case("shorted_direct_time", 16, 15_000_000);
         convert_case("shorted_after_swap", 0, 7_100_000, 15_000_000, 15_000_000, 0, 5000);
         convert_case("oversized_fine", 1, 300_000_000, 15_000_000, 15_000_000, 300_000_000, 30000);
+        time_case("oversized_fine_time", 64, 15_000_000);
         convert_case("reference_stopped", 0, 20_000_000, 0, 0, 20_000_000, 5000);
 
-        // the slowest OSC1 that still ends without saturation, 3 periods of which must fit
-        // before the OSC2 domain gives up on it
+        // an OSC1 period of 958 us (Cx about 64 Cref), which once ended after 18 ms with no ERR
         convert_case("direct_near_saturation", 0, 958_500_000, 15_000_000, 15_000_000, 958_500_000, 30000);
+        time_case("direct_near_saturation_time", 16, 15_000_000);
+
+        // range limits: a direct count of 4M is legal and 4M + 4 ends the pass, a swapped count of
+        // 3M is accepted and 3M + 1 ends the pass
+        convert_case("direct_largest_legal", 0, 60_300_000, 15_000_000, 15_000_000, 60_300_000, 3000);
+        convert_case("direct_largest_legal_fine", 1, 60_300_000, 15_000_000, 15_000_000, 60_300_000, 6000);
+        convert_case("over_range_fast", 0, 67_500_000, 15_000_000, 15_000_000, 67_500_000, 3000);
+        time_case("over_range_fast_time", 16, 15_000_000);
+        convert_case("over_range_fine", 1, 67_500_000, 15_000_000, 15_000_000, 67_500_000, 6000);
+        time_case("over_range_fine_time", 64, 15_000_000);
+        convert_case("over_range_fast_12us", 0, 54_000_000, 12_000_000, 12_000_000, 54_000_000, 3000);
+        time_case("over_range_fast_12us_time", 16, 12_000_000);
+        convert_case("swapped_at_limit", 0, 5_010_000, 15_000_000, 15_000_000, 5_010_000, 3000);
+        convert_case("swapped_past_limit", 0, 4_900_000, 15_000_000, 15_000_000, 4_900_000, 3000);
+        convert_case("reference_stopped_6p8", 0, 70_000_000, 0, 0, 70_000_000, 5000);
+        if (!(t_done > t_start) || t_done - t_start > 19 * 70_000.0)
+            miss($sformatf("ended after %0.1f us, over M + 3 periods", (t_done - t_start) / 1000.0));
+        close_case("reference_stopped_6p8_time");
 
         // sensor short at the direct close (swap due and not due) and at the OSC2 hold
         stop_case("shorted_at_direct_close", 0, 7_100_000, 15_000_000, 15_000_000, 7_100_000,
@@ -472,14 +624,27 @@ module grucap_ctrl_tb;
                   AT_OPENING, REFERENCE_DEAD, stopped(-2, 1), 10000);
         convert_case("after_faults", 0, 50_300_000, 15_000_000, 15_000_000, 50_300_000, 3000);
 
+        // SWAPPED rises at the swap decision, a whole swapped pass ahead of DONE
+        convert_case("swapped_settled", 0, 7_100_000, 15_000_000, 15_000_000, 7_100_000, 3000);
+        if (!(t_swapped > t_start) || t_done - t_swapped < 15_000.0)
+            miss($sformatf("SWAPPED rose %0.3f us before DONE", (t_done - t_swapped) / 1000.0));
+        else
+            $display("    SWAPPED rose %0.1f us before DONE", (t_done - t_swapped) / 1000.0);
+        close_case("swapped_before_done");
+
+        // START next to DONE and to a reset release
+        start_near_done_case("start_after_done", 500);
+        start_near_done_case("start_before_done", -500);
+        start_after_reset_case("start_after_reset");
+
         // START during a conversion is ignored
         wait_idle();
         expected = grucap_ref::convert(16, reset_pulse, 7_100_000, 15_000_000, 15_000_000, 7_100_000);
         set_periods(7_100_000, 15_000_000, 15_000_000, 7_100_000);
         mode = 1'b0;
         watch_sequence();
-        t_start = $realtime;
         pulse_start();
+        t_start = t_fall;
         for (int i = 0; i < 12; i++) begin
             #(37_000);
             mode = ~mode;

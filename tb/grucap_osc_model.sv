@@ -14,6 +14,16 @@ module grucap_osc_model (
     real period_swapped = 15000.0;
     real reset_pulse = 400.0;
 
+    // An enable low shorter than this leaves the timing node charged, and the interrupted ramp
+    // then goes on from where it stopped. At 0 every enable low discharges the node.
+    real discharge_time = 0.0;
+
+    realtime ramp_end = 0.0;
+    realtime low_since = 0.0;
+    real     ramp_left = 0.0;
+    real     ramp = 0.0;
+    bit      ramping = 1'b0;
+
     function automatic real period_now();
         return swap ? period_swapped : period_direct;
     endfunction
@@ -23,11 +33,16 @@ module grucap_osc_model (
     // enable low also cuts a reset pulse short
     always @(negedge enable) begin
         disable running;
+        ramp_left = ramping ? ramp_end - $realtime : 0.0;
+        ramping = 1'b0;
+        low_since = $realtime;
         out = 1'b0;
     end
 
     always begin
         wait (enable === 1'b1);
+        if (!(ramp_left > 0.0 && $realtime - low_since < discharge_time))
+            ramp_left = 0.0;
         begin : running
             forever begin
                 // A period of 0 is an oscillator that never trips. The block ends itself when
@@ -36,7 +51,14 @@ module grucap_osc_model (
                     wait (enable !== 1'b1);
                     disable running;
                 end
-                #(period_now() - reset_pulse) out = 1'b1;
+                ramp = ramp_left > 0.0 ? ramp_left : period_now() - reset_pulse;
+                ramp_left = 0.0;
+                ramp_end = $realtime + ramp;
+                ramping = 1'b1;
+                #(ramp) begin
+                    ramping = 1'b0;
+                    out = 1'b1;
+                end
                 #(reset_pulse) out = 1'b0;
             end
         end

@@ -24,10 +24,15 @@ package grucap_ref;
                                         longint p2x);
         result_t result;
         longint close, direct, swapped;
+        int direct_limit, swapped_limit;
 
-        // shorted sensor: OSC2 counts on until saturation
+        // range limits of the up-counter
+        direct_limit = 4 * m + 4;
+        swapped_limit = 3 * m + 1;
+
+        // shorted sensor: OSC2 counts on to the direct limit
         if (p1x == 0) begin
-            result.n = 1023;
+            result.n = direct_limit;
             result.swapped = 1'b0;
             result.err = 1'b1;
             return result;
@@ -44,8 +49,8 @@ package grucap_ref;
         // direct pass: both released at 0, closed by the M-th OSC1 edge
         close = (p1x - td) + (m - 1) * p1x;
         direct = edges_before(p2r - td, p2r, close);
-        if (direct >= 1023) begin
-            result.n = 1023;
+        if (direct >= direct_limit) begin
+            result.n = direct_limit;
             result.swapped = 1'b0;
             result.err = 1'b1;
             return result;
@@ -67,10 +72,13 @@ package grucap_ref;
         end
         close = m * p1r;
         swapped = 1 + edges_before(td + (p2x - td), p2x, close);
-        if (swapped > 1023)
-            swapped = 1023;
+        if (swapped >= swapped_limit) begin
+            result.n = swapped_limit;
+            result.err = 1'b1;
+            return result;
+        end
         result.n = int'(swapped);
-        result.err = swapped < m || swapped == 1023;
+        result.err = swapped < m;
         return result;
     endfunction
 
