@@ -75,10 +75,10 @@ module grucap_ctrl (
     assign m_value   = fine ? 7'd64 : 7'd16;
     assign reached_m = fine ? |count[8:6] : |count[8:4];
 
-    // Range limits, decoded one edge early: the direct count stops at 4M + 4, a little above the
-    // 4M of the largest sensor, and the swapped count at 3M + 1, above the 2M of the smallest
-    // sensor and below the 5M to 7M of an open one. The count rises by one from 0 or 1, so the
-    // first value with these bits set is exactly 4M + 3 or 3M.
+    // Range limits. The direct count stops at 4M + 4, a little above the 4M of the largest sensor,
+    // and the swapped count at 3M + 1, above the 2M of the smallest sensor and below the 5M to 7M
+    // of an open one. at_limit decodes the value one below, which is the first value with these
+    // bits set because the count rises by one from 0 or 1.
     assign at_limit = swapped2 ? (fine ? count[7] & count[6] : count[5] & count[4])
                                : (fine ? count[8] : count[6]) & count[1] & count[0];
 
@@ -108,9 +108,9 @@ module grucap_ctrl (
     // swap_due is set by OSC2 with the acknowledge and read only once the acknowledge has crossed.
     always_ff @(posedge OSC1 or posedge clear) begin
         if (clear) begin
-            state     <= IDLE;
-            left      <= '0;
-            close_req <= 1'b0;
+            state        <= IDLE;
+            left         <= '0;
+            close_req    <= 1'b0;
             ack_meta     <= 1'b0;
             ack_sync     <= 1'b0;
             started_meta <= 1'b0;

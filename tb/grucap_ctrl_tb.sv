@@ -253,13 +253,14 @@ module grucap_ctrl_tb;
     endtask
 
     // oscillator stops part-way through a conversion
-    typedef enum {AT_DIRECT_CLOSE, AT_HOLD, AT_OPENING, IN_SWAPPED_WINDOW, AT_SWAPPED_CLOSE} stop_point_t;
+    typedef enum {IN_DIRECT_PASS, AT_DIRECT_CLOSE, AT_HOLD, AT_OPENING, IN_SWAPPED_WINDOW, AT_SWAPPED_CLOSE}
+        stop_point_t;
     typedef enum {SENSOR_SHORT, REFERENCE_DEAD} stop_kind_t;
 
-    // A shorted sensor stops whichever oscillator carries Cx, and a dead reference here is the
-    // Cref-loaded OSC1 of the swapped state. The period is changed 1 ns after the chosen edge,
-    // before the oscillator model takes it for the next ramp. AT_HOLD is the OSC1 edge on which
-    // SWAP rises, and AT_OPENING the one that opens the swapped window.
+    // A shorted sensor stops whichever oscillator carries Cx, and a dead reference the one that
+    // carries Cref. The period is changed 1 ns after the chosen edge, before the oscillator model
+    // takes it for the next ramp. AT_HOLD is the OSC1 edge on which SWAP rises, and AT_OPENING
+    // the one that opens the swapped window.
     task automatic stop_case(input string name, input bit fine, input longint p1x, input longint p2r,
                              input longint p1r, input longint p2x, input stop_point_t point,
                              input stop_kind_t kind, input result_t expected, input real limit_us);
@@ -279,6 +280,7 @@ module grucap_ctrl_tb;
         fork
             begin
                 case (point)
+                    IN_DIRECT_PASS: repeat (m_expected / 4) @(posedge osc1);
                     AT_DIRECT_CLOSE: repeat (m_expected) @(posedge osc1);
                     AT_HOLD:         @(posedge swap);
                     AT_OPENING:      @(negedge osc2_en);
@@ -294,6 +296,7 @@ module grucap_ctrl_tb;
                     osc2_model.period_swapped = 0.0;
                 end else begin
                     osc1_model.period_swapped = 0.0;
+                    osc2_model.period_direct = 0.0;
                 end
                 $display("    %s %0.1f us after START", kind.name(), ($realtime - t_start) / 1000.0);
             end
@@ -622,6 +625,13 @@ module grucap_ctrl_tb;
                   AT_HOLD, REFERENCE_DEAD, stopped(-2, 1), 5000);
         stop_case("reference_dead_at_opening", 0, 7_100_000, 15_000_000, 15_000_000, 7_100_000,
                   AT_OPENING, REFERENCE_DEAD, stopped(-2, 1), 10000);
+
+        // Cref-loaded OSC2 stops in the direct window of the largest sensor, M + 32 OSC1 periods
+        stop_case("reference_dead_in_direct_window", 0, 70_000_000, 15_000_000, 15_000_000, 70_000_000,
+                  IN_DIRECT_PASS, REFERENCE_DEAD, stopped(-2, 0), 5000);
+        if (!(t_done > t_start) || t_done - t_start > 48 * 70_000.0)
+            miss($sformatf("ended after %0.1f us, over M + 32 periods", (t_done - t_start) / 1000.0));
+        close_case("reference_dead_in_direct_window_time");
         convert_case("after_faults", 0, 50_300_000, 15_000_000, 15_000_000, 50_300_000, 3000);
 
         // SWAPPED rises at the swap decision, a whole swapped pass ahead of DONE
