@@ -13,7 +13,7 @@ MODE ?= fast
 SEEDS ?= 30
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist typ corners mc layout model datasheet check test clean
+.PHONY: all netlist typ corners crossings mc layout model datasheet check test clean
 
 all: netlist rtl
 
@@ -35,6 +35,10 @@ typ: netlist rtl
 # the transistor benches at every corner
 corners: netlist rtl
 	signoff sim $(CONFIG) convert ratio_gain startup -j $(JOBS) --out build/corners
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlist
+	signoff sim benches/crossings.toml osc_block startup swap_ron -j $(JOBS) --out build/crossings
 
 # oscillator mismatch and trim over fixed seeds
 mc: netlist rtl

@@ -38,7 +38,7 @@ ctp2 tp2 0 5p
 * supply for the control script
 .csparam vdd={vdd}
 
-* result read-out, 1 us after DONE, because SWAPPED settles with DONE
+* the run stops 1 us after DONE; the result is read at the DONE edge
 rdone done done_late 10k
 cdone done_late 0 100p
 bn nval 0 v=v(n9)*512+v(n8)*256+v(n7)*128+v(n6)*64+v(n5)*32+v(n4)*16+v(n3)*8+v(n2)*4+v(n1)*2+v(n0)
@@ -51,13 +51,13 @@ save v(done_late) v(xip.xmacro.xcore.t1) v(xip.xmacro.xcore.t2) v(xip.osc1) v(xi
 stop when v(done_late) > 0.95
 tran 20n 6m 0 200n uic
 wrdata {trips} v(xip.xmacro.xcore.t1) v(xip.osc1) v(xip.xmacro.xcore.t2) v(xip.osc2)
+* a conversion starts as START falls
 meas tran tdone when v(done)=0.5 rise=1
-meas tran tread when v(done_late)=0.9 rise=1
-meas tran tbegin when v(start)=0.4 rise=2
-meas tran n find v(nval) at=$&tread
-meas tran m find v(mval) at=$&tread
-meas tran swapped find v(swapped) at=$&tread
-meas tran err find v(err) at=$&tread
+meas tran tbegin when v(start)=0.4 fall=2
+meas tran n find v(nval) at=$&tdone
+meas tran m find v(mval) at=$&tdone
+meas tran swapped find v(swapped) at=$&tdone
+meas tran err find v(err) at=$&tdone
 let tconv_us = (tdone - tbegin) * 1e6
 echo "tconv_us = $&tconv_us"
 meas tran iavg avg i(vdda) from=$&tbegin to=$&tdone

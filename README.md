@@ -22,7 +22,7 @@ It runs from 0.9 to 1.32 V and 0 to 70 C with no regulator.
 
 ## How it converts
 
-In the direct state OSC1 carries Cx and OSC2 carries Cref. START raises both enables together,
+In the direct state OSC1 carries Cx and OSC2 carries Cref. START arms a conversion and its fall raises both enables together,
 so both ramps leave reset at the same moment and the window opens. The window closes on the
 M-th OSC1 rising edge, and the up-counter holds the number of OSC2 rising edges before it, so
 N = floor(M Tx / Tref). If N >= M the conversion ends with DONE.
@@ -48,16 +48,17 @@ C0 = Cp + I td / VT in both oscillators.
 | CX | analog | sensor terminal; the sensor's other terminal is VSS |
 | EN | input | bias on; START is ignored while EN is low, and EN falling ends a conversion and clears the result |
 | RST_N | input | asynchronous reset of the logic |
-| START | input | a rising edge starts a conversion; ignored while one runs |
-| MODE | input | 0 is fast (M = 16), 1 is fine (M = 64) |
+| START | input | a rising edge arms a conversion, which starts when START falls; high for at least 1 us; ignored while a conversion runs, including a rise before DONE |
+| MODE | input | 0 is fast (M = 16), 1 is fine (M = 64), read when START falls |
 | TRIM1[3:0], TRIM2[3:0] | static input | charger trim codes, 1000b is mid-scale |
 | TEST_EN, TEST_SWAP | static input | TEST_EN runs both oscillators to TP1 and TP2, with the swap matrix as TEST_SWAP sets it |
-| N[9:0], M[6:0], SWAPPED | output | the result: Cx/Cref = N/M, or M/N when SWAPPED is high |
-| DONE, ERR | output | result valid; ERR marks a saturated N or a stopped oscillator |
+| N[9:0], M[6:0], SWAPPED | output | the result: Cx/Cref = N/M, or M/N when SWAPPED is high; valid while DONE is high and settled at least one oscillator period before DONE rises, so it can be sampled on the DONE edge; N is at most 260, so N[9] stays low |
+| DONE, ERR | output | result valid; ERR marks a count past the range of its pass (4M+4 direct, 3M+1 swapped, which an open sensor reaches) or a stopped oscillator |
 | TP1, TP2 | output | oscillator test pins, low while TEST_EN is low |
 
-Wait the start-up time after EN rises before the first START. Leave at least 1 us from DONE,
-or from RST_N falling, to the next START, so that the reset pulses can discharge Cx fully.
+Wait the start-up time after EN rises before the first START. START must stay high for at
+least 1 us. The oscillators stay off from DONE, or from RST_N falling, until START falls, so the
+reset pulses discharge Cx fully.
 
 ## Results
 
