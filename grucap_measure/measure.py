@@ -12,8 +12,8 @@ TRIM_MAX = 15
 # cap corner to MIM area factor, keyed as SIGNOFF_CAP names them
 CAP_AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
-# sensor pad at CX = 0.4 V, typical (cparasitic 200 fF plus both pad diodes)
-CPAD_NOMINAL = 252.5e-15
+# sensor pad at CX = 0.4 V, typical (cparasitic 200 fF plus both ESD diodes)
+CPAD_NOMINAL = 252.1e-15
 
 # trim step per LSB as a share of the charge current, from the oscillator block bench at typical
 # (schematic); it is 0.416 to 0.431 % over the corners
