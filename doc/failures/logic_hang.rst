@@ -52,3 +52,6 @@ Testbench
 The oscillator model follows the transistor circuit. The enable holds its timing node at 0 V, the ramp starts as soon as the enable rises, and the output stays high for a reset pulse (td) after each trip. After a release the rising edges therefore come at R, R + T, R + 2T and so on, with T = R + td. The model uses td = 0.4 us, and a set of cases repeats the exact direct and swapped counts, each with an OSC2 edge 1 ns before and 1 ns after the close, at td = 0.3 and 0.6 us.
 
 A monitor checks that SWAP rises on an OSC1 edge and that OSC2_EN falls exactly on the opening OSC1 edge and rises exactly on the falling edge of that pulse, once per swapped conversion. The testbench stops an oscillator at the direct close, on the SWAP edge, on the opening edge, inside the swapped window and at the swapped close, and every one of these conversions ends with DONE and ERR. It also pulses START with EN low and drops EN in the direct window, on the SWAP edge, inside the opening pulse and in the swapped pass. Each of these must leave the outputs cleared and the oscillators stopped, and start nothing when EN returns.
+
+The limits given here (256 idle edges, saturation at 1023) were later replaced by the range
+limits of the note on out-of-range sensors.

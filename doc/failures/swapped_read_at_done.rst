@@ -8,4 +8,7 @@ DONE crossing lands on the edge.
 
 The bench now reads N, M, SWAPPED and ERR 2 us after DONE, from a delayed copy of DONE that
 also stops the run. The 1.0 pF code became 10.24 LSB, and the INL at the typical corner fell
-to about 0.1 LSB. The datasheet must say the same: sample the result after DONE has settled.
+to about 0.1 LSB.
+
+This was later fixed in the logic itself: N, SWAPPED and ERR now settle at least one oscillator
+period before DONE rises, and the bench reads them on the DONE edge.
