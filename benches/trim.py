@@ -1,8 +1,8 @@
-"""Trim procedure on one mismatch sample: periods with Cref at mid-scale, pick the codes, simulate again."""
+"""Trim procedure on one mismatch sample: periods with Cref at mid-scale, pick the codes, then try the neighbour."""
 
 import sys
 
-from grucap_measure import TRIM_STEP, mismatch_pct, trim_pick
+from grucap_measure import TRIM_STEP, mismatch_pct, trim_closest, trim_neighbour, trim_pick, trim_step
 from simulate import deck, run
 
 # TEST_EN runs both oscillators to the test pins; TEST_SWAP rises at 95 us.
@@ -62,15 +62,29 @@ def periods(name, code1, code2):
 
 def main():
     t1, t2 = periods("mid", 8, 8)
+    untrimmed = mismatch_pct(t1, t2)
     print(f"t1_mid_us = {t1 * 1e6:.6g}")
     print(f"t2_mid_us = {t2 * 1e6:.6g}")
-    print(f"mismatch_untrimmed_pct = {mismatch_pct(t1, t2):.6g}")
+    print(f"mismatch_untrimmed_pct = {untrimmed:.6g}")
 
+    # The first pick assumes the nominal step. The real step differs from part to part, so
+    # the codes one LSB further towards the residual are tried as well and the closer pair is kept.
     code1, code2 = trim_pick(t1, t2, TRIM_STEP)
-    t1, t2 = periods("trimmed", code1, code2)
+    t1, t2 = periods("picked", code1, code2)
+    trials = [(code1, code2, t1, t2)]
+    near1, near2 = trim_neighbour(t1, t2, code1, code2)
+    if (near1, near2) != (code1, code2):
+        trials.append((near1, near2, *periods("neighbour", near1, near2)))
+
+    total = (trials[-1][0] - 8) - (trials[-1][1] - 8)
+    if total:
+        step = trim_step(untrimmed, 0, mismatch_pct(*trials[-1][2:]), total)
+        print(f"trim_step_pct = {step * 100:.6g}")
+
+    code1, code2, trimmed = trim_closest(trials)
     print(f"trim1_code = {code1}")
     print(f"trim2_code = {code2}")
-    print(f"mismatch_trimmed_pct = {abs(mismatch_pct(t1, t2)):.6g}")
+    print(f"mismatch_trimmed_pct = {abs(trimmed):.6g}")
 
 
 if __name__ == "__main__":

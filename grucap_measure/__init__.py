@@ -12,7 +12,11 @@ from .measure import (
     mismatch_pct,
     parse_values,
     period,
+    trim_closest,
+    trim_codes,
+    trim_neighbour,
     trim_pick,
+    trim_step,
 )
 
 __all__ = [
@@ -27,5 +31,9 @@ __all__ = [
     "mismatch_pct",
     "parse_values",
     "period",
+    "trim_closest",
+    "trim_codes",
+    "trim_neighbour",
     "trim_pick",
+    "trim_step",
 ]

@@ -131,25 +131,77 @@ def mismatch_pct(t1, t2):
     return 100.0 * (t1 - t2) / ((t1 + t2) / 2)
 
 
+def _check_code(name, code):
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= TRIM_MAX:
+        raise ValueError(f"{name} must be a code from 0 to {TRIM_MAX}, got {code}")
+    return int(code)
+
+
+def trim_codes(total, code1=8, code2=8):
+    """Codes after moving the periods by total LSB from (code1, code2); positive speeds OSC1 up.
+
+    OSC1 takes the odd LSB, and each code is clamped to the range.
+    """
+    if isinstance(total, bool) or int(total) != total:
+        raise ValueError(f"total must be a whole number of LSB, got {total}")
+    code1 = _check_code("code1", code1)
+    code2 = _check_code("code2", code2)
+    total = int(total)
+    sign = 1 if total >= 0 else -1
+    share1 = (abs(total) + 1) // 2
+    share2 = abs(total) // 2
+    new1 = min(max(code1 + sign * share1, 0), TRIM_MAX)
+    new2 = min(max(code2 - sign * share2, 0), TRIM_MAX)
+    return new1, new2
+
+
 def trim_pick(t1, t2, step, code1=8, code2=8):
     """Trim codes (code1, code2) that equalize the periods of OSC1 and OSC2."""
     step = _finite("step", step)
     if step <= 0:
         raise ValueError(f"step must be positive, got {step}")
-    for name, code in (("code1", code1), ("code2", code2)):
-        if int(code) != code or not 0 <= code <= TRIM_MAX:
-            raise ValueError(f"{name} must be a code from 0 to {TRIM_MAX}, got {code}")
+    _check_code("code1", code1)
+    _check_code("code2", code2)
 
     # A slow OSC1 (positive mismatch) needs more current in OSC1 and less in OSC2.
     needed = mismatch_pct(t1, t2) / 100.0 / step
     total = int(math.floor(abs(needed) + 0.5))
-    sign = 1 if needed >= 0 else -1
-    share1 = (total + 1) // 2
-    share2 = total // 2
+    return trim_codes(total if needed >= 0 else -total, code1, code2)
 
-    new1 = min(max(int(code1) + sign * share1, 0), TRIM_MAX)
-    new2 = min(max(int(code2) - sign * share2, 0), TRIM_MAX)
-    return new1, new2
+
+def trim_neighbour(t1, t2, code1, code2, start1=8, start2=8):
+    """The codes one LSB further in the direction that the measured residual asks for."""
+    mismatch = mismatch_pct(t1, t2)
+    for name, code in (("code1", code1), ("code2", code2), ("start1", start1), ("start2", start2)):
+        _check_code(name, code)
+    total = (code1 - start1) - (code2 - start2)
+    return trim_codes(total + (1 if mismatch >= 0 else -1), start1, start2)
+
+
+def trim_closest(trials):
+    """The trial (code1, code2, mismatch_pct) with the smallest residual, from (code1, code2, t1, t2) trials."""
+    best = None
+    for trial in trials:
+        if len(trial) != 4:
+            raise ValueError(f"a trial is (code1, code2, t1, t2), got {trial!r}")
+        code1, code2, t1, t2 = trial
+        _check_code("code1", code1)
+        _check_code("code2", code2)
+        mismatch = mismatch_pct(t1, t2)
+        if best is None or abs(mismatch) < abs(best[2]):
+            best = (int(code1), int(code2), mismatch)
+    if best is None:
+        raise ValueError("no trials to choose from")
+    return best
+
+
+def trim_step(mismatch_a, total_a, mismatch_b, total_b):
+    """Trim step per LSB as a share of the period, from two runs at different codes."""
+    mismatch_a = _finite("mismatch_a", mismatch_a)
+    mismatch_b = _finite("mismatch_b", mismatch_b)
+    if total_a == total_b:
+        raise ValueError("the step needs two runs at different totals")
+    return (mismatch_a - mismatch_b) / 100.0 / (total_b - total_a)
 
 
 def parse_values(text, names):

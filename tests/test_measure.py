@@ -12,7 +12,11 @@ from grucap_measure import (
     mismatch_pct,
     parse_values,
     period,
+    trim_closest,
+    trim_codes,
+    trim_neighbour,
     trim_pick,
+    trim_step,
 )
 
 CAPS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
@@ -213,6 +217,60 @@ def test_trim_clamps_to_range():
 def test_trim_refuses_bad_input(args, kwargs):
     with pytest.raises(ValueError):
         trim_pick(*args, **kwargs)
+
+
+def test_trim_codes_split_and_sign():
+    assert trim_codes(5) == (11, 6)
+    assert trim_codes(-5) == (5, 10)
+    assert trim_codes(0, code1=12, code2=3) == (12, 3)
+    assert trim_codes(20) == (15, 0)
+
+
+@pytest.mark.parametrize("total", [1.5, True, "2"])
+def test_trim_codes_refuses_bad_total(total):
+    with pytest.raises(ValueError):
+        trim_codes(total)
+
+
+def test_trim_neighbour_follows_the_residual():
+    # (11, 6) is 5 LSB; OSC1 still slow asks for 6, OSC1 fast for 4
+    assert trim_neighbour(1.002e-5, 1.0e-5, 11, 6) == (11, 5)
+    assert trim_neighbour(1.0e-5, 1.002e-5, 11, 6) == (10, 6)
+    assert trim_neighbour(1.0e-5, 1.002e-5, 5, 10) == (5, 11)
+
+
+def test_trim_neighbour_refuses_bad_input():
+    with pytest.raises(ValueError):
+        trim_neighbour(1.0e-5, float("nan"), 8, 8)
+    with pytest.raises(ValueError):
+        trim_neighbour(1.0e-5, 1.0e-5, 8, 16)
+
+
+def test_trim_closest_keeps_the_smallest_residual_in_either_order():
+    near = (11, 6, 1.0001e-5, 1.0e-5)
+    far = (12, 6, 1.0e-5, 1.0030e-5)
+    assert trim_closest([near, far])[:2] == (11, 6)
+    assert trim_closest([far, near])[:2] == (11, 6)
+    assert trim_closest([near, far])[2] == pytest.approx(0.0099995, abs=1e-6)
+
+
+def test_trim_closest_refuses_bad_input():
+    with pytest.raises(ValueError):
+        trim_closest([])
+    with pytest.raises(ValueError):
+        trim_closest([(8, 8, 1.0e-5)])
+    with pytest.raises(ValueError):
+        trim_closest([(8, 8, 1.0e-5, -1.0e-5)])
+
+
+def test_trim_step_from_two_runs():
+    # 2.0 % at code difference 0 and 0.3 % at 4 LSB: 0.425 % per LSB, in either order
+    assert trim_step(2.0, 0, 0.3, 4) == pytest.approx(0.00425, abs=1e-9)
+    assert trim_step(0.3, 4, 2.0, 0) == pytest.approx(0.00425, abs=1e-9)
+    with pytest.raises(ValueError):
+        trim_step(2.0, 3, 0.3, 3)
+    with pytest.raises(ValueError):
+        trim_step(float("inf"), 0, 0.3, 4)
 
 
 # parse_values
