@@ -40,30 +40,35 @@ meas dc vtrip when v(xoscd.tx)=$half rise=1
 set vtrip = $&vtrip
 echo "vtrip_v = $vtrip"
 
-* The peak of T before each reset edge must sit at the trip level. A failed measure keeps its
-* old value, so every edge time must also be later than the one before.
+* T must sit at the static trip level whenever the detector output TX rises. A failed measure
+* keeps its old value, so every edge time must also be later than the one before.
 foreach limit 200n 50n
-  save t xosc.rst
+  save t xosc.tx
   tran 5n 130u 0 $limit
   let edges = 0
   let worst = 0
   let previous = 0
+  let first = 0
   let k = 1
   repeat 16
-    meas tran edge when v(xosc.rst)=$half rise=$&k
+    meas tran edge when v(xosc.tx)=$half rise=$&k
     if edge > previous
-      let start = edge - 300n
-      meas tran peak max v(t) from=$&start to=$&edge
+      meas tran peak find v(t) at=$&edge
       let deviation = abs(peak / $vtrip - 1) * 100
       if deviation > worst
         let worst = deviation
+      end
+      if edges eq 0
+        let first = edge
       end
       let edges = edges + 1
       let previous = edge
     end
     let k = k + 1
   end
+  let period_us = (previous - first) / (edges - 1) * 1e6
   echo "edges_$limit = $&edges"
+  echo "period_us_$limit = $&period_us"
   echo "trip_dev_pct_$limit = $&worst"
   destroy all
 end

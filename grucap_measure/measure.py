@@ -16,8 +16,8 @@ CAP_AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 CPAD_NOMINAL = 252.1e-15
 
 # trim step per LSB as a share of the charge current, from the oscillator block bench at typical
-# (schematic); it is 0.416 to 0.431 % over the corners
-TRIM_STEP = 0.0043
+# (osc_block, schematic); it is 0.420 to 0.439 % over the corners
+TRIM_STEP = 0.00437
 
 _VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
 

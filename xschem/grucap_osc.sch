@@ -234,10 +234,10 @@ C {lab_pin.sym} 6620 -170 0 0 {name=l138 lab=CD}
 C {lab_pin.sym} 6620 -110 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 6620 -140 0 0 {name=l140 lab=VSS}
 T {MNM: twice the diode, empties CD} 6630 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 6900 -400 0 0 {name=CD model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6900 -400 0 0 {name=CD model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 6900 -430 0 0 {name=l141 lab=CD}
 C {lab_pin.sym} 6900 -370 0 0 {name=l142 lab=VSS}
-T {CD: timer cap, about 19 fF of MIM, sized so that 6.8 pF is just empty at slow} 6930 -470 0 0 0.15 0.15 {}
+T {CD: timer cap, about 15 fF of MIM: 6.8 pF is just empty at fast, where the pulse is shortest} 6930 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 6900 -140 0 0 {name=CCD model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 6900 -170 0 0 {name=l143 lab=CD}
 C {lab_pin.sym} 6900 -110 0 0 {name=l144 lab=VSS}
