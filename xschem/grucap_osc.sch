@@ -127,13 +127,13 @@ C {lab_pin.sym} 3300 -430 0 0 {name=l69 lab=VR}
 C {lab_pin.sym} 3300 -370 0 0 {name=l70 lab=VSS}
 T {CVB: four parts of the MIM divider} 3330 -470 0 0 0.15 0.15 {}
 T {trip detector} 3900 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -400 0 0 {name=MN1 l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -400 0 0 {name=MN1 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 -400 0 0 {name=l71 lab=T}
 C {lab_pin.sym} 3920 -430 0 0 {name=l72 lab=A}
 C {lab_pin.sym} 3920 -370 0 0 {name=l73 lab=TS}
 C {lab_pin.sym} 3920 -400 0 0 {name=l74 lab=VSS}
-T {MN1: input, area for matching against the gate load on T} 3930 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -140 0 0 {name=MN2 l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1: input, 3 um2: matching against the gate load on T} 3930 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -140 0 0 {name=MN2 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 -140 0 0 {name=l75 lab=VR}
 C {lab_pin.sym} 3920 -170 0 0 {name=l76 lab=B}
 C {lab_pin.sym} 3920 -110 0 0 {name=l77 lab=TS}
@@ -145,54 +145,54 @@ C {lab_pin.sym} 4220 -430 0 0 {name=l80 lab=TS}
 C {lab_pin.sym} 4220 -370 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 4220 -400 0 0 {name=l82 lab=VSS}
 T {MTL: 24 NB units, about 460 nA: the trip delay stays under 1% of the Cref period} 4230 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -140 0 0 {name=MP3 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -140 0 0 {name=MP3 l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 -140 0 0 {name=l83 lab=A}
 C {lab_pin.sym} 4220 -170 0 0 {name=l84 lab=VDDA}
 C {lab_pin.sym} 4220 -110 0 0 {name=l85 lab=A}
 C {lab_pin.sym} 4220 -140 0 0 {name=l86 lab=VDDA}
-T {MP3: load diode, short for a light A node} 4230 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=MP4 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP3: load diode, long and narrow: low gm against the pair for matching, light A node} 4230 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=MP4 l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4480 -400 0 0 {name=l87 lab=B}
 C {lab_pin.sym} 4520 -430 0 0 {name=l88 lab=VDDA}
 C {lab_pin.sym} 4520 -370 0 0 {name=l89 lab=B}
 C {lab_pin.sym} 4520 -400 0 0 {name=l90 lab=VDDA}
-T {MP4: load diode} 4530 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -140 0 0 {name=MP5 l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP4: load diode, copy of MP3} 4530 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -140 0 0 {name=MP5 l=1.2u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4480 -140 0 0 {name=l91 lab=A}
 C {lab_pin.sym} 4520 -170 0 0 {name=l92 lab=VDDA}
 C {lab_pin.sym} 4520 -110 0 0 {name=l93 lab=B}
 C {lab_pin.sym} 4520 -140 0 0 {name=l94 lab=VDDA}
 T {MP5: cross-coupled at 0.8 of the diode: five times the gain and no hysteresis} 4530 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -400 0 0 {name=MP6 l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -400 0 0 {name=MP6 l=1.2u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -400 0 0 {name=l95 lab=B}
 C {lab_pin.sym} 4820 -430 0 0 {name=l96 lab=VDDA}
 C {lab_pin.sym} 4820 -370 0 0 {name=l97 lab=A}
 C {lab_pin.sym} 4820 -400 0 0 {name=l98 lab=VDDA}
 T {MP6: cross-coupled at 0.8 of the diode: five times the gain and no hysteresis} 4830 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -140 0 0 {name=MP7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -140 0 0 {name=MP7 l=1.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -140 0 0 {name=l99 lab=A}
 C {lab_pin.sym} 4820 -170 0 0 {name=l100 lab=VDDA}
 C {lab_pin.sym} 4820 -110 0 0 {name=l101 lab=TX}
 C {lab_pin.sym} 4820 -140 0 0 {name=l102 lab=VDDA}
-T {MP7: twice the diode, fast rise of TX} 4830 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -400 0 0 {name=MP8 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP7: twice MP3, fast rise of TX} 4830 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -400 0 0 {name=MP8 l=2.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5080 -400 0 0 {name=l103 lab=B}
 C {lab_pin.sym} 5120 -430 0 0 {name=l104 lab=VDDA}
 C {lab_pin.sym} 5120 -370 0 0 {name=l105 lab=C}
 C {lab_pin.sym} 5120 -400 0 0 {name=l106 lab=VDDA}
-T {MP8: quarter copy of the idle side} 5130 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -140 0 0 {name=MN8 l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MP8: quarter of MP4, same W/L scaling through a longer gate} 5130 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -140 0 0 {name=MN8 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5080 -140 0 0 {name=l107 lab=C}
 C {lab_pin.sym} 5120 -170 0 0 {name=l108 lab=C}
 C {lab_pin.sym} 5120 -110 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 5120 -140 0 0 {name=l110 lab=VSS}
-T {MN8: diode} 5130 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -400 0 0 {name=MN7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN8: mirror diode, long for matching} 5130 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -400 0 0 {name=MN7 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5380 -400 0 0 {name=l111 lab=C}
 C {lab_pin.sym} 5420 -430 0 0 {name=l112 lab=TX}
 C {lab_pin.sym} 5420 -370 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 5420 -400 0 0 {name=l114 lab=VSS}
-T {MN7: eight times MN8, so TX turns at the balance of the pair; short for a light TX} 5430 -470 0 0 0.15 0.15 {}
+T {MN7: eight times MN8, so TX turns at the balance of the pair} 5430 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 5400 -140 0 0 {name=CTX model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5400 -170 0 0 {name=l115 lab=TX}
 C {lab_pin.sym} 5400 -110 0 0 {name=l116 lab=VSS}
