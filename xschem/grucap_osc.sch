@@ -139,12 +139,12 @@ C {lab_pin.sym} 3920 -170 0 0 {name=l76 lab=B}
 C {lab_pin.sym} 3920 -110 0 0 {name=l77 lab=TS}
 C {lab_pin.sym} 3920 -140 0 0 {name=l78 lab=VSS}
 T {MN2: copy of MN1 on VR} 3930 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MTL l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MTL l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 -400 0 0 {name=l79 lab=NB}
 C {lab_pin.sym} 4220 -430 0 0 {name=l80 lab=TS}
 C {lab_pin.sym} 4220 -370 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 4220 -400 0 0 {name=l82 lab=VSS}
-T {MTL: 24 NB units, about 460 nA: the trip delay stays under 1% of the Cref period} 4230 -470 0 0 0.15 0.15 {}
+T {MTL: 32 NB units, about 620 nA, for a trip delay near 1% of the Cref period at slow} 4230 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -140 0 0 {name=MP3 l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 -140 0 0 {name=l83 lab=A}
 C {lab_pin.sym} 4220 -170 0 0 {name=l84 lab=VDDA}

@@ -24,5 +24,26 @@ at most half of the part's own step plus the error of a four-period measurement.
 also prints the step that the mid-scale and the last run imply (trim_step_pct).
 
 The trip level of the new detector is VR from a ladder of 8 um2 diodes, compared by a pair.
+We found the largest contributors with a DC study of one oscillator at typical on the
+schematic: the kit's mismatch models with mm_ok=0 on every device outside one group, 25 seeds
+(1 to 25), reading the static trip level and the charge current at T = 0.2 V. The period
+spread is that of VT / I, and the spread between two oscillators is the square root of 2 times
+larger. The first sizes of the detector had minimum-area loads for speed:
 
-MISMATCH_TABLE
+==========================================  ==================  =====================
+Group with mismatch                         sigma of VT or I    sigma between the two
+==========================================  ==================  =====================
+Pair MN1, MN2 (1.5u/1.5u)                   0.63% (VT)
+Loads MP3 to MP6 (0.5u/0.25u)               1.11% (VT)
+Output mirrors MP7, MP8, MN7, MN8           0.48% (VT)
+Charger MC (28u/10u) and trim leg           0.42% (I)
+Every device, first sizes                   1.29% (VT)          2.11%
+Every device, final sizes                   0.80% (VT)          1.45%
+==========================================  ==================  =====================
+
+The final sizes make the loads long and narrow (0.3u/1.2u), which lowers their gm against the
+pair as well as their offset, lengthen the output mirrors and widen the pair to 2u/1.5u. Each
+step costs detector delay through the capacitance on A, B and TX, so we stopped where the
+delay at the slow corner came close to 1% of the period.
+
+MC_TABLE
