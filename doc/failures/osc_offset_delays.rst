@@ -24,8 +24,8 @@ Fix
 - The trip level is VR, 3/7 of VDDA from a ladder of seven equal PMOS diodes, each in its own
   well, with a 3 : 4 MIM divider that makes VR follow supply steps at once. A ratio of VDDA
   keeps the 7 pF period at ss, 1.32 V and 0 C well inside 70 us.
-- The detector is a pair on a 460 nA tail with cross-coupled loads, followed by a mirror
-  output stage. Its delay is under 1% of the 2 pF period at every corner.
+- The detector is a pair on a 620 nA tail with cross-coupled loads, followed by a mirror
+  output stage.
 - The pulse is CD (about 15 fF of MIM) filled at the trip and emptied by a mirror of PB units
   down to an inverter near VDDA/2. Both the span and the trip level are fractions of VDDA and
   the sink follows the charger, so the pulse term follows the MIM. It is sized so that the
@@ -34,8 +34,9 @@ Fix
 - The charger drives T through a cascode (MCC, two fingers around one drain), which also keeps
   the T steps off PB.
 
-The tail costs current. One oscillator draws about 0.84 uA at typical, and the analog macro
-stays under the 2.5 uA of the power budget.
+The tail costs current. One oscillator with its trim leg draws 0.96 uA at typical (osc_block,
+typ, schematic), so with the 0.24 uA of the bias the analog macro takes about 2.2 uA, under
+the 2.5 uA of the power budget.
 
 Results
 -------
