@@ -12,7 +12,11 @@ from .measure import (
     mismatch_pct,
     parse_values,
     period,
+    trim_closest,
+    trim_codes,
+    trim_neighbour,
     trim_pick,
+    trim_step,
 )
 from .trips import check_trips, read_wrdata, rising_edges
 
@@ -28,7 +32,11 @@ __all__ = [
     "mismatch_pct",
     "parse_values",
     "period",
+    "trim_closest",
+    "trim_codes",
+    "trim_neighbour",
     "trim_pick",
+    "trim_step",
     "check_trips",
     "read_wrdata",
     "rising_edges",
