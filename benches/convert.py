@@ -4,7 +4,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, code_lsb, cref_corner, endpoint_inl, err_lsb
+from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, cref_corner, endpoint_inl, err_lsb, reading
 from simulate import ROOT, deck, run
 
 SENSORS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
@@ -24,12 +24,11 @@ def main():
 
     codes = []
     for number, (cx, values) in enumerate(zip(SENSORS, results), 1):
-        n, m, swapped = round(values["n"]), round(values["m"]), values["swapped"] > 0.5
         for name in ("n", "m", "swapped", "err", "tconv_us", "pa_uw"):
             print(f"{name}_{number} = {values[name]:.6g}")
         if values["err"] > 0.5:
             raise SystemExit(f"the conversion at {cx * 1e12:g} pF ended with ERR")
-        codes.append(code_lsb(n, m, swapped))
+        codes.append(reading(values["n"], values["m"], values["swapped"], cref).code)
         print(f"code_{number} = {codes[-1]:.6g}")
 
     print(f"idle_en_na = {results[2]['idle_en_na']:.6g}")

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from grucap_measure import CAP_AREA_FACTOR, code_lsb, cref_corner
+from grucap_measure import CAP_AREA_FACTOR, cref_corner, reading
 from simulate import ROOT, deck, run
 
 
@@ -13,17 +13,24 @@ def main():
     names = ["n", "m", "swapped", "err", "tconv_us"]
     values = run("one", deck(f"grucap one conversion at {cx}", (ROOT / "benches/conversion.sp").read_text(), params), names)
 
-    n, m, swapped = round(values["n"]), round(values["m"]), values["swapped"] > 0.5
-    cref = cref_corner(area_factor=CAP_AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")])
-    code = code_lsb(n, m, swapped)
-    print(f"N = {n}")
-    print(f"M = {m}")
-    print(f"SWAPPED = {int(swapped)}")
-    print(f"DONE = 1")
+    cap = os.environ.get("SIGNOFF_CAP", "typ")
+    cref = cref_corner(area_factor=CAP_AREA_FACTOR[cap])
+    result = reading(values["n"], values["m"], values["swapped"], cref)
+    print(f"N = {result.n}")
+    print(f"M = {result.m}")
+    print(f"SWAPPED = {int(result.swapped)}")
+    print("DONE = 1")
     print(f"ERR = {int(values['err'] > 0.5)}")
     print(f"tconv_us = {values['tconv_us']:.6g}")
-    print(f"code_lsb = {code:.6g}")
-    print(f"cx_pad_pf = {code * cref / m * 1e12:.6g}")
+    print(f"code_lsb = {result.code:.6g}")
+    print(f"ratio = {result.ratio:.6g}")
+    print(f"cref_pf = {cref * 1e12:.6g}")
+    print(f"cx_pad_uncal_pf = {result.cx_pad * 1e12:.6g}")
+
+    kind = "M/N, swapped" if result.swapped else "N/M, direct"
+    print(f"The code is M (Cx + Cpad + C0) / (Cref + C0) in LSB of Cref/M, so ratio is {kind}.")
+    print(f"cx_pad_uncal_pf is Cref ({cap} cap corner) times the ratio, an estimate of Cx + Cpad "
+          "that still carries the gain and offset error of the oscillators' offset C0.")
 
 
 if __name__ == "__main__":

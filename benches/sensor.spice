@@ -11,3 +11,13 @@ xesdp VDDA CX VSS diodevdd_2kv m=1
 xesdn VDDA CX VSS diodevss_2kv m=1
 xpad CX VSS cparasitic c=0.2p
 .ends sensor
+
+* the same sensor shorted to VSS behind its series resistance
+.subckt sensor_shorted CX VDDA VSS
+rsense CX VSS 1k
+
+* pad
+xesdp VDDA CX VSS diodevdd_2kv m=1
+xesdn VDDA CX VSS diodevss_2kv m=1
+xpad CX VSS cparasitic c=0.2p
+.ends sensor_shorted

@@ -13,14 +13,14 @@ grucap_bias start-up from a supply ramp and from EN toggling, with one oscillato
 .csparam ramp={ramp}
 .csparam ten={ten}
 
-* reference copy, started in the working state, with the same loads as the timed copies
+* reference copy, started near the working state, with the same loads as the timed copies
 vref vdd_r 0 {vdd}
 xbr vdd_r 0 vdd_r pb_r nb_r grucap_bias
 xor vdd_r 0 pb_r nb_r 0 t_r out_r grucap_osc
 xtr vdd_r 0 pb_r 0 vdd_r 0 0 0 t_r grucap_trim
 xpr ipr_r pb_r vdd_r vdd_r sg13_lv_pmos w=24u l=10u ng=24 m=1
 vpr_r ipr_r 0 0
-.nodeset v(pb_r)={vdd-0.3} v(nb_r)=0.15
+.ic v(pb_r)={vdd-0.3} v(nb_r)=0.15
 
 * supply ramp from 0 V, EN tied to VDDA
 vsup vsup_s 0 pwl(0 0 {ramp} {vdd})
@@ -47,19 +47,29 @@ vpr_e ipr_e 0 0
 
 .control
 set num_threads=1
-save vpr_r#branch
-op
-let iref = vpr_r#branch
-let iref_na = iref * 1e9
-echo "iref_na = $&iref_na"
 
-* the copy that is not being timed sits at 0 V supply, so it costs little
-save vdd_a vpr_a#branch
+* The copy that is not being timed sits at 0 V supply, so it costs little.
+save vdd_a vpr_a#branch vpr_r#branch
 alter vsupe 0
 let tstop = ramp + 160u
 tran 10n $&tstop uic
+
+* reference: the last 50 us of the reference copy, which must be flat to 0.1 %
+let tflat = tstop - 50u
+meas tran iref avg vpr_r#branch from=$&tflat to=$&tstop
+meas tran iref_max max vpr_r#branch from=$&tflat to=$&tstop
+meas tran iref_min min vpr_r#branch from=$&tflat to=$&tstop
+let iref_na = iref * 1e9
+let iref_drift_pct = 100 * (iref_max - iref_min) / iref
+echo "iref_na = $&iref_na"
+echo "iref_drift_pct = $&iref_drift_pct"
+let ref_bad = (iref_drift_pct ge 0.1) or (iref_na lt 10)
+if ref_bad
+  echo "Error: the reference copy is not settled, so no start-up time is given"
+end
+
 let ia = vpr_a#branch
-let bad_a = abs(ia / op1.iref - 1) gt 0.02
+let bad_a = abs(ia / iref - 1) gt 0.02
 let tbad_a = vecmax(time * bad_a)
 let last_a = length(time) - 1
 let end_bad_a = bad_a[last_a]
@@ -73,7 +83,7 @@ tran 10n 100u uic
 
 * settling: last sample outside the 2 % band, counted from VDDA at 90 % or from the last EN edge
 let ie = vpr_e#branch
-let bad_e = abs(ie / op1.iref - 1) gt 0.02
+let bad_e = abs(ie / tran1.iref - 1) gt 0.02
 let tbad_e = vecmax(time * bad_e)
 let ten_last = ten + 35u
 let ts_a = tran1.tbad_a - tran1.t90

@@ -4,6 +4,7 @@ from .measure import (
     CAP_AREA_FACTOR,
     CPAD_NOMINAL,
     TRIM_STEP,
+    Reading,
     code_lsb,
     cref_corner,
     endpoint_inl,
@@ -12,6 +13,7 @@ from .measure import (
     mismatch_pct,
     parse_values,
     period,
+    reading,
     trim_pick,
 )
 
@@ -19,6 +21,7 @@ __all__ = [
     "CAP_AREA_FACTOR",
     "CPAD_NOMINAL",
     "TRIM_STEP",
+    "Reading",
     "code_lsb",
     "cref_corner",
     "endpoint_inl",
@@ -27,5 +30,6 @@ __all__ = [
     "mismatch_pct",
     "parse_values",
     "period",
+    "reading",
     "trim_pick",
 ]

@@ -2,6 +2,7 @@
 
 import math
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -57,6 +58,42 @@ def code_lsb(n, m, swapped):
     if n <= 0:
         raise ValueError("a swapped conversion needs n > 0")
     return m * m / n
+
+
+class Reading(NamedTuple):
+    n: int
+    m: int
+    swapped: bool
+    code: float
+    ratio: float
+    cx_pad: float
+
+
+def _whole(name, value):
+    value = _finite(name, value)
+    if abs(value - round(value)) > 0.1:
+        raise ValueError(f"{name} is not a whole count: {value}")
+    return round(value)
+
+
+def reading(n, m, swapped, cref):
+    """The result pins as a code in LSB, the ratio N/M (M/N swapped) and Cref times that ratio.
+
+    The code is M (Cx + Cpad + C0) / (Cref + C0), so Cref times the ratio still carries the
+    gain and offset error of the oscillators' offset C0.
+    """
+    n = _whole("n", n)
+    m = _whole("m", m)
+    level = _finite("swapped", swapped)
+    if min(abs(level), abs(level - 1)) > 0.1:
+        raise ValueError(f"swapped is neither low nor high: {level}")
+    cref = _finite("cref", cref)
+    if cref <= 0:
+        raise ValueError(f"cref must be positive, got {cref}")
+
+    code = code_lsb(n, m, level > 0.5)
+    ratio = code / m
+    return Reading(n, m, level > 0.5, code, ratio, cref * ratio)
 
 
 def endpoint_inl(caps, codes):

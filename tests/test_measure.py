@@ -12,6 +12,7 @@ from grucap_measure import (
     mismatch_pct,
     parse_values,
     period,
+    reading,
     trim_pick,
 )
 
@@ -41,6 +42,45 @@ def test_code_swapped_refuses_no_count(n):
 def test_code_refuses_garbled_input(n, m):
     with pytest.raises(ValueError):
         code_lsb(n, m, False)
+
+
+# reading
+
+def test_reading_direct():
+    result = reading(37.0, 16.0, 0.0, 2.0e-12)
+    assert (result.n, result.m, result.swapped) == (37, 16, False)
+    assert result.code == pytest.approx(37, abs=1e-12)
+    assert result.ratio == pytest.approx(2.3125, abs=1e-12)
+    assert result.cx_pad == pytest.approx(4.625e-12, rel=1e-12, abs=0)
+
+
+def test_reading_swapped_inverts_the_ratio():
+    result = reading(25.0, 16.0, 1.0, 2.0e-12)
+    assert result.swapped
+    assert result.code == pytest.approx(10.24, abs=1e-12)
+    assert result.ratio == pytest.approx(0.64, abs=1e-12)
+    assert result.cx_pad == pytest.approx(1.28e-12, rel=1e-12, abs=0)
+
+
+def test_reading_takes_levels_near_the_rails():
+    assert reading(24.98, 16.02, 0.97, 2.0e-12) == reading(25, 16, 1, 2.0e-12)
+
+
+@pytest.mark.parametrize("n, m, swapped, cref", [
+    (36.5, 16, 0, 2e-12),
+    (37, 15.6, 0, 2e-12),
+    (37, 16, 0.5, 2e-12),
+    (37, 16, 2, 2e-12),
+    (None, 16, 0, 2e-12),
+    ("37", 16, "high", 2e-12),
+    (float("nan"), 16, 0, 2e-12),
+    (37, 16, 0, 0),
+    (37, 16, 0, -2e-12),
+    (0, 16, 1, 2e-12),
+])
+def test_reading_refuses_garbled_input(n, m, swapped, cref):
+    with pytest.raises(ValueError):
+        reading(n, m, swapped, cref)
 
 
 # endpoint_inl

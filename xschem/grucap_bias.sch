@@ -7,7 +7,7 @@ E {}
 T {Beta multiplier in weak inversion: Iref = n UT ln(8) / R1, about 100 nA typical.} -400 -640 0 0 0.3 0.3 {}
 T {Unit PMOS at PB: W=1u L=10u, source at VDDA, carries Iref/24 (about 4.2 nA typical).} -400 -600 0 0 0.3 0.3 {}
 T {Unit NMOS at NB: W=1u L=4u, source at VSS, carries Iref/8 (about 12.5 nA typical).} -400 -560 0 0 0.3 0.3 {}
-T {EN low clamps PB to VDDA and NB to VSS, so only leakage is left. EN high releases the clamps and the start-up pulls PB down until NB pulls X low.} -400 -520 0 0 0.3 0.3 {}
+T {EN low clamps PB to VDDA and NB to VSS and opens MRS under M2, so only leakage is left. EN high releases the clamps and the start-up pulls PB down until NB pulls X low.} -400 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -400 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
@@ -46,7 +46,7 @@ T {M1: 8 NMOS units, W/L=2 keeps 100 nA in weak inversion} 330 -150 0 0 0.15 0.1
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=M2 l=4u w=64u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -200 0 0 {name=l21 lab=NB}
 C {lab_pin.sym} 520 -230 0 0 {name=l22 lab=PB}
-C {lab_pin.sym} 520 -170 0 0 {name=l23 lab=RS}
+C {lab_pin.sym} 520 -170 0 0 {name=l23 lab=RM}
 C {lab_pin.sym} 520 -200 0 0 {name=l24 lab=VSS}
 T {M2: 64 NMOS units, K=8 against M1 gives 70 mV across R1} 530 -130 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 700 -200 0 0 {name=R1 w=0.5e-6 l=228e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -201,3 +201,9 @@ C {sg13g2_pr/cap_cpara.sym} 2810 -250 0 0 {name=CU12 model=cparasitic C=5f spice
 C {lab_pin.sym} 2810 -280 0 0 {name=lcu12a lab=X}
 C {lab_pin.sym} 2810 -220 0 0 {name=lcu12b lab=VSS}
 T {CU1 to CU12: wire loads of the pull-up chain; without them ngspice stalls at oscillator trips} 1100 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -400 0 0 {name=l99 lab=EN}
+C {lab_pin.sym} 720 -430 0 0 {name=l100 lab=RM}
+C {lab_pin.sym} 720 -370 0 0 {name=l101 lab=RS}
+C {lab_pin.sym} 720 -400 0 0 {name=l102 lab=VSS}
+T {MRS: opens the M2 path with EN low, where M2 leaks about 9 nA at typical with the full supply across it; under 2 kOhm on, small against R1} 730 -460 0 0 0.15 0.15 {}
