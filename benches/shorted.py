@@ -15,20 +15,26 @@ SENSOR = "xsensor cx vdda 0 sensor cx={cx}"
 EDGE_LIMIT = 1152
 BITS = 11
 
-COUNTER = f"""
-* OSC2 edge counter, a ripple of toggle flip-flops outside the IP
-aosc2 [xip.osc2] [osc2_d] edge_in
-aone one high
-azero zero low
-{chr(10).join(f"acount{k} one {'osc2_d' if k == 0 else f'qn{k - 1}'} zero zero q{k} qn{k} toggle" for k in range(BITS))}
-abits [{' '.join(f'q{k}' for k in range(BITS))}] [{' '.join(f'e{k}' for k in range(BITS))}] bit_out
-bedges edges 0 v={'+'.join(f'{2 ** k}*v(e{k})' for k in range(BITS))}
-.model edge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n
-.model toggle d_tff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n
-.model high d_pullup
-.model low d_pulldown
-.model bit_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-"""
+
+def counter():
+    """An OSC2 edge counter outside the IP: a ripple of toggle flip-flops and the count as a voltage."""
+    lines = ["* OSC2 edge counter", "aosc2 [xip.osc2] [osc2_d] edge_in", "aone one high", "azero zero low"]
+    clock = "osc2_d"
+    for bit in range(BITS):
+        lines.append(f"acount{bit} one {clock} zero zero q{bit} qn{bit} toggle")
+        clock = f"qn{bit}"
+    bits = range(BITS)
+    lines.append(f"abits [{' '.join(f'q{bit}' for bit in bits)}] [{' '.join(f'e{bit}' for bit in bits)}] bit_out")
+    lines.append("bedges edges 0 v=" + "+".join(f"{2 ** bit}*v(e{bit})" for bit in bits))
+    lines += [
+        ".model edge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
+        ".model toggle d_tff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n",
+        ".model high d_pullup",
+        ".model low d_pulldown",
+        ".model bit_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n",
+    ]
+    return "\n" + "\n".join(lines) + "\n"
+
 
 CONTROL = f"""
 .control
@@ -65,7 +71,7 @@ def main():
     params = {"mode": 0, "tstart": "20u", "tabort": "45u"}
 
     began = time.monotonic()
-    text = deck("grucap fast conversion with the sensor shorted", circuit + COUNTER + CONTROL, params)
+    text = deck("grucap fast conversion with the sensor shorted", circuit + counter() + CONTROL, params)
     values = run("shorted", text, ["done", "tend_us", "osc2_edges"])
     print(f"run_s = {time.monotonic() - began:.0f}")
     print(f"tend_us = {values['tend_us']:.6g}")
