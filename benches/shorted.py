@@ -49,10 +49,10 @@ let tend_us = time[last] * 1e6
 let osc2_edges = v(edges)[last]
 echo "tend_us = $&tend_us"
 echo "osc2_edges = $&osc2_edges"
-let done = vecmax(v(done)) gt 0.5
-echo "done = $&done"
-if done
-  meas tran tbegin when v(start)=0.4 rise=2
+let finished = vecmax(v(done)) gt 0.5
+echo "done = $&finished"
+if finished
+  meas tran tbegin when v(start)=0.4 fall=2
   meas tran tdone when v(done)=0.5 rise=1
   meas tran tread when v(done_late)=0.9 rise=1
   meas tran err find v(err) at=$&tread

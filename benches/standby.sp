@@ -4,7 +4,7 @@ grucap standby current: the analog macro on the sensor model, EN high with no co
 
 .param vdd=1.2
 .param toff=100u
-.param tstop=1.1m
+.param tstop=3.1m
 .csparam toff={toff}
 .csparam tstop={tstop}
 

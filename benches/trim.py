@@ -8,8 +8,8 @@ from simulate import deck, run
 # TEST_EN runs both oscillators to the test pins; TEST_SWAP rises at 95 us.
 # Direct state: OSC2 carries Cref. Swapped state: OSC1 carries Cref.
 BODY = """
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd})
 ven en_s 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_s en 1k
 vrst rst_s 0 pwl(0 0 5u 0 5.01u {vdd})
@@ -38,8 +38,9 @@ ctp2 tp2 0 5p
 
 .control
 set num_threads=1
-save v(tp1) v(tp2)
+save v(tp1) v(tp2) v(xip.xmacro.xcore.t1) v(xip.xmacro.xcore.t2) v(xip.osc1) v(xip.osc2)
 tran 20n 185u 0 200n uic
+wrdata {trips} v(xip.xmacro.xcore.t1) v(xip.osc1) v(xip.xmacro.xcore.t2) v(xip.osc2)
 .endc
 """
 
@@ -56,7 +57,7 @@ def code_lines(code1, code2):
 def periods(name, code1, code2):
     """Both Cref-loaded periods at the given codes, over four cycles each."""
     text = deck("grucap trim: Cref-loaded periods through TEST_EN and TEST_SWAP", BODY.replace("CODES", code_lines(code1, code2)), {})
-    values = run(name, text, ["t1_first", "t1_last", "t2_first", "t2_last"])
+    values = run(name, text, ["t1_first", "t1_last", "t2_first", "t2_last"], released=20e-6)
     return (values["t1_last"] - values["t1_first"]) / 4, (values["t2_last"] - values["t2_first"]) / 4
 
 
