@@ -38,7 +38,7 @@ corners: netlist rtl
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist
-	signoff sim benches/crossings.toml osc_block startup swap_ron -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml osc_block osc_trip startup swap_ron -j $(JOBS) --out build/crossings
 
 # oscillator mismatch and trim over fixed seeds
 mc: netlist rtl

@@ -69,7 +69,7 @@ set vtrip = $&vtrip_v
 
 * reference load
 save out t pad xosc.rst vosc#branch vbias#branch vtm#branch vt8#branch vt9#branch
-tran 5n 90u 0 50n
+tran 5n 130u 0 50n
 let vtrip_v = $vtrip
 meas tran itm avg vtm#branch from=5u to=9u
 meas tran it8 avg vt8#branch from=5u to=9u
@@ -78,7 +78,10 @@ meas tran ibias avg vbias#branch from=5u to=9u
 meas tran r2 when v(out)=$half rise=2
 meas tran r6 when v(out)=$half rise=6
 meas tran f2 when v(out)=$half fall=2
-meas tran x2 when v(t)=$&vtrip_v rise=2
+* the detector's kickback can take T back below the level once it has crossed, so each
+* crossing is the first one after the pulse before
+meas tran f1 when v(out)=$half fall=1
+meas tran x2 when v(t)=$&vtrip_v rise=1 td=$&f1
 meas tran s2 when v(xosc.rst)=$half rise=2
 meas tran rest2 find v(pad) at=f2
 meas tran iosc avg vosc#branch from=r2 to=r6
@@ -109,12 +112,13 @@ set keep_icharge = $&icharge_na
 alter cpad 0.2p
 alter cx 6.8p
 save out t sens xosc.rst
-tran 5n 240u 0 50n
+tran 5n 300u 0 50n
 let vtrip_v = $vtrip
 meas tran q2 when v(out)=$half rise=2
 meas tran q4 when v(out)=$half rise=4
 meas tran g2 when v(out)=$half fall=2
-meas tran y2 when v(t)=$&vtrip_v rise=2
+meas tran g1 when v(out)=$half fall=1
+meas tran y2 when v(t)=$&vtrip_v rise=1 td=$&g1
 meas tran z2 when v(xosc.rst)=$half rise=2
 meas tran rest7 find v(sens) at=g2
 let period_7p_us = (q4 - q2) / 2 * 1e6

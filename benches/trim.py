@@ -2,10 +2,11 @@
 
 import sys
 
-from grucap_measure import TRIM_STEP, mismatch_pct, trim_closest, trim_neighbour, trim_pick, trim_step
+from grucap_measure import (TRIM_STEP, mismatch_pct, trim_closest, trim_neighbour, trim_pick, trim_step,
+                            trim_within_half_step)
 from simulate import deck, run
 
-# TEST_EN runs both oscillators to the test pins; TEST_SWAP rises at 95 us.
+# TEST_EN runs both oscillators to the test pins from 20 us, and TEST_SWAP rises at TSWAP.
 # Direct state: OSC2 carries Cref. Swapped state: OSC1 carries Cref.
 BODY = """
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -16,7 +17,7 @@ vrst rst_s 0 pwl(0 0 5u 0 5.01u {vdd})
 rrst rst_s rst_n 1k
 vtest test_s 0 pwl(0 0 20u 0 20.01u {vdd})
 rtest test_s test_en 1k
-vswap swap_s 0 pwl(0 0 95u 0 95.01u {vdd})
+vswap swap_s 0 pwl(0 0 TSWAP 0 'TSWAP+10n' {vdd})
 rswap swap_s test_swap 1k
 rstart start 0 10k
 rmode mode 0 10k
@@ -33,13 +34,13 @@ ctp2 tp2 0 5p
 
 .meas tran t2_first when v(tp2)='vdd/2' rise=1
 .meas tran t2_last when v(tp2)='vdd/2' rise=5
-.meas tran t1_first when v(tp1)='vdd/2' rise=2 td=95u
-.meas tran t1_last when v(tp1)='vdd/2' rise=6 td=95u
+.meas tran t1_first when v(tp1)='vdd/2' rise=2 td=TSWAP
+.meas tran t1_last when v(tp1)='vdd/2' rise=6 td=TSWAP
 
 .control
 set num_threads=1
 save v(tp1) v(tp2) v(xip.xmacro.xcore.t1) v(xip.xmacro.xcore.t2) v(xip.osc1) v(xip.osc2)
-tran 20n 185u 0 200n uic
+tran 20n TSTOP 0 200n uic
 wrdata {trips} v(xip.xmacro.xcore.t1) v(xip.osc1) v(xip.xmacro.xcore.t2) v(xip.osc2)
 .endc
 """
@@ -54,9 +55,14 @@ def code_lines(code1, code2):
     return "\n".join(lines)
 
 
-def periods(name, code1, code2):
-    """Both Cref-loaded periods at the given codes, over four cycles each."""
-    text = deck("grucap trim: Cref-loaded periods through TEST_EN and TEST_SWAP", BODY.replace("CODES", code_lines(code1, code2)), {})
+def periods(name, code1, code2, period=None):
+    """Both Cref-loaded periods at the given codes, over four cycles each.
+
+    Without a period from an earlier run the swap and the end leave room for the slow corner.
+    """
+    tswap, tstop = (20e-6 + 5.5 * period, 20e-6 + 12.5 * period) if period else (95e-6, 185e-6)
+    body = BODY.replace("CODES", code_lines(code1, code2)).replace("TSWAP", f"{tswap:.4g}").replace("TSTOP", f"{tstop:.4g}")
+    text = deck("grucap trim: Cref-loaded periods through TEST_EN and TEST_SWAP", body, {})
     values = run(name, text, ["t1_first", "t1_last", "t2_first", "t2_last"], released=20e-6)
     return (values["t1_last"] - values["t1_first"]) / 4, (values["t2_last"] - values["t2_first"]) / 4
 
@@ -69,18 +75,26 @@ def main():
     print(f"mismatch_untrimmed_pct = {untrimmed:.6g}")
 
     # The first pick assumes the nominal step. The real step differs from part to part, so
-    # the codes one LSB further towards the residual are tried as well and the closer pair is kept.
+    # the codes one LSB further towards the residual are tried as well, unless the step measured
+    # on the part shows that the residual is already within half a step.
     code1, code2 = trim_pick(t1, t2, TRIM_STEP)
-    t1, t2 = periods("picked", code1, code2)
+    period = max(t1, t2) * 1.1
+    runs = 1
+    if (code1, code2) != (8, 8):
+        t1, t2 = periods("picked", code1, code2, period)
+        runs += 1
     trials = [(code1, code2, t1, t2)]
+    total = (code1 - 8) - (code2 - 8)
+    step = trim_step(untrimmed, 0, mismatch_pct(t1, t2), total) if total else None
     near1, near2 = trim_neighbour(t1, t2, code1, code2)
-    if (near1, near2) != (code1, code2):
-        trials.append((near1, near2, *periods("neighbour", near1, near2)))
-
-    total = (trials[-1][0] - 8) - (trials[-1][1] - 8)
-    if total:
-        step = trim_step(untrimmed, 0, mismatch_pct(*trials[-1][2:]), total)
+    if (near1, near2) != (code1, code2) and not (step and trim_within_half_step(mismatch_pct(t1, t2), step)):
+        trials.append((near1, near2, *periods("neighbour", near1, near2, period)))
+        runs += 1
+        total = (near1 - 8) - (near2 - 8)
+        step = trim_step(untrimmed, 0, mismatch_pct(*trials[-1][2:]), total) if total else step
+    if step:
         print(f"trim_step_pct = {step * 100:.6g}")
+    print(f"trim_runs = {runs}")
 
     code1, code2, trimmed = trim_closest(trials)
     print(f"trim1_code = {code1}")

@@ -19,6 +19,7 @@ from .measure import (
     trim_neighbour,
     trim_pick,
     trim_step,
+    trim_within_half_step,
 )
 from .trips import check_trips, read_wrdata, rising_edges
 
@@ -41,6 +42,7 @@ __all__ = [
     "trim_neighbour",
     "trim_pick",
     "trim_step",
+    "trim_within_half_step",
     "check_trips",
     "read_wrdata",
     "rising_edges",

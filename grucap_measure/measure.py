@@ -241,6 +241,15 @@ def trim_step(mismatch_a, total_a, mismatch_b, total_b):
     return (mismatch_a - mismatch_b) / 100.0 / (total_b - total_a)
 
 
+def trim_within_half_step(residual_pct, step):
+    """True when a residual is at most half of the measured step, so no neighbouring code is closer."""
+    residual_pct = _finite("residual_pct", residual_pct)
+    step = _finite("step", step)
+    if step == 0:
+        raise ValueError("the step is zero")
+    return abs(residual_pct) / 100.0 <= abs(step) / 2
+
+
 def parse_values(text, names):
     """Values of the wanted 'name = number' lines of an ngspice log, the last one of each name."""
     found = {}

@@ -18,6 +18,7 @@ from grucap_measure import (
     trim_neighbour,
     trim_pick,
     trim_step,
+    trim_within_half_step,
 )
 
 CAPS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
@@ -345,3 +346,18 @@ def test_parse_takes_the_last_value():
 def test_parse_refuses_missing_or_garbled(text):
     with pytest.raises(ValueError):
         parse_values(text, ["gain"])
+
+
+def test_trim_within_half_step():
+    assert trim_within_half_step(0.2, 0.0044)
+    assert trim_within_half_step(-0.2, 0.0044)
+    assert not trim_within_half_step(0.25, 0.0044)
+    assert not trim_within_half_step(-0.25, -0.0044)
+    assert trim_within_half_step(0.21, 0.0044)
+
+
+def test_trim_within_half_step_refuses_bad_input():
+    with pytest.raises(ValueError):
+        trim_within_half_step(0.1, 0)
+    with pytest.raises(ValueError):
+        trim_within_half_step("abc", 0.0044)

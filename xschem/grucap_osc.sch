@@ -142,7 +142,7 @@ T {MN2: copy of MN1 on VR} 3930 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MTL l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 -400 0 0 {name=l79 lab=NB}
 C {lab_pin.sym} 4220 -430 0 0 {name=l80 lab=TS}
-C {lab_pin.sym} 4220 -370 0 0 {name=l81 lab=TT}
+C {lab_pin.sym} 4220 -370 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 4220 -400 0 0 {name=l82 lab=VSS}
 T {MTL: 32 NB units, about 620 nA, for a trip delay near 1% of the Cref period at slow} 4230 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -140 0 0 {name=MP3 l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -339,15 +339,3 @@ C {lab_pin.sym} 2120 -730 0 0 {name=l206 lab=VDDA}
 C {lab_pin.sym} 2120 -670 0 0 {name=l207 lab=VL}
 C {lab_pin.sym} 2120 -700 0 0 {name=l208 lab=VDDA}
 T {MVS: ladder off with the bias, drops about 1 mV on the ladder's tens of nA} 2130 -770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -700 0 0 {name=MTS l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4180 -700 0 0 {name=l209 lab=EN}
-C {lab_pin.sym} 4220 -730 0 0 {name=l210 lab=TT}
-C {lab_pin.sym} 4220 -670 0 0 {name=l211 lab=VSS}
-C {lab_pin.sym} 4220 -700 0 0 {name=l212 lab=VSS}
-T {MTS: tail off between conversions and in standby, under 1 mV at the tail current} 4230 -770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -700 0 0 {name=MTX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5380 -700 0 0 {name=l213 lab=ENB}
-C {lab_pin.sym} 5420 -730 0 0 {name=l214 lab=TX}
-C {lab_pin.sym} 5420 -670 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 5420 -700 0 0 {name=l216 lab=VSS}
-T {MTX: holds TX low while the tail is off} 5430 -770 0 0 0.15 0.15 {}
