@@ -4,10 +4,13 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from grucap_measure import CAP_AREA_FACTOR, cref_corner, gain_slope
+from pathlib import Path
+
+from grucap_measure import CAP_AREA_FACTOR, cref_corner, gain_slope, read_wrdata, rising_edges, window_periods
 from simulate import ROOT, deck, run
 
 SENSORS = [2.2e-12, 4.7e-12, 6.8e-12]
+RELEASE = 20e-6
 
 
 # Six OSC1 edges after the release at 20 us, with the 70 us budget of the 6.8 pF period
@@ -17,11 +20,19 @@ def stop_time(cx):
 
 
 def periods(index):
+    """Tx over OSC1's edges 1 to 5 after the release, and Tref over OSC2's edges in that same stretch.
+
+    A conversion counts both oscillators over one window, so a slow drift that moves both
+    periods alike (the trip levels settling after the bias starts) cancels in the ratio here too.
+    """
     cx = SENSORS[index]
+    name = f"cx{index + 1}"
     body = (ROOT / "benches/ratio_gain.sp").read_text().replace("{tstop}", f"{stop_time(cx) * 1e6:.0f}u")
-    values = run(f"cx{index + 1}", deck(f"grucap ratio_gain at {cx * 1e12:g} pF", body, {"cx": cx}),
-                 ["tx_first", "tx_last", "tr_first", "tr_last"], released=20e-6)
-    return (values["tx_last"] - values["tx_first"]) / 4, (values["tr_last"] - values["tr_first"]) / 4
+    run(name, deck(f"grucap ratio_gain at {cx * 1e12:g} pF", body, {"cx": cx}), [], released=RELEASE)
+    time, (_, osc1, _, osc2) = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.trips", 4)
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    edges = [edge[edge > RELEASE] for edge in (rising_edges(time, osc1, level), rising_edges(time, osc2, level))]
+    return window_periods(*edges)
 
 
 def main():

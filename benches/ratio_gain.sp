@@ -25,12 +25,7 @@ xsensor cx vdda 0 sensor cx={cx}
 xl1 l1 osc1 vddd 0 sg13g2_buf_1
 xl2 l2 osc2 vddd 0 sg13g2_buf_1
 
-* periods over four cycles after the first
-.meas tran tx_first when v(osc1)='vdd/2' rise=2
-.meas tran tx_last when v(osc1)='vdd/2' rise=6
-.meas tran tr_first when v(osc2)='vdd/2' rise=2
-.meas tran tr_last when v(osc2)='vdd/2' rise=6
-
+* ratio_gain.py reads both periods from the edges that wrdata writes
 .control
 set num_threads=1
 save v(osc1) v(osc2) v(xmacro.xcore.t1) v(xmacro.xcore.t2)

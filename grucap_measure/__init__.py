@@ -21,7 +21,7 @@ from .measure import (
     trim_step,
     trim_within_half_step,
 )
-from .trips import check_trips, read_wrdata, rising_edges
+from .trips import check_trips, read_wrdata, rising_edges, window_periods
 
 __all__ = [
     "CAP_AREA_FACTOR",
@@ -46,4 +46,5 @@ __all__ = [
     "check_trips",
     "read_wrdata",
     "rising_edges",
+    "window_periods",
 ]

@@ -92,3 +92,23 @@ def check_trips(time, node, output, level, start, name, tolerance=TRIP_TOLERANCE
         raise ValueError(f"{name}: after the edge at {edges[worst]:.6g} s the timing node stayed at "
                          f"{floors[worst]:.4g} V or more until the next edge, with no reset")
     return {"edges": int(edges.size), "low": float(peaks.min()), "high": float(peaks.max())}
+
+
+def window_periods(edges_x, edges_ref, first=1, cycles=4):
+    """Mean periods of two oscillators over one stretch of time, as a conversion counts them.
+
+    The stretch runs over `cycles` periods of the first oscillator from its edge `first`
+    (counted from 0). The reference period is the mean over its own edges inside that stretch,
+    which must span at least `cycles` periods too.
+    """
+    edges_x = np.asarray(edges_x, dtype=float)
+    edges_ref = np.asarray(edges_ref, dtype=float)
+    if edges_x.ndim != 1 or edges_ref.ndim != 1:
+        raise ValueError("edges must be flat sequences")
+    if edges_x.size < first + cycles + 1:
+        raise ValueError(f"{edges_x.size} edges of the first oscillator, {first + cycles + 1} needed")
+    start, stop = edges_x[first], edges_x[first + cycles]
+    inside = edges_ref[(edges_ref >= start) & (edges_ref <= stop)]
+    if inside.size < cycles + 1:
+        raise ValueError(f"{inside.size - 1} reference periods inside the stretch, {cycles} needed")
+    return (stop - start) / cycles, (inside[-1] - inside[0]) / (inside.size - 1)

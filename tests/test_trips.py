@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from grucap_measure import check_trips, read_wrdata, rising_edges
+from grucap_measure import check_trips, read_wrdata, rising_edges, window_periods
 
 PERIOD = 10e-6
 TRIP = 0.6
@@ -119,3 +119,38 @@ def test_wrdata_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_wrdata(path, 2)
+
+
+def test_window_periods_share_one_stretch():
+    edges_x = 3e-6 + 25e-6 * np.arange(8)
+    edges_ref = 1e-6 + 10e-6 * np.arange(30)
+    tx, tref = window_periods(edges_x, edges_ref)
+    assert tx == pytest.approx(25e-6)
+    assert tref == pytest.approx(10e-6)
+
+
+def test_window_periods_follow_drift_in_the_stretch():
+    # the reference slows down as time goes on; only its edges inside the stretch count
+    edges_ref = np.cumsum(np.linspace(10e-6, 12e-6, 60))
+    edges_x = np.array([0, 100e-6, 200e-6, 300e-6, 400e-6, 500e-6, 600e-6])
+    _, tref = window_periods(edges_x, edges_ref)
+    inside = edges_ref[(edges_ref >= 100e-6) & (edges_ref <= 500e-6)]
+    assert tref == pytest.approx((inside[-1] - inside[0]) / (inside.size - 1))
+    assert tref > np.mean(np.diff(edges_ref[:10]))
+
+
+def test_window_periods_in_swapped_order():
+    # a reference slower than the first oscillator gives too few periods in the stretch
+    edges_slow = 25e-6 * np.arange(8)
+    edges_fast = 10e-6 * np.arange(30)
+    with pytest.raises(ValueError):
+        window_periods(edges_fast, edges_slow)
+    tx, tref = window_periods(edges_slow, edges_fast)
+    assert (tx, tref) == (pytest.approx(25e-6), pytest.approx(10e-6))
+
+
+def test_window_periods_refuse_short_input():
+    with pytest.raises(ValueError):
+        window_periods([1e-6, 2e-6, 3e-6], 1e-7 * np.arange(100))
+    with pytest.raises(ValueError):
+        window_periods(10e-6 * np.arange(8), [[1e-6]])

@@ -78,9 +78,9 @@ T {CT: estimated T wiring} 1530 -210 0 0 0.15 0.15 {}
 T {trip level} 2100 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=MV1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -400 0 0 {name=l39 lab=V1}
-C {lab_pin.sym} 2120 -430 0 0 {name=l40 lab=VL}
+C {lab_pin.sym} 2120 -430 0 0 {name=l40 lab=VDDA}
 C {lab_pin.sym} 2120 -370 0 0 {name=l41 lab=V1}
-C {lab_pin.sym} 2120 -400 0 0 {name=l42 lab=VL}
+C {lab_pin.sym} 2120 -400 0 0 {name=l42 lab=VDDA}
 T {MV1: ladder of seven equal diodes, each in its own well, 8 um2 for matching} 2130 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -140 0 0 {name=MV2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -140 0 0 {name=l43 lab=V2}
@@ -333,9 +333,3 @@ C {lab_pin.sym} 9620 -170 0 0 {name=l202 lab=OUT}
 C {lab_pin.sym} 9620 -110 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 9620 -140 0 0 {name=l204 lab=VSS}
 T {MO2N: NOR2 for a cell input and the test buffer} 9630 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 -700 0 0 {name=l205 lab=PB}
-C {lab_pin.sym} 2120 -730 0 0 {name=l206 lab=VDDA}
-C {lab_pin.sym} 2120 -670 0 0 {name=l207 lab=VL}
-C {lab_pin.sym} 2120 -700 0 0 {name=l208 lab=VDDA}
-T {MVS: ladder off with the bias, drops about 1 mV on the ladder's tens of nA} 2130 -770 0 0 0.15 0.15 {}
