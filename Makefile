@@ -44,7 +44,15 @@ crossings: netlist
 mc: netlist rtl
 	signoff sim $(CONFIG) trim --corner typ --samples $(SEEDS) -j $(JOBS) --out build/mc
 
-layout model datasheet:
+# the drawn core, from the Magic script
+layout: build/layout/grucap_core.gds
+
+build/layout/grucap_core.gds: layout/grucap_core.tcl
+	@rm -rf build/layout; mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/grucap_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 # the test command of CI
