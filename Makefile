@@ -44,8 +44,13 @@ crossings: netlist
 mc: netlist rtl
 	signoff sim $(CONFIG) trim --corner typ --samples $(SEEDS) -j $(JOBS) --out build/mc
 
-# the drawn core, from the Magic script
-layout: build/layout/grucap_core.gds
+# the drawn core, from the Magic script, and its schematic without the estimated wire loads
+CORE_LEAVES := grucap_osc grucap_trim grucap_swap grucap_cref
+
+layout: build/layout/grucap_core.gds build/layout/grucap_core.spice
+
+build/layout/grucap_core.spice: spice/grucap_core.spice $(CORE_LEAVES:%=build/netlist/%.spice) | build/layout/grucap_core.gds
+	cat $^ | grep -v -e cparasitic -e "^\.end$$" > $@
 
 build/layout/grucap_core.gds: layout/grucap_core.tcl
 	@rm -rf build/layout; mkdir -p build/layout

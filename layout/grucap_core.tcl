@@ -1,12 +1,15 @@
 # grucap_core: Cref array, swap matrix, chargers with trim legs and both oscillators
 
-# unit capacitor and device sizes
+# sizes: Cref unit, swap switches, charger and trim unit (1 um fingers of 10 um)
 set cap_unit 9.1
 set cap_pitch 10.5
 set switch_n_w 2
 set switch_p_w 4
 set unit_w 1
 set unit_l 10
+set charger_parts 14
+set timer_parts 4
+set tail_parts 3
 
 drc off
 snap internal
@@ -25,21 +28,24 @@ proc place {generator name x y args} {
     magic::gencell sg13g2::$generator $name {*}$args
 }
 
-proc label_port {name layer x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make
+proc stack {x y top} {
+    foreach layer [lrange {via2 via3 via4} 0 [expr {$top - 2}]] {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
 }
 
-# devices
-# The PCell's own labels give the pad places, so each new cell is saved and read back once.
+# transistors
+# Each PCell is saved and read back once, so that its own port labels give the pad places.
+# The gate is contacted on top only, so sources and drains leave downwards on Metal2.
 proc device {name type xc yc w l nf} {
-    global pad hw hh
+    global pad hw hh flip
     set xc [expr {round($xc * 200) / 200.0}]
     set yc [expr {round($yc * 200) / 200.0}]
+    set side [expr {[info exists flip($name)] ? "viagr" : "viagl"}]
     box [um $xc] [um $yc] [um $xc] [um $yc]
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100 \
-        viasrc -100 viadrn -100 set_y_to_guard 0.8
+    set gates [expr {$nf > 1 ? 1 : 0}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 topc 1 botc 0 $side 100 \
+        viasrc -100 viadrn -100 set_y_to_guard 0.8 conn_gates $gates
     set def [instance list celldef $name]
     load $def
     catch {save $def}
@@ -60,7 +66,10 @@ proc device {name type xc yc w l nf} {
         set px [expr {$xc + $lx / 200.0}]
         set py [expr {$yc + $ly / 200.0}]
         switch -glob $label {
-            B { set pad($name,B) [list [list [expr {$xc - $hw($name)}] $yc]] }
+            B {
+                set ring [expr {[info exists flip($name)] ? $hw($name) : -$hw($name)}]
+                set pad($name,B) [list [list [expr {$xc + $ring}] $yc]]
+            }
             G* { lappend pad($name,G) [list $px $py] }
             default { lappend columns [list $px $py] }
         }
@@ -72,40 +81,115 @@ proc device {name type xc yc w l nf} {
     set pad($name,S) {}
     for {set k 0} {$k <= $nf} {incr k} {
         set point [list [expr {[lindex $left 0] + $k * $pitch}] [lindex $left 1]]
-        lappend pad($name,[expr {$k % 2 ? "S" : "D"}]) $point
+        set term [expr {($k % 2) ^ ([info exists flip($name)] && $nf % 2) ? "S" : "D"}]
+        lappend pad($name,$term) $point
     }
     set pad($name,G) [lsort -real -index 0 $pad($name,G)]
+}
 
-    # Narrow contacts fall under the Metal1 minimum area, so each gets a patch below its centre.
-    if {$w < 0.6} {
-        foreach point [concat $pad($name,D) $pad($name,S)] {
-            lassign $point px py
-            rect metal1 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] $py
-        }
+# Narrow contacts fall under the Metal1 minimum area, so each gets a patch below its centre.
+proc patch {name} {
+    global pad
+    foreach point [concat $pad($name,D) $pad($name,S)] {
+        lassign $point px py
+        rect metal1 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] $py
     }
 }
 
-# a row centred on x0 at height yc, as {name type w l nf}; returns the tallest half height
-proc row {x0 yc gap devices} {
+proc shift {name dy} {
+    global pad
+    select cell $name
+    move n [um $dy]
+    select clear
+    foreach term {G D S B} {
+        set moved {}
+        foreach point $pad($name,$term) {
+            lappend moved [list [lindex $point 0] [expr {[lindex $point 1] + $dy}]]
+        }
+        set pad($name,$term) $moved
+    }
+}
+
+# MIM capacitor: the top plate rises on TopMetal1 to a stack above, the bottom plate drops on
+# Metal5 to a stack below, and both stacks end on Metal2 pads (G above, D below).
+proc mim {name xc yc w} {
+    global pad obstacles
+    set half [expr {$w / 2.0 + 0.6}]
+    place cap_cmim $name [expr {$xc - $half}] [expr {$yc - $half}] w $w l $w
+    set top [expr {$yc + $half + 2.5}]
+    rect metal6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] $top
+    rect via5 [expr {$xc - 0.4}] [expr {$top - 1.22}] [expr {$xc + 0.4}] [expr {$top - 0.42}]
+    stack $xc [expr {$top - 0.82}] 4
+    set bottom [expr {$yc - $half - 1.5}]
+    rect metal5 [expr {$xc - 0.5}] $bottom [expr {$xc + 0.5}] [expr {$yc - $half + 0.2}]
+    stack $xc [expr {$bottom + 0.5}] 4
+    set pad($name,G) [list [list $xc [expr {$top - 0.82}]]]
+    set pad($name,D) [list [list $xc [expr {$bottom + 0.5}]]]
+    set pad($name,S) {}
+    set pad($name,B) {}
+    lappend obstacles [list [expr {$xc - 0.4}] [expr {$top - 1.3}] [expr {$xc + 0.4}] [expr {$top - 0.3}]]
+    lappend obstacles [list [expr {$xc - 0.4}] [expr {$bottom}] [expr {$xc + 0.4}] [expr {$bottom + 1.0}]]
+}
+
+# A row centred on x0 under the channel line ytop. Each entry is {name type w l nf G D S B},
+# or {name mim w top bottom}. Gates and top plates go to the channel above, everything else
+# to the channel below. Returns the line for the next row.
+proc build_row {tag x0 ytop gap devices} {
     global hh
     set widths {}
     foreach spec $devices {
         lassign $spec name type w l nf
-        lappend widths [expr {$nf * ($l + 0.44) + 1.1}]
+        if {$type eq "mim"} {
+            lappend widths [expr {$w + 1.2}]
+        } else {
+            lappend widths [expr {$nf * ($l + 0.44) + 1.1}]
+        }
     }
     set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+
     set x [expr {$x0 - $total / 2.0}]
     set tallest 0
+    set centres {}
+    set gate_nets {}
     foreach spec $devices width $widths {
-        lassign $spec name type w l nf
-        device $name $type [expr {$x + $width / 2.0}] $yc $w $l $nf
+        lassign $spec name type w l nf gate
+        set xc [expr {$x + $width / 2.0}]
+        lappend centres $xc
+        if {$type eq "mim"} {
+            set tallest [expr {max($tallest, $w / 2.0 + 3.4)}]
+            lappend gate_nets [lindex $spec 3]
+        } else {
+            device $name $type $xc 0 $w $l $nf
+            set tallest [expr {max($tallest, $hh($name))}]
+            lappend gate_nets $gate
+        }
         set x [expr {$x + $width + $gap}]
-        set tallest [expr {max($tallest, $hh($name))}]
     }
-    return $tallest
+
+    set gate_count [llength [lsort -unique $gate_nets]]
+    set yc [expr {$ytop - 0.6 * ($gate_count - 1) - 1.0 - $tallest}]
+    channel $tag.gate $ytop
+    channel $tag.sd [expr {$yc - $tallest - 1.0}]
+    foreach spec $devices xc $centres {
+        lassign $spec name type w l nf gate drain source bulk
+        if {$type eq "mim"} {
+            mim $name $xc $yc $w
+            hook $tag.gate [lindex $spec 3] $name G
+            hook $tag.sd [lindex $spec 4] $name D
+        } else {
+            shift $name $yc
+            if {$w < 0.6} { patch $name }
+            hook $tag.gate $gate $name G
+            hook $tag.sd $drain $name D
+            hook $tag.sd $source $name S
+            hook $tag.sd $bulk $name B
+        }
+    }
+    global track_next
+    return [expr {$yc - $tallest - 1.0 - 0.6 * ($track_next($tag.sd) - 1) - 1.2}]
 }
 
-# routing: metal2 stubs from the pads, one metal3 track a net in each channel, metal4 risers
+# routing: Metal2 stubs from the pads, one Metal3 track a net in each channel, Metal4 risers
 proc channel {name y} {
     global track_base track_next
     set track_base($name) $y
@@ -126,9 +210,6 @@ proc reach {chan net x} {
     lappend extent($chan,$net) $x
 }
 
-proc via2_at {x y} { rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
-proc via3_at {x y} { rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
-
 proc hook {chan net args} {
     global pad
     set ty [track $chan $net]
@@ -140,21 +221,67 @@ proc hook {chan net args} {
             } else {
                 rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
             }
-            via2_at $x $ty
+            rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
             reach $chan $net $x
         }
     }
 }
 
-proc rise {net x args} {
+proc rise {net x chans} {
     set ys {}
-    foreach chan $args {
+    foreach chan $chans {
         set y [track $chan $net]
         lappend ys $y
-        via3_at $x $y
+        rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         reach $chan $net $x
     }
-    rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set y1 [expr {min([tcl::mathfunc::min {*}$ys] - 0.15, [tcl::mathfunc::max {*}$ys] - 0.45)}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.6)}]
+    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    global obstacles
+    lappend obstacles [list [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+}
+
+proc channels_of {net} {
+    global track_y
+    set chans {}
+    foreach key [array names track_y *,$net] {
+        lappend chans [string range $key 0 end-[expr {[string length $net] + 1}]]
+    }
+    return [lsort $chans]
+}
+
+proc free {x y1 y2} {
+    global obstacles
+    foreach box $obstacles {
+        lassign $box bx1 by1 bx2 by2
+        if {$x + 0.45 > $bx1 && $x - 0.45 < $bx2 && $y2 + 0.45 > $by1 && $y1 - 0.45 < $by2} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc span {net} {
+    global track_y
+    set ys [lmap chan [channels_of $net] {set track_y($chan,$net)}]
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+# One Metal4 riser joins all the channel tracks of a net, in the first free column from start
+# outwards. A net of OSC1 and its OSC2 twin take mirrored columns.
+proc riser {net start step {twin ""}} {
+    global track_y
+    set chans [channels_of $net]
+    if {[llength $chans] < 2} { return }
+    lassign [span $net] y1 y2
+    if {$twin ne ""} { lassign [span $twin] z1 z2 }
+    for {set x $start} {abs($x) < 70} {set x [expr {$x + $step}]} {
+        if {[free $x $y1 $y2] && ($twin eq "" || [free [expr {-$x}] $z1 $z2])} { break }
+    }
+    rise $net $x $chans
+    if {$twin ne ""} { rise $twin [expr {-$x}] [channels_of $twin] }
 }
 
 proc trunks {} {
@@ -162,10 +289,21 @@ proc trunks {} {
     foreach key [array names extent] {
         set xs $extent($key)
         set y $track_y($key)
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.45)}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 }
 
+proc label_port {net} {
+    global extent track_y
+    set chan [lindex [channels_of $net] 0]
+    set x [lindex $extent($chan,$net) 0]
+    set y $track_y($chan,$net)
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net FreeSans 0.1um 0 0 0 c metal3
+    port make
+}
 # Cref array
 set columns 6
 set cap_half [expr {$columns * $cap_pitch / 2.0}]
@@ -221,50 +359,223 @@ rect metal6 -1.2 [expr {$cref_y - 1.2}] 1.2 [expr {$cref_y + 1.2}]
 rect via5 -0.6 [expr {$cref_y - 0.6}] 0.6 [expr {$cref_y + 0.6}]
 rect via4 -0.4 [expr {$cref_y - 0.4}] 0.4 [expr {$cref_y + 0.4}]
 rect via3 -0.4 [expr {$cref_y - 0.4}] 0.4 [expr {$cref_y + 0.4}]
+rect via2 -0.2 [expr {$cref_y - 0.2}] 0.2 [expr {$cref_y + 0.2}]
+set pad(cref,G) {}
+set pad(cref,D) [list [list 0 $cref_y]]
 
 
-# swap matrix on the axis, NMOS row over PMOS row
-set y [expr {$cref_y - 4.0}]
-channel swap_n_gate $y
-set y [expr {$y - 3.5}]
-set half [row 0 $y 1.6 [list \
-    [list ma1 nmos $switch_n_w 0.13 1] [list mc1 nmos $switch_n_w 0.13 1] [list mi1 nmos 0.3 0.13 1] \
-    [list mb1 nmos $switch_n_w 0.13 1] [list md1 nmos $switch_n_w 0.13 1]]]
-channel swap_n_sd [expr {$y - $half - 0.6}]
-set y [expr {$y - $half - 8.0}]
-channel swap_p_gate $y
-set y [expr {$y - 3.5}]
-set half [row 0 $y 1.6 [list \
-    [list ma2 pmos $switch_p_w 0.13 1] [list mc2 pmos $switch_p_w 0.13 1] [list mi2 pmos 0.6 0.13 1] \
-    [list mb2 pmos $switch_p_w 0.13 1] [list md2 pmos $switch_p_w 0.13 1]]]
-channel swap_p_sd [expr {$y - $half - 0.6}]
+set obstacles [list [list -0.4 [expr {$cref_y - 0.4}] 0.4 [expr {$cref_y + 0.4}]]]
 
-hook swap_n_gate SWAP_B ma1 G mb1 G
-hook swap_n_gate SWAP mc1 G md1 G mi1 G
-hook swap_n_sd T1 ma1 D mc1 D
-hook swap_n_sd T2 mb1 S md1 S
-hook swap_n_sd CX ma1 S md1 D
-hook swap_n_sd CREF mc1 S mb1 D
-hook swap_n_sd SWAP_B mi1 D
-hook swap_n_sd VSS mi1 S ma1 B mc1 B mi1 B mb1 B md1 B
-hook swap_p_gate SWAP ma2 G mb2 G mi2 G
-hook swap_p_gate SWAP_B mc2 G md2 G
-hook swap_p_sd T1 ma2 D mc2 D
-hook swap_p_sd T2 mb2 S md2 S
-hook swap_p_sd CX ma2 S md2 D
-hook swap_p_sd CREF mc2 S mb2 D
-hook swap_p_sd SWAP_B mi2 D
-hook swap_p_sd VDDA mi2 S ma2 B mc2 B mi2 B mb2 B md2 B
+# bottom plates to VSS at both lower corners of the frame
+set plate_y [expr {$cap_yc - ($frame_in + $frame_out) / 2.0}]
+foreach x [list [expr {-($frame_in + $frame_out) / 2.0}] [expr {($frame_in + $frame_out) / 2.0}]] {
+    stack $x $plate_y 4
+}
+set pad(plate,G) {}
+set pad(plate,D) [list [list [expr {-($frame_in + $frame_out) / 2.0}] $plate_y] [list [expr {($frame_in + $frame_out) / 2.0}] $plate_y]]
 
-rise SWAP_B -9.6 swap_n_sd swap_n_gate swap_p_gate swap_p_sd
-rise SWAP 9.6 swap_n_gate swap_p_gate
-rise T1 -10.4 swap_n_sd swap_p_sd
-rise T2 10.4 swap_n_sd swap_p_sd
-rise CX -11.2 swap_n_sd swap_p_sd
-rise CREF 0 swap_n_sd swap_p_sd
-rect metal4 -0.4 [track swap_n_sd CREF] 0.4 [expr {$cref_y + 0.4}]
+# net names: shared nets and ports as they are, the rest of oscillator N as NAME_N
+proc net {side name} {
+    switch -glob $name {
+        VDDA - VSS - PB - NB { return $name }
+        EN { return OSC${side}_EN }
+        OUT { return OSC$side }
+        D[0-3] { return TRIM${side}_[string index $name 1] }
+        default { return ${name}_$side }
+    }
+}
+
+# swap matrix on the axis, NMOS row over PMOS row, T1 switches left and T2 switches right
+set flip(mb1) 1
+set flip(md1) 1
+set flip(mb2) 1
+set flip(md2) 1
+# The inverter for SWAP sits at the right end, so that x0 puts the four switches on the axis.
+set y [expr {$cref_y - 3.0}]
+set offset [expr {(0.13 + 0.44 + 1.1 + 1.6) / 2.0}]
+set y [build_row swap_n $offset $y 1.6 [list \
+    [list ma1 nmos $switch_n_w 0.13 1 SWAP_B T_1 CX VSS] \
+    [list mc1 nmos $switch_n_w 0.13 1 SWAP T_1 CREF VSS] \
+    [list mb1 nmos $switch_n_w 0.13 1 SWAP_B T_2 CREF VSS] \
+    [list md1 nmos $switch_n_w 0.13 1 SWAP T_2 CX VSS] \
+    [list mi1 nmos 0.3 0.13 1 SWAP SWAP_B VSS VSS]]]
+hook swap_n.gate CREF cref D
+hook swap_n.gate VSS plate D
+set y [build_row swap_p $offset $y 1.6 [list \
+    [list ma2 pmos $switch_p_w 0.13 1 SWAP T_1 CX VDDA] \
+    [list mc2 pmos $switch_p_w 0.13 1 SWAP_B T_1 CREF VDDA] \
+    [list mb2 pmos $switch_p_w 0.13 1 SWAP T_2 CREF VDDA] \
+    [list md2 pmos $switch_p_w 0.13 1 SWAP_B T_2 CX VDDA] \
+    [list mi2 pmos 0.6 0.13 1 SWAP SWAP_B VDDA VDDA]]]
+
+# chargers and pulse-timer sources, one common-centroid group of two-finger parts
+# LVS merges the parallel parts back into the schematic's single devices.
+proc part {kind side index} {
+    global unit_w unit_l
+    if {$kind eq "mc"} {
+        return [list mc${side}_$index pmos $unit_w $unit_l 2 PB CS_$side CM_$side VDDA]
+    }
+    return [list mt${side}_$index pmos $unit_w $unit_l 2 PB VDDA TN_$side VDDA]
+}
+
+set rows {}
+for {set index 1} {$index < $charger_parts} {incr index 2} {
+    lappend rows [list mc $index [expr {$index + 1}]]
+}
+for {set index 1} {$index < $timer_parts} {incr index 2} {
+    lappend rows [list mt $index [expr {$index + 1}]]
+}
+set number 0
+foreach spec $rows {
+    lassign $spec kind a b
+    if {$number % 2} {
+        set order [list [part $kind 2 $a] [part $kind 1 $a] [part $kind 1 $b] [part $kind 2 $b]]
+    } else {
+        set order [list [part $kind 1 $a] [part $kind 2 $a] [part $kind 2 $b] [part $kind 1 $b]]
+    }
+    set flip([lindex $order 2 0]) 1
+    set flip([lindex $order 3 0]) 1
+    set y [build_row charger$number 0 $y 1.6 $order]
+    incr number
+}
+
+# trim legs: 15 unit PMOS a side in series chains, T1 and T2 units alternating
+set chain {
+    mb3 T A3  mb2a B21 A2  mb2b T B21  mb1a B11 A1  mb1b B12 B11  mb1c B13 B12  mb1d T B13
+    mb0a B01 A0  mb0b B02 B01  mb0c B03 B02  mb0d B04 B03  mb0e B05 B04  mb0f B06 B05
+    mb0g B07 B06  mb0h T B07
+}
+set units {}
+foreach {unit drain source} $chain { lappend units [list $unit $drain $source] }
+proc unit {side unit drain source} {
+    global unit_w unit_l
+    return [list t${side}_$unit pmos $unit_w $unit_l 1 PB [net $side $drain] [net $side $source] VDDA]
+}
+
+# Each row is mirrored about the axis, a unit of one leg facing the same unit of the other.
+for {set index 0} {$index < 5} {incr index} {
+    lassign [lrange $units [expr {3 * $index}] [expr {3 * $index + 2}]] u0 u1 u2
+    set a [expr {$index % 2 ? 2 : 1}]
+    set b [expr {3 - $a}]
+    set order [list [unit $a {*}$u0] [unit $b {*}$u1] [unit $a {*}$u2] \
+        [unit $b {*}$u2] [unit $a {*}$u1] [unit $b {*}$u0]]
+    foreach spec [lrange $order 3 5] { set flip([lindex $spec 0]) 1 }
+    set y [build_row trim$index 0 $y 1.6 $order]
+}
+
+# the rest of both oscillators, OSC1 left of the axis and OSC2 mirrored on the right
+# Entries are {name type w l nf G D S B} or {name mim w top bottom}, with OSC1's net names.
+set osc_rows {
+    {
+        {mcb pmos 0.15 10 1 VCP VCP VDDA VDDA} {mck pmos 4 4 1 VCP VDDA VDDA VDDA}
+        {mcc pmos 4 0.5 2 VCP CM T VDDA} {mcs pmos 1 0.13 1 ENB CS VDDA VDDA}
+        {mi1p pmos 0.5 0.13 1 EN ENB VDDA VDDA} {mch pmos 1 0.13 1 TY CD VDDA VDDA}
+        {mo1p pmos 1 0.13 1 DZ ON VDDA VDDA} {mo2p pmos 1 0.13 1 ENB OUT ON VDDA}
+    }
+    {
+        {mv1 pmos 4 2 1 V1 V1 VDDA VDDA} {mv2 pmos 4 2 1 V2 V2 V1 V1} {mv3 pmos 4 2 1 V3 V3 V2 V2}
+        {mv4 pmos 4 2 1 VR VR V3 V3} {mv5 pmos 4 2 1 V5 V5 VR VR} {mv6 pmos 4 2 1 V6 V6 V5 V5}
+        {mv7 pmos 4 2 1 VSS VSS V6 V6} {mp8 pmos 0.25 0.5 1 B C VDDA VDDA}
+    }
+    {
+        {mp3 pmos 0.5 0.25 1 A A VDDA VDDA} {mp4 pmos 0.5 0.25 1 B B VDDA VDDA}
+        {mp5 pmos 0.4 0.25 1 A B VDDA VDDA} {mp6 pmos 0.4 0.25 1 B A VDDA VDDA}
+        {mp7 pmos 1 0.25 1 A TX VDDA VDDA} {mi2p pmos 0.5 0.13 1 TX TY VDDA VDDA}
+        {mi3p pmos 0.5 0.13 1 DX DY VDDA VDDA} {mi4p pmos 0.5 0.13 1 DY DZ VDDA VDDA}
+        {mr1p pmos 0.5 0.13 1 DZ RST VDDA VDDA} {mr2p pmos 0.5 0.13 1 EN RST VDDA VDDA}
+        {mdp pmos 0.15 1 1 CD DX VDDA VDDA}
+    }
+    {
+        {mtl1 nmos 4 4 2 NB VSS TS VSS} {mtl2 nmos 4 4 2 NB VSS TS VSS}
+        {mtl3 nmos 4 4 2 NB VSS TS VSS} {mcn nmos 1 4 2 NB VSS VCP VSS}
+    }
+    {
+        {mn1 nmos 1.5 1.5 1 T A TS VSS} {mn2 nmos 1.5 1.5 1 VR B TS VSS}
+        {mnd nmos 2 2 1 TN TN VSS VSS} {mnm nmos 4 2 1 TN CD VSS VSS}
+        {mn8 nmos 0.25 1 1 C C VSS VSS} {mn7 nmos 1 0.5 1 C TX VSS VSS}
+        {mr nmos 2 0.13 2 RST VSS T VSS}
+    }
+    {
+        {mde nmos 0.3 0.13 1 ENB CD VSS VSS} {mdn nmos 0.15 1 1 CD DX VSS VSS}
+        {mi1n nmos 0.3 0.13 1 EN ENB VSS VSS} {mi2n nmos 0.3 0.13 1 TX TY VSS VSS}
+        {mi3n nmos 0.3 0.13 1 DX DY VSS VSS} {mi4n nmos 0.3 0.13 1 DY DZ VSS VSS}
+        {mr1n nmos 0.3 0.13 1 DZ RST RN VSS} {mr2n nmos 0.3 0.13 1 EN RN VSS VSS}
+        {mo1n nmos 0.5 0.13 1 DZ OUT VSS VSS} {mo2n nmos 0.5 0.13 1 ENB OUT VSS VSS}
+    }
+    {
+        {mw3 pmos 0.3 1 1 S3 A3 VDDA VDDA} {mw2 pmos 0.3 1 1 S2 A2 VDDA VDDA}
+        {mw1 pmos 0.3 1 1 S1 A1 VDDA VDDA} {mw0 pmos 0.3 1 1 S0 A0 VDDA VDDA}
+        {mg3pa pmos 0.5 0.13 1 EN S3 VDDA VDDA} {mg3pb pmos 0.5 0.13 1 D3 S3 VDDA VDDA}
+        {mg2pa pmos 0.5 0.13 1 EN S2 VDDA VDDA} {mg2pb pmos 0.5 0.13 1 D2 S2 VDDA VDDA}
+        {mg1pa pmos 0.5 0.13 1 EN S1 VDDA VDDA} {mg1pb pmos 0.5 0.13 1 D1 S1 VDDA VDDA}
+        {mg0pa pmos 0.5 0.13 1 EN S0 VDDA VDDA} {mg0pb pmos 0.5 0.13 1 D0 S0 VDDA VDDA}
+    }
+    {
+        {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
+        {mg2na nmos 0.3 0.13 1 EN S2 G2 VSS} {mg2nb nmos 0.3 0.13 1 D2 G2 VSS VSS}
+        {mg1na nmos 0.3 0.13 1 EN S1 G1 VSS} {mg1nb nmos 0.3 0.13 1 D1 G1 VSS VSS}
+        {mg0na nmos 0.3 0.13 1 EN S0 G0 VSS} {mg0nb nmos 0.3 0.13 1 D0 G0 VSS VSS}
+    }
+    {
+        {cvt mim 6.9 VDDA VR} {cvb mim 8 VR VSS} {cd mim 3.1 CD VSS}
+    }
+}
+
+proc side_row {side specs} {
+    global flip
+    set row {}
+    foreach spec $specs {
+        set name [lindex $spec 0]_$side
+        if {[lindex $spec 1] eq "mim"} {
+            lassign $spec - type w top bottom
+            lappend row [list $name mim $w [net $side $top] [net $side $bottom]]
+        } else {
+            lassign $spec - type w l nf gate drain source bulk
+            lappend row [list $name $type $w $l $nf [net $side $gate] [net $side $drain] \
+                [net $side $source] [net $side $bulk]]
+        }
+        if {$side == 2} { set flip($name) 1 }
+    }
+    if {$side == 2} { set row [lreverse $row] }
+    return $row
+}
+
+set number 0
+foreach specs $osc_rows {
+    set left [build_row osc${number}a -26 $y 1.6 [side_row 1 $specs]]
+    set right [build_row osc${number}b 26 $y 1.6 [side_row 2 $specs]]
+    set y [expr {min($left, $right)}]
+    incr number
+}
+
+# risers: shared nets first, then each oscillator's nets in mirrored columns
+foreach name {VSS VDDA PB NB CREF CX SWAP SWAP_B} {
+    riser $name -0.6 -0.6
+}
+proc twin {name} {
+    if {[regexp {^TRIM1_(\d)$} $name -> bit]} { return TRIM2_$bit }
+    if {[regexp {^OSC1(_EN)?$} $name -> tail]} { return OSC2$tail }
+    return [regsub {_1$} $name _2]
+}
+set names {}
+foreach key [array names track_y] {
+    set name [lindex [split $key ,] end]
+    if {[regexp {^(OSC1|OSC1_EN|TRIM1_\d)$} $name] ||
+        ([regexp {_1$} $name] && ![string match TRIM2_* $name])} {
+        lappend names $name
+    }
+}
+foreach name [lsort -unique $names] {
+    riser $name -1.2 -0.6 [twin $name]
+}
 
 trunks
+
+# ports
+foreach name {VDDA VSS PB NB OSC1_EN OSC2_EN SWAP TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
+              TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 CX OSC1 OSC2} {
+    label_port $name
+}
 
 # output
 select top cell
