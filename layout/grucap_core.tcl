@@ -9,7 +9,9 @@ set unit_w 1
 set unit_l 10
 set charger_parts 14
 set timer_parts 4
-set tail_parts 3
+
+# Metal3 track pitch in the routing channels
+set track_pitch 0.5
 
 drc off
 snap internal
@@ -45,7 +47,7 @@ proc device {name type xc yc w l nf} {
     box [um $xc] [um $yc] [um $xc] [um $yc]
     set gates [expr {$nf > 1 ? 1 : 0}]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 topc 1 botc 0 $side 100 \
-        viasrc -100 viadrn -100 set_y_to_guard 0.8 conn_gates $gates
+        viasrc -100 viadrn -100 set_y_to_guard 0.4 conn_gates $gates
     set def [instance list celldef $name]
     load $def
     catch {save $def}
@@ -135,7 +137,7 @@ proc mim {name xc yc w} {
 # or {name mim w top bottom}. Gates and top plates go to the channel above, everything else
 # to the channel below. Returns the line for the next row.
 proc build_row {tag x0 ytop gap devices} {
-    global hh
+    global hh track_pitch
     set widths {}
     foreach spec $devices {
         lassign $spec name type w l nf
@@ -167,9 +169,9 @@ proc build_row {tag x0 ytop gap devices} {
     }
 
     set gate_count [llength [lsort -unique $gate_nets]]
-    set yc [expr {$ytop - 0.6 * ($gate_count - 1) - 1.0 - $tallest}]
+    set yc [expr {$ytop - $track_pitch * ($gate_count - 1) - 0.6 - $tallest}]
     channel $tag.gate $ytop
-    channel $tag.sd [expr {$yc - $tallest - 1.0}]
+    channel $tag.sd [expr {$yc - $tallest - 0.6}]
     foreach spec $devices xc $centres {
         lassign $spec name type w l nf gate drain source bulk
         if {$type eq "mim"} {
@@ -185,8 +187,17 @@ proc build_row {tag x0 ytop gap devices} {
             hook $tag.sd $bulk $name B
         }
     }
+    # PMOS at the narrow gap share one well, or their wells would leave notches.
+    global hw
+    if {$gap < 1.6 && [lsearch -index 1 -not $devices pmos] < 0} {
+        set first [lindex $devices 0 0]
+        set last [lindex $devices end 0]
+        rect nwell [expr {[lindex $centres 0] - $hw($first) - 0.46}] [expr {$yc - $tallest - 0.46}] \
+            [expr {[lindex $centres end] + $hw($last) + 0.46}] [expr {$yc + $tallest + 0.46}]
+    }
+
     global track_next
-    return [expr {$yc - $tallest - 1.0 - 0.6 * ($track_next($tag.sd) - 1) - 1.2}]
+    return [expr {$yc - $tallest - 0.7 - $track_pitch * $track_next($tag.sd)}]
 }
 
 # routing: Metal2 stubs from the pads, one Metal3 track a net in each channel, Metal4 risers
@@ -197,9 +208,9 @@ proc channel {name y} {
 }
 
 proc track {chan net} {
-    global track_base track_next track_y
+    global track_base track_next track_y track_pitch
     if {![info exists track_y($chan,$net)]} {
-        set track_y($chan,$net) [expr {$track_base($chan) - 0.6 * $track_next($chan)}]
+        set track_y($chan,$net) [expr {$track_base($chan) - $track_pitch * $track_next($chan)}]
         incr track_next($chan)
     }
     return $track_y($chan,$net)
@@ -221,7 +232,7 @@ proc hook {chan net args} {
             } else {
                 rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
             }
-            rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+            rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
             reach $chan $net $x
         }
     }
@@ -232,7 +243,7 @@ proc rise {net x chans} {
     foreach chan $chans {
         set y [track $chan $net]
         lappend ys $y
-        rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         reach $chan $net $x
     }
     set y1 [expr {min([tcl::mathfunc::min {*}$ys] - 0.15, [tcl::mathfunc::max {*}$ys] - 0.45)}]
@@ -289,9 +300,9 @@ proc trunks {} {
     foreach key [array names extent] {
         set xs $extent($key)
         set y $track_y($key)
-        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.45)}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
-        rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.6)}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.75)}]
+        rect metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     }
 }
 
@@ -435,7 +446,7 @@ foreach spec $rows {
     }
     set flip([lindex $order 2 0]) 1
     set flip([lindex $order 3 0]) 1
-    set y [build_row charger$number 0 $y 1.6 $order]
+    set y [build_row charger$number 0 $y 0.8 $order]
     incr number
 }
 
@@ -453,37 +464,46 @@ proc unit {side unit drain source} {
 }
 
 # Each row is mirrored about the axis, a unit of one leg facing the same unit of the other.
-for {set index 0} {$index < 5} {incr index} {
-    lassign [lrange $units [expr {3 * $index}] [expr {3 * $index + 2}]] u0 u1 u2
-    set a [expr {$index % 2 ? 2 : 1}]
-    set b [expr {3 - $a}]
-    set order [list [unit $a {*}$u0] [unit $b {*}$u1] [unit $a {*}$u2] \
-        [unit $b {*}$u2] [unit $a {*}$u1] [unit $b {*}$u0]]
-    foreach spec [lrange $order 3 5] { set flip([lindex $spec 0]) 1 }
-    set y [build_row trim$index 0 $y 1.6 $order]
+# The slot left over on each side takes the cascode bias device, which has the same size.
+lappend units {mcb VCP VDDA}
+for {set index 0} {$index < 4} {incr index} {
+    set order {}
+    set twins {}
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set a [expr {($index + $slot) % 2 ? 2 : 1}]
+        lassign [lindex $units [expr {4 * $index + $slot}]] name drain source
+        if {$name eq "mcb"} {
+            lappend order [list mcb_$a pmos 0.15 $unit_l 1 [net $a VCP] [net $a VCP] VDDA VDDA]
+            set twins [linsert $twins 0 [list mcb_[expr {3 - $a}] pmos 0.15 $unit_l 1 \
+                [net [expr {3 - $a}] VCP] [net [expr {3 - $a}] VCP] VDDA VDDA]]
+        } else {
+            lappend order [unit $a $name $drain $source]
+            set twins [linsert $twins 0 [unit [expr {3 - $a}] $name $drain $source]]
+        }
+    }
+    foreach spec $twins { set flip([lindex $spec 0]) 1 }
+    set y [build_row trim$index 0 $y 0.8 [concat $order $twins]]
 }
 
 # the rest of both oscillators, OSC1 left of the axis and OSC2 mirrored on the right
 # Entries are {name type w l nf G D S B} or {name mim w top bottom}, with OSC1's net names.
 set osc_rows {
     {
-        {mcb pmos 0.15 10 1 VCP VCP VDDA VDDA} {mck pmos 4 4 1 VCP VDDA VDDA VDDA}
-        {mcc pmos 4 0.5 2 VCP CM T VDDA} {mcs pmos 1 0.13 1 ENB CS VDDA VDDA}
-        {mi1p pmos 0.5 0.13 1 EN ENB VDDA VDDA} {mch pmos 1 0.13 1 TY CD VDDA VDDA}
-        {mo1p pmos 1 0.13 1 DZ ON VDDA VDDA} {mo2p pmos 1 0.13 1 ENB OUT ON VDDA}
-    }
-    {
-        {mv1 pmos 4 2 1 V1 V1 VDDA VDDA} {mv2 pmos 4 2 1 V2 V2 V1 V1} {mv3 pmos 4 2 1 V3 V3 V2 V2}
-        {mv4 pmos 4 2 1 VR VR V3 V3} {mv5 pmos 4 2 1 V5 V5 VR VR} {mv6 pmos 4 2 1 V6 V6 V5 V5}
-        {mv7 pmos 4 2 1 VSS VSS V6 V6} {mp8 pmos 0.25 0.5 1 B C VDDA VDDA}
-    }
-    {
+        {mck pmos 4 4 1 VCP VDDA VDDA VDDA} {mcc pmos 4 0.5 2 VCP CM T VDDA}
+        {mcs pmos 1 0.13 1 ENB CS VDDA VDDA} {mi1p pmos 0.5 0.13 1 EN ENB VDDA VDDA}
+        {mch pmos 1 0.13 1 TY CD VDDA VDDA} {mo1p pmos 1 0.13 1 DZ ON VDDA VDDA}
+        {mo2p pmos 1 0.13 1 ENB OUT ON VDDA}
         {mp3 pmos 0.5 0.25 1 A A VDDA VDDA} {mp4 pmos 0.5 0.25 1 B B VDDA VDDA}
         {mp5 pmos 0.4 0.25 1 A B VDDA VDDA} {mp6 pmos 0.4 0.25 1 B A VDDA VDDA}
         {mp7 pmos 1 0.25 1 A TX VDDA VDDA} {mi2p pmos 0.5 0.13 1 TX TY VDDA VDDA}
         {mi3p pmos 0.5 0.13 1 DX DY VDDA VDDA} {mi4p pmos 0.5 0.13 1 DY DZ VDDA VDDA}
         {mr1p pmos 0.5 0.13 1 DZ RST VDDA VDDA} {mr2p pmos 0.5 0.13 1 EN RST VDDA VDDA}
         {mdp pmos 0.15 1 1 CD DX VDDA VDDA}
+    }
+    {
+        {mv1 pmos 4 2 1 V1 V1 VDDA VDDA} {mv2 pmos 4 2 1 V2 V2 V1 V1} {mv3 pmos 4 2 1 V3 V3 V2 V2}
+        {mv4 pmos 4 2 1 VR VR V3 V3} {mv5 pmos 4 2 1 V5 V5 VR VR} {mv6 pmos 4 2 1 V6 V6 V5 V5}
+        {mv7 pmos 4 2 1 VSS VSS V6 V6} {mp8 pmos 0.25 0.5 1 B C VDDA VDDA}
     }
     {
         {mtl1 nmos 4 4 2 NB VSS TS VSS} {mtl2 nmos 4 4 2 NB VSS TS VSS}
@@ -494,6 +514,10 @@ set osc_rows {
         {mnd nmos 2 2 1 TN TN VSS VSS} {mnm nmos 4 2 1 TN CD VSS VSS}
         {mn8 nmos 0.25 1 1 C C VSS VSS} {mn7 nmos 1 0.5 1 C TX VSS VSS}
         {mr nmos 2 0.13 2 RST VSS T VSS}
+        {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
+        {mg2na nmos 0.3 0.13 1 EN S2 G2 VSS} {mg2nb nmos 0.3 0.13 1 D2 G2 VSS VSS}
+        {mg1na nmos 0.3 0.13 1 EN S1 G1 VSS} {mg1nb nmos 0.3 0.13 1 D1 G1 VSS VSS}
+        {mg0na nmos 0.3 0.13 1 EN S0 G0 VSS} {mg0nb nmos 0.3 0.13 1 D0 G0 VSS VSS}
     }
     {
         {mde nmos 0.3 0.13 1 ENB CD VSS VSS} {mdn nmos 0.15 1 1 CD DX VSS VSS}
@@ -509,12 +533,6 @@ set osc_rows {
         {mg2pa pmos 0.5 0.13 1 EN S2 VDDA VDDA} {mg2pb pmos 0.5 0.13 1 D2 S2 VDDA VDDA}
         {mg1pa pmos 0.5 0.13 1 EN S1 VDDA VDDA} {mg1pb pmos 0.5 0.13 1 D1 S1 VDDA VDDA}
         {mg0pa pmos 0.5 0.13 1 EN S0 VDDA VDDA} {mg0pb pmos 0.5 0.13 1 D0 S0 VDDA VDDA}
-    }
-    {
-        {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
-        {mg2na nmos 0.3 0.13 1 EN S2 G2 VSS} {mg2nb nmos 0.3 0.13 1 D2 G2 VSS VSS}
-        {mg1na nmos 0.3 0.13 1 EN S1 G1 VSS} {mg1nb nmos 0.3 0.13 1 D1 G1 VSS VSS}
-        {mg0na nmos 0.3 0.13 1 EN S0 G0 VSS} {mg0nb nmos 0.3 0.13 1 D0 G0 VSS VSS}
     }
     {
         {cvt mim 6.9 VDDA VR} {cvb mim 8 VR VSS} {cd mim 3.1 CD VSS}
@@ -542,8 +560,10 @@ proc side_row {side specs} {
 
 set number 0
 foreach specs $osc_rows {
-    set left [build_row osc${number}a -26 $y 1.6 [side_row 1 $specs]]
-    set right [build_row osc${number}b 26 $y 1.6 [side_row 2 $specs]]
+    # The ladder's wells sit on different nets and need the wider gap.
+    set gap [expr {$number == 1 ? 1.6 : 0.8}]
+    set left [build_row osc${number}a -26 $y $gap [side_row 1 $specs]]
+    set right [build_row osc${number}b 26 $y $gap [side_row 2 $specs]]
     set y [expr {min($left, $right)}]
     incr number
 }
