@@ -1,46 +1,96 @@
 Core layout
 ===========
 
-The core is drawn by a Magic Tcl script, layout/grucap_core.tcl, with the kit's own PCells.
-`make layout` runs it and writes build/layout/grucap_core.gds. The device sizes that follow
-the oscillator design (switch widths, the charger and trim unit) are Tcl variables at the
-top of the script.
+The core is drawn by a Magic Tcl script, layout/grucap_core.tcl, from the kit's own PCells.
+`make layout` runs it and writes build/layout/grucap_core.gds, together with the schematic
+netlist that LVS compares against (the core's SPICE level and its four leaves, without the
+cparasitic wire loads that the drawn wires replace). The sizes that follow the oscillator
+design are Tcl variables at the top of the script, and each oscillator device is one entry
+in the table of rows near its end, so a new oscillator size is a one-word edit.
 
 .. figure:: grucap_core_layout.png
 
-   The drawn core from `make layout` (drawn layout, not extracted): the Cref array at the
-   top, the swap matrix under it, then the charger rows and the trim rows.
+   The drawn core from `make layout` (drawn layout, not extracted), 103 x 291 um. From the
+   top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
+   both oscillators.
 
 Floorplan
 ---------
 
-Cref sits at the top on the core's axis as 4 x 4 cap_cmim units of 9.1 um at a 10.5 um
-pitch, inside a ring of 20 dummies. The bottom plates share one Metal5 sheet on VSS. The
-dummies' top plates reach a TopMetal1 frame that drops to that sheet through TopVia1, and
-the 16 inner top plates are joined by one TopMetal1 sheet. CREF leaves that sheet on
-TopMetal2 over the bottom row of dummies, because the dummy ring leaves no TopMetal1 gap
-wide enough.
+Everything is mirrored about the core's vertical axis, OSC1 and its T1 node on the left and
+OSC2 with T2 on the right. From the top down:
 
-The swap matrix lies on the axis under the array, with the NMOS row over the PMOS row. The
-T1 switches sit left of the axis and the T2 switches mirror them on the right.
-
-The two chargers are split into 14 two-finger devices each and placed in seven rows as
-ABBA and BAAB, so both share one centroid on the axis. The trim legs' 15 unit devices each
-follow in five rows that alternate T1 and T2 units about the axis. Every unit is the
-1 um / 10 um PMOS of the charger fingers.
+- Cref is 4 x 4 cap_cmim units of 9.1 um at a 10.5 um pitch inside a ring of 20 dummies.
+  The bottom plates share one Metal5 sheet on VSS. A TopMetal1 sheet joins the 16 inner top
+  plates, and the dummies' top plates reach a TopMetal1 frame that drops to the Metal5 sheet
+  through TopVia1. The dummy ring leaves no TopMetal1 gap wide enough for CREF, so CREF
+  leaves the sheet on TopMetal2 over the bottom dummies.
+- The swap matrix sits on the axis, NMOS row over PMOS row. The four switches are placed
+  symmetrically and the SWAP inverter sits at the right end of each row.
+- The chargers (MC, 28 fingers of 1 um / 10 um) and the pulse-timer sources (MT, 8 such
+  fingers) are split into two-finger parts, placed in rows of four as ABBA and BAAB, so each
+  pair shares one centroid on the axis. LVS merges the parts back into one device.
+- The trim legs follow in four rows of eight units, each unit of one leg facing the same unit
+  of the other leg across the axis. The spare slot on each side holds MCB, which has the
+  same 10 um length.
+- The rest of each oscillator takes seven rows: the enable and output stages with the
+  comparator loads, the VR ladder, the comparator tail with MCN, the comparator pair with the
+  reset and the trim NANDs, the detector inverters, the trim switches, and the three MIM
+  capacitors (CVT, CVB and CD).
 
 Routing
 -------
 
-Every transistor has its own guard ring, its gate contact on top only, and Via1 on its
-gate, source and drain. A row has a channel above it for gates and one below it for
-sources, drains and the ring. Each net gets one Metal3 track in a channel, reached by
-Metal2 stubs from the pads, and Metal4 risers join a net's tracks in different channels.
+Every transistor has its own guard ring and is contacted on top only, so its gate leaves
+upwards and its source, drain and ring leave downwards, all on Metal2. Each row has a
+channel above it for gates and one below for the rest. A net takes one Metal3 track in every
+channel it reaches, and one Metal4 riser joins its tracks. Riser columns are picked from the
+axis outwards, and a net of OSC1 and its OSC2 twin always take mirrored columns, so T1 and
+T2 are routed alike. MIM plates are brought to Metal2 pads through via stacks above and below
+each capacitor.
 
-State
+PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
+because each of its wells is tied to its own source.
+
+Ports
 -----
 
-The Cref array, the swap matrix and the placement of the chargers and trim legs pass the
-kit's KLayout deck. The chargers and trim legs have only their gates (PB) and rings routed.
-The rest of both oscillators is not drawn yet, so LVS does not match and the core bench
-has no extracted netlist to run on.
+Every port is labelled on one of its Metal3 tracks in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDDA, VSS
+     - supply and ground; VSS also holds the Cref bottom plates
+   * - PB, NB
+     - bias from grucap_bias
+   * - OSC1_EN, OSC2_EN, SWAP
+     - oscillator enables and the swap control
+   * - TRIM1_3 to TRIM1_0, TRIM2_3 to TRIM2_0
+     - trim codes
+   * - CX
+     - sensor terminal
+   * - OSC1, OSC2
+     - oscillator outputs
+
+Results
+-------
+
+From `signoff run signoff/grucap_core.toml --only drc,lvs` on this layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit KLayout deck
+     - no violation
+   * - LVS against the schematic
+     - match
+   * - grucap_core.area_um2
+     - 29979 um² (budget 30000 um²)
+
+The oscillator is drawn from the schematic at the osc branch's commit ef96157, whose
+grucap_osc and grucap_trim schematics are the ones in xschem/.

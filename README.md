@@ -92,9 +92,12 @@ typ, schematic), and 667 nA with EN low, which is a fault still open. The ratio 
 typical means an offset C0 of about 185 fF, and the gain moves by 1.6% between 1.2 and 0.9 V,
 which misses the specification's 1% spread.
 
-The rows of the Python model (noise_fine, inl_fine, model_agreement), of the OpenROAD flow and
-of the drawn core are not built yet and stand in signoff/pending, as do the datasheet and the
-layout and model faults.
+The rows of the Python model (noise_fine, inl_fine, model_agreement) and of the OpenROAD flow
+are not built yet and stand in signoff/pending, as do the datasheet and the model fault.
+
+The core is drawn (see Core layout in doc/). `signoff run signoff/grucap_core.toml --only
+drc,lvs` finds no DRC violation and an LVS match, on 29979 um² against a budget of 30000 um².
+The whole-IP benches above still run the core's schematic.
 
 ## Using it
 
@@ -111,8 +114,8 @@ make check                    # the test command: pytest, then signoff run on ev
 Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `make rtl` (the
 d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make corners` (the
 transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
-seeds). `make layout`, `make model` and `make datasheet` stop with an error, because those parts
-are not built yet.
+seeds). `make layout` draws the core in Magic into build/layout. `make model` and
+`make datasheet` stop with an error, because those parts are not built yet.
 
 ## Layout of the repository
 
@@ -121,9 +124,10 @@ are not built yet.
 | xschem/ | leaf schematics |
 | spice/ | grucap_core and grucap, the SPICE levels above the leaves |
 | rtl/ | grucap_ctrl and its d_cosim wrapper |
+| layout/ | the Magic script that draws grucap_core |
 | tb/ | the logic testbench and its reference model |
 | benches/ | ngspice decks and the scripts that run or read them |
 | grucap_measure/ | the measurements that the benches' scripts compute |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults and test inputs |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the design review table, the core layout and notes on design failures |
