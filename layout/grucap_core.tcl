@@ -172,6 +172,16 @@ proc build_row {tag x0 ytop gap devices} {
     set yc [expr {$ytop - $track_pitch * ($gate_count - 1) - 0.6 - $tallest}]
     channel $tag.gate $ytop
     channel $tag.sd [expr {$yc - $tallest - 0.6}]
+    # T1 and T2 take the first tracks, each with an empty track below it, so that their
+    # trunks see the same neighbours and both nodes keep the same wiring capacitance.
+    global track_next
+    set nets [concat {*}[lmap spec $devices {lrange $spec 6 7}]]
+    foreach net {T_1 T_2} {
+        if {$net in $nets} {
+            track $tag.sd $net
+            incr track_next($tag.sd)
+        }
+    }
     foreach spec $devices xc $centres {
         lassign $spec name type w l nf gate drain source bulk
         if {$type eq "mim"} {
@@ -196,7 +206,6 @@ proc build_row {tag x0 ytop gap devices} {
             [expr {[lindex $centres end] + $hw($last) + 0.46}] [expr {$yc + $tallest + 0.46}]
     }
 
-    global track_next
     return [expr {$yc - $tallest - 0.7 - $track_pitch * $track_next($tag.sd)}]
 }
 
