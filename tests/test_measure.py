@@ -12,7 +12,12 @@ from grucap_measure import (
     mismatch_pct,
     parse_values,
     period,
+    reading,
+    trim_closest,
+    trim_codes,
+    trim_neighbour,
     trim_pick,
+    trim_step,
 )
 
 CAPS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
@@ -41,6 +46,45 @@ def test_code_swapped_refuses_no_count(n):
 def test_code_refuses_garbled_input(n, m):
     with pytest.raises(ValueError):
         code_lsb(n, m, False)
+
+
+# reading
+
+def test_reading_direct():
+    result = reading(37.0, 16.0, 0.0, 2.0e-12)
+    assert (result.n, result.m, result.swapped) == (37, 16, False)
+    assert result.code == pytest.approx(37, abs=1e-12)
+    assert result.ratio == pytest.approx(2.3125, abs=1e-12)
+    assert result.cx_pad == pytest.approx(4.625e-12, rel=1e-12, abs=0)
+
+
+def test_reading_swapped_inverts_the_ratio():
+    result = reading(25.0, 16.0, 1.0, 2.0e-12)
+    assert result.swapped
+    assert result.code == pytest.approx(10.24, abs=1e-12)
+    assert result.ratio == pytest.approx(0.64, abs=1e-12)
+    assert result.cx_pad == pytest.approx(1.28e-12, rel=1e-12, abs=0)
+
+
+def test_reading_takes_levels_near_the_rails():
+    assert reading(24.98, 16.02, 0.97, 2.0e-12) == reading(25, 16, 1, 2.0e-12)
+
+
+@pytest.mark.parametrize("n, m, swapped, cref", [
+    (36.5, 16, 0, 2e-12),
+    (37, 15.6, 0, 2e-12),
+    (37, 16, 0.5, 2e-12),
+    (37, 16, 2, 2e-12),
+    (None, 16, 0, 2e-12),
+    ("37", 16, "high", 2e-12),
+    (float("nan"), 16, 0, 2e-12),
+    (37, 16, 0, 0),
+    (37, 16, 0, -2e-12),
+    (0, 16, 1, 2e-12),
+])
+def test_reading_refuses_garbled_input(n, m, swapped, cref):
+    with pytest.raises(ValueError):
+        reading(n, m, swapped, cref)
 
 
 # endpoint_inl
@@ -213,6 +257,60 @@ def test_trim_clamps_to_range():
 def test_trim_refuses_bad_input(args, kwargs):
     with pytest.raises(ValueError):
         trim_pick(*args, **kwargs)
+
+
+def test_trim_codes_split_and_sign():
+    assert trim_codes(5) == (11, 6)
+    assert trim_codes(-5) == (5, 10)
+    assert trim_codes(0, code1=12, code2=3) == (12, 3)
+    assert trim_codes(20) == (15, 0)
+
+
+@pytest.mark.parametrize("total", [1.5, True, "2"])
+def test_trim_codes_refuses_bad_total(total):
+    with pytest.raises(ValueError):
+        trim_codes(total)
+
+
+def test_trim_neighbour_follows_the_residual():
+    # (11, 6) is 5 LSB; OSC1 still slow asks for 6, OSC1 fast for 4
+    assert trim_neighbour(1.002e-5, 1.0e-5, 11, 6) == (11, 5)
+    assert trim_neighbour(1.0e-5, 1.002e-5, 11, 6) == (10, 6)
+    assert trim_neighbour(1.0e-5, 1.002e-5, 5, 10) == (5, 11)
+
+
+def test_trim_neighbour_refuses_bad_input():
+    with pytest.raises(ValueError):
+        trim_neighbour(1.0e-5, float("nan"), 8, 8)
+    with pytest.raises(ValueError):
+        trim_neighbour(1.0e-5, 1.0e-5, 8, 16)
+
+
+def test_trim_closest_keeps_the_smallest_residual_in_either_order():
+    near = (11, 6, 1.0001e-5, 1.0e-5)
+    far = (12, 6, 1.0e-5, 1.0030e-5)
+    assert trim_closest([near, far])[:2] == (11, 6)
+    assert trim_closest([far, near])[:2] == (11, 6)
+    assert trim_closest([near, far])[2] == pytest.approx(0.0099995, abs=1e-6)
+
+
+def test_trim_closest_refuses_bad_input():
+    with pytest.raises(ValueError):
+        trim_closest([])
+    with pytest.raises(ValueError):
+        trim_closest([(8, 8, 1.0e-5)])
+    with pytest.raises(ValueError):
+        trim_closest([(8, 8, 1.0e-5, -1.0e-5)])
+
+
+def test_trim_step_from_two_runs():
+    # 2.0 % at code difference 0 and 0.3 % at 4 LSB: 0.425 % per LSB, in either order
+    assert trim_step(2.0, 0, 0.3, 4) == pytest.approx(0.00425, abs=1e-9)
+    assert trim_step(0.3, 4, 2.0, 0) == pytest.approx(0.00425, abs=1e-9)
+    with pytest.raises(ValueError):
+        trim_step(2.0, 3, 0.3, 3)
+    with pytest.raises(ValueError):
+        trim_step(float("inf"), 0, 0.3, 4)
 
 
 # parse_values
