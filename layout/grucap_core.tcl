@@ -502,26 +502,24 @@ set osc_rows {
         {mcs pmos 1 0.13 1 ENB CS VDDA VDDA} {mi1p pmos 0.5 0.13 1 EN ENB VDDA VDDA}
         {mch pmos 1 0.13 1 TY CD VDDA VDDA} {mo1p pmos 1 0.13 1 DZ ON VDDA VDDA}
         {mo2p pmos 1 0.13 1 ENB OUT ON VDDA}
-        {mp3 pmos 0.5 0.25 1 A A VDDA VDDA} {mp4 pmos 0.5 0.25 1 B B VDDA VDDA}
-        {mp5 pmos 0.4 0.25 1 A B VDDA VDDA} {mp6 pmos 0.4 0.25 1 B A VDDA VDDA}
-        {mp7 pmos 1 0.25 1 A TX VDDA VDDA} {mi2p pmos 0.5 0.13 1 TX TY VDDA VDDA}
+        {mp3 pmos 0.3 1.2 1 A A VDDA VDDA} {mp4 pmos 0.3 1.2 1 B B VDDA VDDA}
+        {mp5 pmos 0.24 1.2 1 A B VDDA VDDA} {mp6 pmos 0.24 1.2 1 B A VDDA VDDA}
+        {mp7 pmos 0.6 1.2 1 A TX VDDA VDDA} {mi2p pmos 0.5 0.13 1 TX TY VDDA VDDA}
         {mi3p pmos 0.5 0.13 1 DX DY VDDA VDDA} {mi4p pmos 0.5 0.13 1 DY DZ VDDA VDDA}
-        {mr1p pmos 0.5 0.13 1 DZ RST VDDA VDDA} {mr2p pmos 0.5 0.13 1 EN RST VDDA VDDA}
-        {mdp pmos 0.15 1 1 CD DX VDDA VDDA}
     }
     {
         {mv1 pmos 4 2 1 V1 V1 VDDA VDDA} {mv2 pmos 4 2 1 V2 V2 V1 V1} {mv3 pmos 4 2 1 V3 V3 V2 V2}
         {mv4 pmos 4 2 1 VR VR V3 V3} {mv5 pmos 4 2 1 V5 V5 VR VR} {mv6 pmos 4 2 1 V6 V6 V5 V5}
-        {mv7 pmos 4 2 1 VSS VSS V6 V6} {mp8 pmos 0.25 0.5 1 B C VDDA VDDA}
+        {mv7 pmos 4 2 1 VSS VSS V6 V6} {mp8 pmos 0.15 2.4 1 B C VDDA VDDA}
     }
     {
         {mtl1 nmos 4 4 2 NB VSS TS VSS} {mtl2 nmos 4 4 2 NB VSS TS VSS}
-        {mtl3 nmos 4 4 2 NB VSS TS VSS} {mcn nmos 1 4 2 NB VSS VCP VSS}
+        {mtl3 nmos 4 4 2 NB VSS TS VSS} {mtl4 nmos 4 4 2 NB VSS TS VSS}
     }
     {
-        {mn1 nmos 1.5 1.5 1 T A TS VSS} {mn2 nmos 1.5 1.5 1 VR B TS VSS}
+        {mn1 nmos 2 1.5 1 T A TS VSS} {mn2 nmos 2 1.5 1 VR B TS VSS}
         {mnd nmos 2 2 1 TN TN VSS VSS} {mnm nmos 4 2 1 TN CD VSS VSS}
-        {mn8 nmos 0.25 1 1 C C VSS VSS} {mn7 nmos 1 0.5 1 C TX VSS VSS}
+        {mn8 nmos 0.3 2 1 C C VSS VSS} {mn7 nmos 1.2 1 1 C TX VSS VSS}
         {mr nmos 2 0.13 2 RST VSS T VSS}
         {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
         {mg2na nmos 0.3 0.13 1 EN S2 G2 VSS} {mg2nb nmos 0.3 0.13 1 D2 G2 VSS VSS}
@@ -534,8 +532,11 @@ set osc_rows {
         {mi3n nmos 0.3 0.13 1 DX DY VSS VSS} {mi4n nmos 0.3 0.13 1 DY DZ VSS VSS}
         {mr1n nmos 0.3 0.13 1 DZ RST RN VSS} {mr2n nmos 0.3 0.13 1 EN RN VSS VSS}
         {mo1n nmos 0.5 0.13 1 DZ OUT VSS VSS} {mo2n nmos 0.5 0.13 1 ENB OUT VSS VSS}
+        {mcn nmos 1 4 2 NB VSS VCP VSS}
     }
     {
+        {mdp pmos 0.15 1 1 CD DX VDDA VDDA}
+        {mr1p pmos 0.5 0.13 1 DZ RST VDDA VDDA} {mr2p pmos 0.5 0.13 1 EN RST VDDA VDDA}
         {mw3 pmos 0.3 1 1 S3 A3 VDDA VDDA} {mw2 pmos 0.3 1 1 S2 A2 VDDA VDDA}
         {mw1 pmos 0.3 1 1 S1 A1 VDDA VDDA} {mw0 pmos 0.3 1 1 S0 A0 VDDA VDDA}
         {mg3pa pmos 0.5 0.13 1 EN S3 VDDA VDDA} {mg3pb pmos 0.5 0.13 1 D3 S3 VDDA VDDA}
