@@ -13,6 +13,13 @@ MODE ?= fast
 SEEDS ?= 30
 JOBS ?= $(shell nproc)
 
+# The whole-IP benches run the extracted core. CORE=schematic runs the core's SPICE level on
+# its leaves' schematics instead, with their estimated wire loads.
+CORE ?= layout
+ifeq ($(CORE),schematic)
+CORE_VARS := -D core_layout= -D core_schematic=spice/grucap_core.spice
+endif
+
 .PHONY: all netlist typ corners crossings mc layout model datasheet check test clean
 
 all: netlist rtl
@@ -29,20 +36,20 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # one conversion at the typical corner
-typ: netlist rtl
-	signoff sim $(CONFIG) one --corner typ --at cx=$(CX) --at mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
+typ: netlist rtl layout
+	signoff sim $(CONFIG) $(CORE_VARS) one --corner typ --at cx=$(CX) --at mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
 
 # the transistor benches at every corner
-corners: netlist rtl
-	signoff sim $(CONFIG) convert ratio_gain startup -j $(JOBS) --out build/corners
+corners: netlist rtl layout
+	signoff sim $(CONFIG) $(CORE_VARS) convert ratio_gain startup -j $(JOBS) --out build/corners
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist
 	signoff sim benches/crossings.toml osc_block startup swap_ron -j $(JOBS) --out build/crossings
 
 # oscillator mismatch and trim over fixed seeds
-mc: netlist rtl
-	signoff sim $(CONFIG) trim --corner typ --samples $(SEEDS) -j $(JOBS) --out build/mc
+mc: netlist rtl layout
+	signoff sim $(CONFIG) $(CORE_VARS) trim --corner typ --samples $(SEEDS) -j $(JOBS) --out build/mc
 
 # the drawn core, from the Magic script, and its schematic without the estimated wire loads
 CORE_LEAVES := grucap_osc grucap_trim grucap_swap grucap_cref
@@ -61,7 +68,7 @@ model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 # the test command of CI
-check: netlist rtl
+check: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \

@@ -6,12 +6,14 @@ The core is drawn by a Magic Tcl script, layout/grucap_core.tcl, from the kit's 
 netlist that LVS compares against (the core's SPICE level and its four leaves, without the
 cparasitic wire loads that the drawn wires replace). The sizes that follow the oscillator
 design are Tcl variables at the top of the script, and each oscillator device is one entry
-in the table of rows near its end, so a new oscillator size is a one-word edit.
+in the table of rows near its end, so a new oscillator size is a one-word edit. The layout
+follows the final grucap_osc schematic (2 um / 1.5 um detector pair, 0.3 um / 1.2 um loads,
+the longer output mirror and the 32-unit detector tail).
 
 .. figure:: grucap_core_layout.png
 
-   The drawn core from `make layout` (drawn layout, not extracted), 103 x 291 um. From the
-   top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
+   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 298.3 um. From
+   the top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
    both oscillators.
 
 Floorplan
@@ -33,10 +35,32 @@ OSC2 with T2 on the right. From the top down:
 - The trim legs follow in four rows of eight units, each unit of one leg facing the same unit
   of the other leg across the axis. The spare slot on each side holds MCB, which has the
   same 10 um length.
-- The rest of each oscillator takes seven rows: the enable and output stages with the
-  comparator loads, the VR ladder, the comparator tail with MCN, the comparator pair with the
-  reset and the trim NANDs, the detector inverters, the trim switches, and the three MIM
-  capacitors (CVT, CVB and CD).
+- The rest of each oscillator takes seven rows, listed below. Each row of OSC2 is the mirror
+  image of the same row of OSC1, so the detector pairs, the pulse timers and the reset
+  switches of both oscillators sit at the same distance from the axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices of each oscillator
+   * - 1
+     - charger cascode and its decoupling (MCC, MCK), enable and output stages, the
+       detector loads MP3 to MP6 and the output mirror MP7
+   * - 2
+     - the VR ladder (MV1 to MV7, 1.6 um apart because each well sits on its own source)
+       and MP8
+   * - 3
+     - the detector tail MTL as four parts of two 4 um / 4 um fingers
+   * - 4
+     - the detector pair MN1 and MN2 side by side, the timer mirror MND and MNM, the
+       output mirror MN7 and MN8, the reset switch MR and the trim NANDs
+   * - 5
+     - the timer and detector inverters, the reset latch NMOS, the output stage NMOS and MCN
+   * - 6
+     - the timer inverter PMOS, the reset latch PMOS, the trim switches and the NAND PMOS
+   * - 7
+     - the three MIM capacitors CVT, CVB and CD
 
 Routing
 -------
@@ -45,9 +69,10 @@ Every transistor has its own guard ring and is contacted on top only, so its gat
 upwards and its source, drain and ring leave downwards, all on Metal2. Each row has a
 channel above it for gates and one below for the rest. A net takes one Metal3 track in every
 channel it reaches, and one Metal4 riser joins its tracks. Riser columns are picked from the
-axis outwards, and a net of OSC1 and its OSC2 twin always take mirrored columns, so T1 and
-T2 are routed alike. MIM plates are brought to Metal2 pads through via stacks above and below
-each capacitor.
+axis outwards, and a net of OSC1 and its OSC2 twin always take mirrored columns. In every
+source-drain channel that T1 or T2 reaches, the timing node takes the first track with a
+free track below it, so both trunks have the same neighbours. MIM plates are brought to
+Metal2 pads through via stacks above and below each capacitor.
 
 PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
 because each of its wells is tied to its own source.
@@ -78,19 +103,4 @@ Every port is labelled on one of its Metal3 tracks in the top cell.
 Results
 -------
 
-From `signoff run signoff/grucap_core.toml --only drc,lvs` on this layout.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Result
-   * - DRC, kit KLayout deck
-     - no violation
-   * - LVS against the schematic
-     - match
-   * - grucap_core.area_um2
-     - 29979 um² (budget 30000 um²)
-
-The oscillator is drawn from the schematic at the osc branch's commit ef96157, whose
-grucap_osc and grucap_trim schematics are the ones in xschem/.
+RESULTS_PLACEHOLDER

@@ -1,6 +1,6 @@
 * grucap: the analog macro (bias, drawn core, test-pin buffers)
-
-.include grucap_core.spice
+* grucap_core is not included here: sign-off supplies it, extracted from the layout or as
+* its SPICE level in grucap_core.spice, so that it is never defined twice.
 
 .subckt grucap VDDA VSS EN TEST_EN OSC1_EN OSC2_EN SWAP
 + TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 CX OSC1 OSC2 TP1 TP2

@@ -1,0 +1,54 @@
+"""Core bench: the extracted core on its bias and the sensor model, one ngspice run a load."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from grucap_measure import endpoint_inl, period, read_wrdata, rising_edges
+from simulate import ROOT, run
+
+M = 16
+RELEASE = 20e-6
+# three direct loads and one swapped, where OSC2 carries Cx
+LOADS = [(1.0e-12, 1), (2.2e-12, 0), (4.7e-12, 0), (6.8e-12, 0)]
+
+
+def deck(title, params):
+    stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{stdcells}"', f'.include "{ROOT}/build/netlist/grucap_bias.spice"',
+             f'.include "{ROOT}/benches/sensor.spice"', *(f".param {name}={value}" for name, value in params.items()),
+             (ROOT / "benches/core_load.sp").read_text(), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def code(load):
+    cx, swapped = load
+    name = f"cx{cx * 1e12:.1f}".replace(".", "p")
+    run(name, deck(f"grucap_core bench at {cx * 1e12:g} pF", {"cx": cx, "swapped": swapped}), [], released=RELEASE)
+
+    # periods over four cycles after the first
+    time, (_, osc1, _, osc2) = read_wrdata(Path(os.environ["SIGNOFF_DIR"], f"{name}.trips"), 4)
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    periods = []
+    for output in (osc1, osc2):
+        edges = rising_edges(time, output, level)
+        periods.append(period(edges[edges > RELEASE][1:6]))
+    tx, tref = reversed(periods) if swapped else periods
+    return M * tx / tref
+
+
+def main():
+    with ThreadPoolExecutor(len(LOADS)) as pool:
+        codes = list(pool.map(code, LOADS))
+    caps = [cx for cx, _ in LOADS]
+    for cx, value in zip(caps, codes):
+        label = f"{cx * 1e12:.1f}".replace(".", "p")
+        print(f"code_{label} = {value:.6g}")
+    print(f"inl_lsb = {endpoint_inl(caps, codes):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
