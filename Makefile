@@ -17,7 +17,7 @@ JOBS ?= $(shell nproc)
 # its leaves' schematics instead, with their estimated wire loads.
 CORE ?= layout
 ifeq ($(CORE),schematic)
-CORE_VARS := -D core_layout= -D core_schematic=spice/grucap_core.spice
+CORE_VARS := --schematic -D core_schematic=spice/grucap_core.spice
 endif
 
 .PHONY: all netlist typ corners crossings mc layout model datasheet check test clean
