@@ -136,7 +136,7 @@ proc mim {name xc yc w} {
 # A row centred on x0 under the channel line ytop. Each entry is {name type w l nf G D S B},
 # or {name mim w top bottom}. Gates and top plates go to the channel above, everything else
 # to the channel below. Returns the line for the next row.
-proc build_row {tag x0 ytop gap devices} {
+proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     global hh track_pitch
     set widths {}
     foreach spec $devices {
@@ -180,6 +180,20 @@ proc build_row {tag x0 ytop gap devices} {
         if {$net in $nets} {
             track $tag.sd $net
             incr track_next($tag.sd)
+        }
+    }
+    # A mirrored row takes its tracks in its twin's order, so that every net of OSC2 has the
+    # neighbours of its OSC1 twin. Otherwise CD and DX of OSC2 end up on adjacent tracks and
+    # the coupling makes the pulse timer ring.
+    if {$mirrored} {
+        foreach spec [lreverse $devices] {
+            if {[lindex $spec 1] eq "mim"} {
+                track $tag.gate [lindex $spec 3]
+                track $tag.sd [lindex $spec 4]
+            } else {
+                track $tag.gate [lindex $spec 5]
+                foreach net [lrange $spec 6 8] { track $tag.sd $net }
+            }
         }
     }
     foreach spec $devices xc $centres {
@@ -573,7 +587,7 @@ foreach specs $osc_rows {
     # The ladder's wells sit on different nets and need the wider gap.
     set gap [expr {$number == 1 ? 1.6 : 0.8}]
     set left [build_row osc${number}a -26 $y $gap [side_row 1 $specs]]
-    set right [build_row osc${number}b 26 $y $gap [side_row 2 $specs]]
+    set right [build_row osc${number}b 26 $y $gap [side_row 2 $specs] 1]
     set y [expr {min($left, $right)}]
     incr number
 }
