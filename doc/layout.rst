@@ -103,4 +103,38 @@ Every port is labelled on one of its Metal3 tracks in the top cell.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The checks below come from `signoff run signoff/grucap_core.toml` on this layout. The core
+bench runs the extracted layout, one ngspice run for each load, and checks that every
+oscillator edge comes at its trip level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Source
+   * - DRC, kit KLayout deck
+     - no violation
+     - drawn layout
+   * - LVS against the schematic
+     - match
+     - drawn layout
+   * - grucap_core.area_um2
+     - 29699 um² (budget 30000 um²)
+     - drawn layout
+   * - inl_core, typ, slow, fast (at most 1.5 LSB)
+     - CORE_INL
+     - core bench, extracted layout
+   * - planted fault cref_via (CREF lead without its TopVia1)
+     - caught by LVS
+     - drawn layout
+
+The extraction gives each T node 69.1 fF (T1) and 73.2 fF (T2) of wiring capacitance, where
+the schematic estimated 13 fF. The 4 fF between them comes from the trim rows, where the two
+legs are not wired alike. Inside the rest of the two oscillators, every net agrees with its
+twin within 2 fF, except the charger nodes of the shared common-centroid rows.
+
+On the extracted core the whole IP converts at typical with an INL of 0.47 LSB, an error of
+3.41 LSB at 4.7 pF, 634 us at 6.8 pF and 2.79 uW at 4.7 pF (`signoff sim signoff/grucap.toml
+convert --corner typ`, extracted layout). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
+36 and 50 LSB.

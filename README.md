@@ -95,9 +95,30 @@ which misses the specification's 1% spread.
 The rows of the Python model (noise_fine, inl_fine, model_agreement) and of the OpenROAD flow
 are not built yet and stand in signoff/pending, as do the datasheet and the model fault.
 
-The core is drawn (see Core layout in doc/). `signoff run signoff/grucap_core.toml --only
-drc,lvs` finds no DRC violation and an LVS match, on 29979 um² against a budget of 30000 um².
-The whole-IP benches above still run the core's schematic.
+### On the extracted core
+
+The core is drawn (see Core layout in doc/) and the whole-IP benches in signoff/grucap.toml
+now run it as Magic extracts it, with its wiring capacitance in place of the estimated wire
+loads. Bias and test-pin buffers stay on their schematics. The layout follows the final
+oscillator (2 um / 1.5 um detector pair, 32-unit detector tail), so these figures also differ
+from the table above, which ran an earlier oscillator. At typical, `signoff sim
+signoff/grucap.toml convert --corner typ` gives:
+
+| Row | Limit | typ | Bench, source |
+| --- | --- | --- | --- |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | convert, extracted layout |
+| function_typ, error at 4.7 pF | 4 LSB | 3.41 | convert, extracted layout |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 634 | convert, extracted layout |
+| power, analog power at 4.7 pF | 8 uW | 2.79 | convert, extracted layout |
+
+The codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18, 36 and 50 LSB (the 1.0 pF conversion
+swaps with N = 25). Every oscillator edge came at its trip level (0.524 to 0.539 V on T1 and
+T2). The slow and fast corners of convert and the ratio_gain bench have not been run on the
+extracted core yet.
+
+The same benches run on the core's SPICE level and its leaves' schematics, with the
+estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
+core_schematic=spice/grucap_core.spice BENCH`, or `make typ CORE=schematic`.
 
 ## Using it
 
