@@ -103,7 +103,8 @@ Every port is labelled on one of its Metal3 tracks in the top cell.
 Results
 -------
 
-The checks below come from `signoff run signoff/grucap_core.toml` on this layout. The core
+The checks below come from `signoff run signoff/grucap_core.toml` on this layout, which ends
+SIGNOFF PASS. The core
 bench runs the extracted layout, one ngspice run for each load, and checks that every
 oscillator edge comes at its trip level.
 
@@ -122,8 +123,8 @@ oscillator edge comes at its trip level.
    * - grucap_core.area_um2
      - 29699 um² (budget 30000 um²)
      - drawn layout
-   * - inl_core, typ, slow, fast (at most 1.5 LSB)
-     - CORE_INL
+   * - inl_core at typ, slow and fast (at most 1.5 LSB)
+     - 0.005, 0.37 and 0.07 LSB
      - core bench, extracted layout
    * - planted fault cref_via (CREF lead without its TopVia1)
      - caught by LVS
@@ -138,3 +139,8 @@ On the extracted core the whole IP converts at typical with an INL of 0.47 LSB, 
 3.41 LSB at 4.7 pF, 634 us at 6.8 pF and 2.79 uW at 4.7 pF (`signoff sim signoff/grucap.toml
 convert --corner typ`, extracted layout). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
 36 and 50 LSB.
+
+At slow, the Cx-loaded period of the core bench still grows by about 0.2% a cycle over the
+cycles that it measures (26.87 to 27.13 us at 4.7 pF), while the Cref-loaded period is steady.
+The swap switches are weak at that corner, so the reset pulse leaves some charge on Cx, which
+takes several cycles to settle. This accounts for most of the 0.37 LSB.

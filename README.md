@@ -116,6 +116,10 @@ swaps with N = 25). Every oscillator edge came at its trip level (0.524 to 0.539
 T2). The slow and fast corners of convert and the ratio_gain bench have not been run on the
 extracted core yet.
 
+`signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
+match, 29699 um² against a budget of 30000 um², inl_core of 0.005, 0.37 and 0.07 LSB at typ,
+slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
+
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
 core_schematic=spice/grucap_core.spice BENCH`, or `make typ CORE=schematic`.
