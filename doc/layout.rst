@@ -142,5 +142,6 @@ convert --corner typ`, extracted layout). Its codes at 1.0, 2.2, 4.7 and 6.8 pF 
 
 At slow, the Cx-loaded period of the core bench still grows by about 0.2% a cycle over the
 cycles that it measures (26.87 to 27.13 us at 4.7 pF), while the Cref-loaded period is steady.
-The swap switches are weak at that corner, so the reset pulse leaves some charge on Cx, which
-takes several cycles to settle. This accounts for most of the 0.37 LSB.
+We suspect that the reset pulse leaves some charge on Cx behind the swap switches, which are
+weak at that corner, and that it takes several cycles to settle. It has not been separated
+from the 0.37 LSB yet.
