@@ -1,0 +1,147 @@
+Core layout
+===========
+
+The core is drawn by a Magic Tcl script, layout/grucap_core.tcl, from the kit's own PCells.
+`make layout` runs it and writes build/layout/grucap_core.gds, together with the schematic
+netlist that LVS compares against (the core's SPICE level and its four leaves, without the
+cparasitic wire loads that the drawn wires replace). The sizes that follow the oscillator
+design are Tcl variables at the top of the script, and each oscillator device is one entry
+in the table of rows near its end, so a new oscillator size is a one-word edit. The layout
+follows the final grucap_osc schematic (2 um / 1.5 um detector pair, 0.3 um / 1.2 um loads,
+the longer output mirror and the 32-unit detector tail).
+
+.. figure:: grucap_core_layout.png
+
+   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 298.3 um. From
+   the top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
+   both oscillators.
+
+Floorplan
+---------
+
+Everything is mirrored about the core's vertical axis, OSC1 and its T1 node on the left and
+OSC2 with T2 on the right. From the top down:
+
+- Cref is 4 x 4 cap_cmim units of 9.1 um at a 10.5 um pitch inside a ring of 20 dummies.
+  The bottom plates share one Metal5 sheet on VSS. A TopMetal1 sheet joins the 16 inner top
+  plates, and the dummies' top plates reach a TopMetal1 frame that drops to the Metal5 sheet
+  through TopVia1. The dummy ring leaves no TopMetal1 gap wide enough for CREF, so CREF
+  leaves the sheet on TopMetal2 over the bottom dummies.
+- The swap matrix sits on the axis, NMOS row over PMOS row. The four switches are placed
+  symmetrically and the SWAP inverter sits at the right end of each row.
+- The chargers (MC, 28 fingers of 1 um / 10 um) and the pulse-timer sources (MT, 8 such
+  fingers) are split into two-finger parts, placed in rows of four as ABBA and BAAB, so each
+  pair shares one centroid on the axis. LVS merges the parts back into one device.
+- The trim legs follow in four rows of eight units, each unit of one leg facing the same unit
+  of the other leg across the axis. The spare slot on each side holds MCB, which has the
+  same 10 um length.
+- The rest of each oscillator takes seven rows, listed below. Each row of OSC2 is the mirror
+  image of the same row of OSC1, so the detector pairs, the pulse timers and the reset
+  switches of both oscillators sit at the same distance from the axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices of each oscillator
+   * - 1
+     - charger cascode and its decoupling (MCC, MCK), enable and output stages, the
+       detector loads MP3 to MP6 and the output mirror MP7
+   * - 2
+     - the VR ladder (MV1 to MV7, 1.6 um apart because each well sits on its own source)
+       and MP8
+   * - 3
+     - the detector tail MTL as four parts of two 4 um / 4 um fingers
+   * - 4
+     - the detector pair MN1 and MN2 side by side, the timer mirror MND and MNM, the
+       output mirror MN7 and MN8, the reset switch MR and the trim NANDs
+   * - 5
+     - the timer and detector inverters, the reset latch NMOS, the output stage NMOS and MCN
+   * - 6
+     - the timer inverter PMOS, the reset latch PMOS, the trim switches and the NAND PMOS
+   * - 7
+     - the three MIM capacitors CVT, CVB and CD
+
+Routing
+-------
+
+Every transistor has its own guard ring and is contacted on top only, so its gate leaves
+upwards and its source, drain and ring leave downwards, all on Metal2. Each row has a
+channel above it for gates and one below for the rest. A net takes one Metal3 track in every
+channel it reaches, and one Metal4 riser joins its tracks. Riser columns are picked from the
+axis outwards, and a net of OSC1 and its OSC2 twin always take mirrored columns. In every
+source-drain channel that T1 or T2 reaches, the timing node takes the first track with a
+free track below it, so both trunks have the same neighbours. MIM plates are brought to
+Metal2 pads through via stacks above and below each capacitor.
+
+PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
+because each of its wells is tied to its own source.
+
+Ports
+-----
+
+Every port is labelled on one of its Metal3 tracks in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDDA, VSS
+     - supply and ground; VSS also holds the Cref bottom plates
+   * - PB, NB
+     - bias from grucap_bias
+   * - OSC1_EN, OSC2_EN, SWAP
+     - oscillator enables and the swap control
+   * - TRIM1_3 to TRIM1_0, TRIM2_3 to TRIM2_0
+     - trim codes
+   * - CX
+     - sensor terminal
+   * - OSC1, OSC2
+     - oscillator outputs
+
+Results
+-------
+
+The checks below come from `signoff run signoff/grucap_core.toml` on this layout, which ends
+SIGNOFF PASS. The core
+bench runs the extracted layout, one ngspice run for each load, and checks that every
+oscillator edge comes at its trip level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Source
+   * - DRC, kit KLayout deck
+     - no violation
+     - drawn layout
+   * - LVS against the schematic
+     - match
+     - drawn layout
+   * - grucap_core.area_um2
+     - 29699 um² (budget 30000 um²)
+     - drawn layout
+   * - inl_core at typ, slow and fast (at most 1.5 LSB)
+     - 0.005, 0.37 and 0.07 LSB
+     - core bench, extracted layout
+   * - planted fault cref_via (CREF lead without its TopVia1)
+     - caught by LVS
+     - drawn layout
+
+The extraction gives each T node 69.1 fF (T1) and 73.2 fF (T2) of wiring capacitance, where
+the schematic estimated 13 fF. The 4 fF between them comes from the trim rows, where the two
+legs are not wired alike. Inside the rest of the two oscillators, every net agrees with its
+twin within 2 fF, except the charger nodes of the shared common-centroid rows.
+
+On the extracted core the whole IP converts at typical with an INL of 0.47 LSB, an error of
+3.41 LSB at 4.7 pF, 634 us at 6.8 pF and 2.79 uW at 4.7 pF (`signoff sim signoff/grucap.toml
+convert --corner typ`, extracted layout). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
+36 and 50 LSB.
+
+At slow, the Cx-loaded period of the core bench still grows by about 0.2% a cycle over the
+cycles that it measures (26.87 to 27.13 us at 4.7 pF), while the Cref-loaded period is steady.
+We suspect that the reset pulse leaves some charge on Cx behind the swap switches, which are
+weak at that corner, and that it takes several cycles to settle. It has not been separated
+from the 0.37 LSB yet.

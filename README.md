@@ -92,9 +92,37 @@ typ, schematic), and 667 nA with EN low, which is a fault still open. The ratio 
 typical means an offset C0 of about 185 fF, and the gain moves by 1.6% between 1.2 and 0.9 V,
 which misses the specification's 1% spread.
 
-The rows of the Python model (noise_fine, inl_fine, model_agreement), of the OpenROAD flow and
-of the drawn core are not built yet and stand in signoff/pending, as do the datasheet and the
-layout and model faults.
+The rows of the Python model (noise_fine, inl_fine, model_agreement) and of the OpenROAD flow
+are not built yet and stand in signoff/pending, as do the datasheet and the model fault.
+
+### On the extracted core
+
+The core is drawn (see Core layout in doc/) and the whole-IP benches in signoff/grucap.toml
+now run it as Magic extracts it, with its wiring capacitance in place of the estimated wire
+loads. Bias and test-pin buffers stay on their schematics. The layout follows the final
+oscillator (2 um / 1.5 um detector pair, 32-unit detector tail), so these figures also differ
+from the table above, which ran an earlier oscillator. At typical, `signoff sim
+signoff/grucap.toml convert --corner typ` gives:
+
+| Row | Limit | typ | Bench, source |
+| --- | --- | --- | --- |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | convert, extracted layout |
+| function_typ, error at 4.7 pF | 4 LSB | 3.41 | convert, extracted layout |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 634 | convert, extracted layout |
+| power, analog power at 4.7 pF | 8 uW | 2.79 | convert, extracted layout |
+
+The codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18, 36 and 50 LSB (the 1.0 pF conversion
+swaps with N = 25). Every oscillator edge came at its trip level (0.524 to 0.539 V on T1 and
+T2). The slow and fast corners of convert and the ratio_gain bench have not been run on the
+extracted core yet.
+
+`signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
+match, 29699 um² against a budget of 30000 um², inl_core of 0.005, 0.37 and 0.07 LSB at typ,
+slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
+
+The same benches run on the core's SPICE level and its leaves' schematics, with the
+estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
+core_schematic=spice/grucap_core.spice BENCH`, or `make typ CORE=schematic`.
 
 ## Using it
 
@@ -111,8 +139,8 @@ make check                    # the test command: pytest, then signoff run on ev
 Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `make rtl` (the
 d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make corners` (the
 transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
-seeds). `make layout`, `make model` and `make datasheet` stop with an error, because those parts
-are not built yet.
+seeds). `make layout` draws the core in Magic into build/layout. `make model` and
+`make datasheet` stop with an error, because those parts are not built yet.
 
 ## Layout of the repository
 
@@ -121,9 +149,10 @@ are not built yet.
 | xschem/ | leaf schematics |
 | spice/ | grucap_core and grucap, the SPICE levels above the leaves |
 | rtl/ | grucap_ctrl and its d_cosim wrapper |
+| layout/ | the Magic script that draws grucap_core |
 | tb/ | the logic testbench and its reference model |
 | benches/ | ngspice decks and the scripts that run or read them |
 | grucap_measure/ | the measurements that the benches' scripts compute |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults and test inputs |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the design review table, the core layout and notes on design failures |
