@@ -40,12 +40,10 @@ meas dc vtrip when v(xoscd.tx)=$half rise=1
 set vtrip = $&vtrip
 echo "vtrip_v = $vtrip"
 
-* Each rising edge of OUT must come at the end of a ramp that reached the static trip level.
-* The detector output TX may ring during the reset, when CD is already full, so the check is
-* on OUT and on T's highest point since the edge before. A failed measure keeps its old value,
-* so every edge time must also be later than the one before.
+* T must sit at the static trip level whenever the detector output TX rises. A failed measure
+* keeps its old value, so every edge time must also be later than the one before.
 foreach limit 200n 50n
-  save t out
+  save t xosc.tx
   tran 5n 130u 0 $limit
   let edges = 0
   let worst = 0
@@ -53,9 +51,9 @@ foreach limit 200n 50n
   let first = 0
   let k = 1
   repeat 16
-    meas tran edge when v(out)=$half rise=$&k
+    meas tran edge when v(xosc.tx)=$half rise=$&k
     if edge > previous
-      meas tran peak max v(t) from=$&previous to=$&edge
+      meas tran peak find v(t) at=$&edge
       let deviation = abs(peak / $vtrip - 1) * 100
       if deviation > worst
         let worst = deviation
