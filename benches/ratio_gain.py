@@ -13,17 +13,18 @@ SENSORS = [2.2e-12, 4.7e-12, 6.8e-12]
 RELEASE = 20e-6
 
 
-# Six OSC1 edges after the release at 20 us, with the 70 us budget of the 6.8 pF period
+# Seven OSC1 edges after the release at 20 us, with the 70 us budget of the 6.8 pF period
 # scaled down to each sensor, so that the short runs stop early.
 def stop_time(cx):
-    return 20e-6 + 6.5 * 70e-6 * (cx + 0.5e-12) / 7.3e-12
+    return 20e-6 + 7.5 * 70e-6 * (cx + 0.5e-12) / 7.3e-12
 
 
 def periods(index):
-    """Tx over OSC1's edges 1 to 5 after the release, and Tref over OSC2's edges in that same stretch.
+    """Tx over OSC1's edges 1 to 6 after the release, and Tref over OSC2's edges in that same stretch.
 
-    A conversion counts both oscillators over one window, so a slow drift that moves both
-    periods alike (the trip levels settling after the bias starts) cancels in the ratio here too.
+    Five OSC1 periods hold at least four OSC2 periods down to Cx = 2.2 pF. A conversion counts
+    both oscillators over one window, so a slow drift that moves both periods alike (the trip
+    levels settling after the bias starts) cancels in the ratio here too.
     """
     cx = SENSORS[index]
     name = f"cx{index + 1}"
@@ -32,7 +33,7 @@ def periods(index):
     time, (_, osc1, _, osc2) = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.trips", 4)
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     edges = [edge[edge > RELEASE] for edge in (rising_edges(time, osc1, level), rising_edges(time, osc2, level))]
-    return window_periods(*edges)
+    return window_periods(*edges, cycles=5)
 
 
 def main():
