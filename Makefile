@@ -67,16 +67,19 @@ build/layout/grucap_core.gds: layout/grucap_core.tcl
 model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
-# the test command of CI
+# the test command of CI; the configurations run side by side and their logs follow in turn
 check: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
-	done; exit $$status
+	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	  for config in $$configs; do \
+	    signoff run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	  done; wait; \
+	  status=0; for config in $$configs; do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    echo "== signoff run $$config"; cat $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

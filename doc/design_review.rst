@@ -103,3 +103,118 @@ Second review
        the pin table.
      - every convert run follows a conversion that RST_N ended, with START 1 us later
      - run in every convert conversion; the gap after DONE is not run on its own
+
+Review of the first landing
+---------------------------
+
+The first landing was read from its sign-off run on a clean clone and from waveforms of the
+analog macro. The state column names the run behind each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 20 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - False trips at slow. With a 200 ns step limit the latch of OSC2 flipped in one 5.5 ns
+       step with its inputs at rest, so OSC2 fired at 44% of its trip level.
+     - voids every count
+     - The latch and the starved detector are gone: a differential trip detector with an
+       always-on tail, and a reset held as charge on the timer cap, so no node is without drive
+       and nothing is bistable. Every bench that counts edges checks each one against its ramp.
+     - osc_trip at slow with 200 and 50 ns; the edge check in convert, ratio_gain and trim,
+       with its tests
+     - convert, ratio_gain and trim ran with every edge at its trip level at typ, slow and
+       fast (schematic run of the README); osc_trip at typ within 1.2% at 200 and 50 ns
+   * - Slow and fast don't run: 'timestep too small' in the sensor's pad diode.
+     - blocks every row at slow and fast
+     - The supplies ramp from 0 V in 1 us. The mid-run stalls sat where the old detector
+       switched, 95 to 96% of the trip level, and the pad diode was only the device that
+       ngspice named, so the sensor model keeps the kit's ESD diodes.
+     - convert and ratio_gain at every corner and supply
+     - convert at every corner on the schematic and on the extracted core, ratio_gain at
+       every corner and supply on the schematic, with no stall
+   * - C0 is three times its budget and drifts: 185 to 228 fF, a gain spread of 3.0%.
+     - blocks ratio_gain_spread_pct
+     - The trip level is VR, 3/7 of VDDA from a PMOS diode ladder, so it scales with the
+       supply. The detector is a pair on a 620 nA tail, under 1% of the 2 pF period. The pulse
+       is a MIM fill emptied by a mirror of the charger, and lasts about 0.13 us at typ. The
+       charger reaches T through a cascode, which takes its wide drain off T.
+     - osc_block prints C0 and its parts at each corner and supply; ratio_gain rows
+     - C0 is 102 fF at typ (osc_block) and 97 to 136 fF over the crossings. The gain moves by
+       up to 2.1% (fast, 0.9 V), so ratio_gain_spread_pct stays open
+   * - Mismatch has no margin: 0.29% after trim against 0.3%, 1.94% sigma before.
+     - degrades mismatch_trimmed
+     - The largest contributors were found with one group of devices in mismatch at a time:
+       the detector's loads and pair, then its output mirrors and the charger. Those are
+       larger now. The procedure tries the codes one LSB further towards the residual and keeps
+       the closer pair, and prints the step that it measured.
+     - trim bench over 30 seeds
+     - 30 seeds: 1.20% sigma before trim, at most 0.23% after, codes 4 to 12 (trim,
+       schematic)
+   * - Coupling: one oscillator's reset moves the other's period by 0.24% sigma.
+     - degrades fine mode and noise
+     - The charger drives T through a cascode whose gate is local to each oscillator, and
+       the detector and the pulse timer no longer hang on PB.
+     - osc_coupling
+     - one OSC1 cycle moves by at most 0.037% with OSC2 running (osc_coupling, typ)
+   * - Standby current is read 5 to 7.9 us after a `uic` start, with every node still
+       settling: 667 nA at typ with EN low.
+     - hides the standby figure
+     - The standby bench holds EN low for 3 ms and reads two windows that must agree within
+       1%. M2 of the bias is opened with EN, and the new oscillator has no floating TX. Switches on the detector's tail and on the trip ladder were tried and undone,
+       because VR then took tens of microseconds (tail) or milliseconds (ladder) to settle.
+     - standby bench at every corner
+     - settled at every corner: 19.2 nA at typ, 1.07 nA at slow, 366 nA at fast (standby,
+       extracted layout). The tails' leakage and the ladders' few nA remain, so the row stays
+       open
+   * - The start-up reference comes from an operating point that converged only by the
+       transient fallback.
+     - may hide a dead bias
+     - The reference copy starts near its working point in the same transient, and the run
+       fails unless its last 50 us move by less than 0.1%.
+     - startup bench
+     - Iref settles to 95.22 nA at typ, start-up within 15.8 us at every corner (startup,
+       schematic)
+   * - SWAPPED changes with DONE, so a read on the DONE edge can be wrong.
+     - wrong result for a system that samples on DONE
+     - N, SWAPPED and ERR no longer pass through DONE, and settle at least one oscillator
+       period before it rises. convert reads them on the DONE edge.
+     - logic bench cases on every conversion and a swapped 1.0 pF case; convert
+     - logic bench passes (78 cases)
+   * - Out-of-range sensors report late or not at all: a short ends after 15.4 ms, and a
+       958 us period ends with N = 1022 and no ERR.
+     - a system's time-out fires first
+     - The direct count stops at 4M + 4 and the swapped one at 3M + 1, both with ERR, and the
+       stopped-oscillator limits are shorter. A short ends after 1.05 ms in fast mode.
+     - logic bench cases; the shorted-sensor transistor run
+     - the logic bench ends a short in fast mode after 1.05 ms with ERR; the shorted-sensor
+       transistor run had not finished when this table was written
+   * - START 0.5 ns after DONE gives a 0.5 ns pulse on the enables, and the next conversion
+       reads N = 51 instead of 53 with no ERR. reached_m decodes the OSC2 counter straight into
+       OSC1's next state.
+     - wrong code with no ERR
+     - START arms on its rising edge and the conversion starts on its falling edge, with a
+       least START width of 1 us. OSC1 reads a single bit that OSC2 sets at the acknowledge.
+     - logic bench cases: START 0.5 ns after and before DONE, and after a 20 ns reset
+     - logic bench passes; the testbench against the old logic failed 51 of 74 cases
+   * - CI takes 42 to 46 minutes against the aim of 30.
+     - slows every landing
+     - ratio_gain stops each run after the edges it needs. trim takes its mid-scale run as
+       the pick when it picks mid-scale, skips the neighbouring codes when the residual is
+       within half of the step measured on the part, and ends its later runs after the edges
+       they need. The two sign-off configurations run side by side in `make check`.
+     - the CI run
+     - trim ran 66 simulations for 30 seeds where it ran 90 (trim, schematic run of the
+       README). The whole CI time is given with the README's results
+   * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's
+       gain error.
+     - misleads a user
+     - The one bench prints N, M, SWAPPED, the code in LSB, the ratio that it stands for and
+       Cref times that ratio, with a line saying that the estimate carries C0's gain error.
+     - one bench
+     - 4.7 pF at typ reads code 38, ratio 2.375, 4.78 pF for Cx + Cpad with C0's gain error
+       stated (one, typ, schematic)

@@ -22,10 +22,10 @@ It runs from 0.9 to 1.32 V and 0 to 70 C with no regulator.
 
 ## How it converts
 
-In the direct state OSC1 carries Cx and OSC2 carries Cref. START arms a conversion and its fall raises both enables together,
-so both ramps leave reset at the same moment and the window opens. The window closes on the
-M-th OSC1 rising edge, and the up-counter holds the number of OSC2 rising edges before it, so
-N = floor(M Tx / Tref). If N >= M the conversion ends with DONE.
+In the direct state OSC1 carries Cx and OSC2 carries Cref. START arms a conversion and
+its fall raises both enables together, so both ramps leave reset at the same moment and the
+window opens. The window closes on the M-th OSC1 rising edge, and the up-counter holds the
+number of OSC2 rising edges before it, so N = floor(M Tx / Tref). If N >= M the conversion ends with DONE.
 
 If N < M the loads are swapped. SWAP rises on the OSC1 edge that reads the count, while that
 edge's reset pulse discharges Cx. OSC2 runs on Cx until the next OSC1 edge, and is held in reset
@@ -34,11 +34,15 @@ pulse ends. The up-counter is preset to 1, which gives N = ceil(M Tref / Tx). Th
 Cx / Cref = N / M in the direct state and M / N in the swapped one. Both cases put every
 quantization error in (-1, 0] LSB.
 
-Each oscillator charges its node from a PMOS mirror of the bias current until a trip detector
-fires. A latch then turns on the reset NMOS for a pulse timed by a small cap_cmim ramp fed from
-the same mirror, so the pulse's share of the period follows the MIM corner. The period is
+Each oscillator charges its node T through a cascoded PMOS mirror of the bias current, with
+its trim leg beside it. A differential pair compares T with VR, a trip level of 3/7 of VDDA
+from a ladder of seven PMOS diodes. When T crosses VR the detector fills a small cap_cmim
+(CD), which turns on the reset NMOS until a mirror of the charger current has emptied it
+again, so the pulse's share of the period follows the MIM corner. The period is
 T = (C + Cp) VT / I + td, and everything that does not cancel in the ratio shows up as an offset
-C0 = Cp + I td / VT in both oscillators.
+C0 = Cp + I td / VT in both oscillators. The detector's tail runs whenever EN is high, and the
+ladder draws its few nA from VDDA at all times, because at the slow corner it takes
+milliseconds to settle VR again once it has been let go.
 
 ## Pins
 
@@ -62,63 +66,57 @@ reset pulses discharge Cx fully.
 
 ## Results
 
-Figures from `signoff run signoff/grucap.toml` on the schematic (every analog leaf on
-transistors with estimated wire loads, the logic in d_cosim through kit standard cells), before
-the core is drawn. The bench that makes each figure is named in the row. A dash means the run
-did not produce the figure. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs)
-and fast (ff, 1.32 V, 70 C, bcs).
+The whole-IP benches run the core as Magic extracts it from layout/grucap_core.tcl, with the
+bias and the test-pin buffers on their schematics and the logic in d_cosim through kit standard
+cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
+70 C, bcs). Each figure names the bench and its source. The extracted figures come from
+`signoff sim signoff/grucap.toml convert` at each corner. The schematic figures come from
+`signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with the
+same oscillator and every leaf on its schematic with estimated wire loads.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| inl_fast, INL of four fast conversions | 1.5 LSB | 0.12 | - | 0.62 | convert, schematic |
-| function_typ and function_all, error at 4.7 pF | 4 LSB | 2.41 | - | 3.73 | convert, schematic |
-| conv_time, fast conversion at 6.8 pF | 1500 us | 759 | - | 442 | convert, schematic |
-| power, analog power at 4.7 pF | 8 uW | 0.68 | | | convert, schematic |
-| gain rows, ratio gain at the corner's supply | reported | 0.9156 | - | - | ratio_gain, schematic |
-| ratio gain at 0.9 V and 1.32 V | reported | 0.9006, 0.9174 | - (1.32 V) | 0.8884 (0.9 V) | ratio_gain, schematic |
-| mismatch_untrimmed, sigma over 30 seeds | reported | 1.94 % | | | trim, schematic |
-| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.29 % | | | trim, schematic |
-| bias_startup, from a supply ramp and from EN | 100 us | 13.8 | 16.1 | 8.2 | startup, schematic |
-| logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus (55 cases) |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | 0.53 | 0.21 | convert, extracted layout |
+| function_typ and function_all, error at 4.7 pF | 4 LSB | 3.41 | 1.86 | 4.73 | convert, extracted layout |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 634 | 727 | 381 | convert, extracted layout |
+| power, analog power at 4.7 pF | 8 uW | 2.79 | | | convert, extracted layout |
+| inl_fast | 1.5 LSB | 0.02 | 0.69 | 0.67 | convert, schematic |
+| function_typ and function_all | 4 LSB | 1.41 | 1.86 | 2.73 | convert, schematic |
+| conv_time | 1500 us | 617 | 723 | 372 | convert, schematic |
+| power | 8 uW | 2.56 | | | convert, schematic |
+| gain rows, ratio gain at the corner's supply | reported | 0.9498 | - | 0.9429 | ratio_gain, schematic |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
+| bias_startup, from a supply ramp and from EN | 100 us | 9.5 | 15.8 | 6.8 | startup, schematic |
+| logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
-The slow corner of convert and ratio_gain, and ratio_gain at fast and at slow with 1.32 V, stop
-with an ngspice "timestep too small" in the sensor's pad diode, so those rows stand in
-signoff/pending.
+The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 50 LSB at
+typ, 9.85, 17, 34 and 47 at slow, and 11.13, 20, 39 and 55 at fast (the 1.0 pF conversion
+swaps at every corner). Every oscillator edge of these runs came at its trip level. The
+extracted T1 and T2 carry 69 and 73 fF of wiring where the schematic estimated 13 fF. That
+adds about 60 fF to the offset C0, and at fast the error at 4.7 pF then misses its limit
+(4.73 LSB), which stands in signoff/pending.
 
-At typical the whole IP converts 1.0, 2.2, 4.7 and 6.8 pF to codes of 10.24, 19, 37 and 52 LSB
-(the 1.0 pF conversion swaps), and a fine-mode conversion of 2.2 pF gives N = 76 of M = 64
-(one, typ, schematic). The analog supply draws 260 nA with EN high and no conversion (convert,
-typ, schematic), and 667 nA with EN low, which is a fault still open. The ratio gain of 0.916 at
-typical means an offset C0 of about 185 fF, and the gain moves by 1.6% between 1.2 and 0.9 V,
-which misses the specification's 1% spread.
-
-The rows of the Python model (noise_fine, inl_fine, model_agreement) and of the OpenROAD flow
-are not built yet and stand in signoff/pending, as do the datasheet and the model fault.
-
-### On the extracted core
-
-The core is drawn (see Core layout in doc/) and the whole-IP benches in signoff/grucap.toml
-now run it as Magic extracts it, with its wiring capacitance in place of the estimated wire
-loads. Bias and test-pin buffers stay on their schematics. The layout follows the final
-oscillator (2 um / 1.5 um detector pair, 32-unit detector tail), so these figures also differ
-from the table above, which ran an earlier oscillator. At typical, `signoff sim
-signoff/grucap.toml convert --corner typ` gives:
-
-| Row | Limit | typ | Bench, source |
-| --- | --- | --- | --- |
-| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | convert, extracted layout |
-| function_typ, error at 4.7 pF | 4 LSB | 3.41 | convert, extracted layout |
-| conv_time, fast conversion at 6.8 pF | 1500 us | 634 | convert, extracted layout |
-| power, analog power at 4.7 pF | 8 uW | 2.79 | convert, extracted layout |
-
-The codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18, 36 and 50 LSB (the 1.0 pF conversion
-swaps with N = 25). Every oscillator edge came at its trip level (0.524 to 0.539 V on T1 and
-T2). The slow and fast corners of convert and the ratio_gain bench have not been run on the
-extracted core yet.
+The ratio gain spread misses its 1% goal. Against typ it reaches -2.1% at fast and 0.9 V,
+where the detector delay and the junctions on T add to C0 (see the failure note on the ratio
+gain spread). The slow gains did not come out of the schematic run, because the bench then
+took four OSC1 periods, which at 2.2 pF hold only three OSC2 periods at slow. It now takes
+five.
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
 match, 29699 um² against a budget of 30000 um², inl_core of 0.005, 0.37 and 0.07 LSB at typ,
 slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
+
+With EN high and no conversion the analog supply draws 1870 nA at typ, most of it in the two
+detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA at fast
+(standby, extracted layout), the tails' leakage and the trip ladders' design current.
+
+The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron, standby,
+shorted, one) run through `signoff sim` and `make crossings`. doc/crossings.rst records the
+block benches at the crossings of the ranges. The rows of the Python model (noise_fine,
+inl_fine, model_agreement) and of the OpenROAD flow are not built yet and stand in
+signoff/pending, as do the datasheet and the model fault.
 
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
