@@ -191,8 +191,9 @@ analog macro. The state column names the run behind each figure.
      - The direct count stops at 4M + 4 and the swapped one at 3M + 1, both with ERR, and the
        stopped-oscillator limits are shorter. A short ends after 1.05 ms in fast mode.
      - logic bench cases; the shorted-sensor transistor run
-     - the logic bench ends a short in fast mode after 1.05 ms with ERR; the shorted-sensor
-       transistor run had not finished when this table was written
+     - the logic bench ends a short in fast mode after 1.05 ms with ERR; on transistors a
+       shorted sensor ends with DONE and ERR 738 us after START (shorted, typ, extracted
+       layout)
    * - START 0.5 ns after DONE gives a 0.5 ns pulse on the enables, and the next conversion
        reads N = 51 instead of 53 with no ERR. reached_m decodes the OSC2 counter straight into
        OSC1's next state.
