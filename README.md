@@ -113,7 +113,7 @@ detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA 
 (standby, extracted layout), the tails' leakage and the trip ladders' design current.
 
 The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron, standby,
-shorted, one) run through `signoff sim` and `make crossings`. doc/crossings.rst records the
+shorted, one) run through `signoff sim` and `make crossings`. The note Crossings of the ranges in doc/ records the
 block benches at the crossings of the ranges. The rows of the Python model (noise_fine,
 inl_fine, model_agreement) and of the OpenROAD flow are not built yet and stand in
 signoff/pending, as do the datasheet and the model fault.
