@@ -68,12 +68,16 @@ model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 # the test command of CI; the configurations run side by side and their logs follow in turn
+# Each bench runs two ngspice at a time, so the whole IP takes half as many jobs as there are
+# cores and the drawn core a quarter, which keeps the load near the core count.
 check: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	  for config in $$configs; do \
-	    signoff run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    case $$config in *_core.toml) jobs=$$(( $(JOBS) / 4 ));; *) jobs=$$(( $(JOBS) / 2 ));; esac; \
+	    [ $$jobs -ge 1 ] || jobs=1; \
+	    signoff run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & \
 	  done; wait; \
 	  status=0; for config in $$configs; do \
 	    log=build/$$(basename $$config .toml).signoff.log; \

@@ -2,10 +2,9 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, cref_corner, endpoint_inl, err_lsb, reading
-from simulate import ROOT, deck, run
+from simulate import ROOT, deck, in_lanes, run
 
 SENSORS = [1.0e-12, 2.2e-12, 4.7e-12, 6.8e-12]
 FIGURES = ["tdone", "tbegin", "n", "m", "swapped", "err", "tconv_us", "pa_uw"]
@@ -19,8 +18,7 @@ def convert(index):
 
 
 def main():
-    with ThreadPoolExecutor(len(SENSORS)) as pool:
-        results = list(pool.map(convert, range(len(SENSORS))))
+    results = in_lanes(convert, range(len(SENSORS)))
     cref = cref_corner(area_factor=CAP_AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")])
 
     codes = []

@@ -2,11 +2,10 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from grucap_measure import endpoint_inl, period, read_wrdata, rising_edges
-from simulate import ROOT, run
+from simulate import ROOT, in_lanes, run
 
 M = 16
 RELEASE = 20e-6
@@ -40,8 +39,7 @@ def code(load):
 
 
 def main():
-    with ThreadPoolExecutor(len(LOADS)) as pool:
-        codes = list(pool.map(code, LOADS))
+    codes = in_lanes(code, LOADS)
     caps = [cx for cx, _ in LOADS]
     for cx, value in zip(caps, codes):
         label = f"{cx * 1e12:.1f}".replace(".", "p")

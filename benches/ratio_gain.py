@@ -2,12 +2,11 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from pathlib import Path
 
 from grucap_measure import CAP_AREA_FACTOR, cref_corner, gain_slope, read_wrdata, rising_edges, window_periods
-from simulate import ROOT, deck, run
+from simulate import ROOT, deck, in_lanes, run
 
 SENSORS = [2.2e-12, 4.7e-12, 6.8e-12]
 RELEASE = 20e-6
@@ -33,12 +32,11 @@ def periods(index):
     time, (_, osc1, _, osc2) = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.trips", 4)
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     edges = [edge[edge > RELEASE] for edge in (rising_edges(time, osc1, level), rising_edges(time, osc2, level))]
-    return window_periods(*edges, cycles=5)
+    return window_periods(*edges, cycles=5, least=4)
 
 
 def main():
-    with ThreadPoolExecutor(len(SENSORS)) as pool:
-        results = list(pool.map(periods, range(len(SENSORS))))
+    results = in_lanes(periods, range(len(SENSORS)))
     cref = cref_corner(area_factor=CAP_AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")])
 
     ratios, period_ratios = [], []

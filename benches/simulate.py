@@ -4,12 +4,15 @@ import os
 import re
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from grucap_measure import check_trips, parse_values, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = "$ROOT/build/rtl/grucap_ctrl_cosim.vvp"
+# Each bench runs two ngspice at a time, so that signoff's job count sets the machine's load.
+LANES = 2
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
                     r"mismatched XSPICE|Unable to open|failed!\s*$")
 
@@ -32,6 +35,14 @@ def deck(title, body, params):
              f'.include "{stdcells}"', f'.include "{ROOT}/spice/grucap.spice"', f'.include "{wrapper}"',
              f'.include "{ROOT}/benches/sensor.spice"', *(f".param {name}={value}" for name, value in params.items()), body, ".end"]
     return "\n".join(lines) + "\n"
+
+
+def in_lanes(task, items):
+    """task(item) for every item, LANES at a time, the last item (the longest run) first; results in item order."""
+    order = list(reversed(range(len(items))))
+    with ThreadPoolExecutor(LANES) as pool:
+        done = dict(zip(order, pool.map(lambda index: task(items[index]), order)))
+    return [done[index] for index in range(len(items))]
 
 
 def run(name, text, names, released=None):

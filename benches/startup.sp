@@ -63,7 +63,14 @@ let iref_na = iref * 1e9
 let iref_drift_pct = 100 * (iref_max - iref_min) / iref
 echo "iref_na = $&iref_na"
 echo "iref_drift_pct = $&iref_drift_pct"
-let ref_bad = (iref_drift_pct ge 0.1) or (iref_na lt 10)
+* A reference copy that falls to leakage from near the working state shows a bias with no
+* working state: it never starts, which the start-up time below reports as the whole run.
+* A copy that still carries current but drifts leaves the time undefined, which is an error.
+let ref_dead = iref_na lt 10
+let ref_bad = (iref_drift_pct ge 0.1) and (ref_dead eq 0)
+if ref_dead
+  echo "note: the reference copy fell to leakage, so the bias holds no working current"
+end
 if ref_bad
   echo "Error: the reference copy is not settled, so no start-up time is given"
 end
@@ -101,6 +108,10 @@ if tran1.end_bad_a gt 0
   let ts_a = 1
 end
 if bad_e[last_e] gt 0
+  let ts_e = 1
+end
+if tran1.ref_dead
+  let ts_a = 1
   let ts_e = 1
 end
 let tstart_ramp_us = ts_a * 1e6

@@ -33,9 +33,9 @@ ctp1 tp1 0 5p
 ctp2 tp2 0 5p
 
 .meas tran t2_first when v(tp2)='vdd/2' rise=1
-.meas tran t2_last when v(tp2)='vdd/2' rise=5
+.meas tran t2_last when v(tp2)='vdd/2' rise=CYCLES_1
 .meas tran t1_first when v(tp1)='vdd/2' rise=2 td=TSWAP
-.meas tran t1_last when v(tp1)='vdd/2' rise=6 td=TSWAP
+.meas tran t1_last when v(tp1)='vdd/2' rise=CYCLES_2 td=TSWAP
 
 .control
 set num_threads=1
@@ -55,16 +55,25 @@ def code_lines(code1, code2):
     return "\n".join(lines)
 
 
-def periods(name, code1, code2, period=None):
-    """Both Cref-loaded periods at the given codes, over four cycles each.
+# Each oscillator's reset stretches the other's period by a few tenths of a percent on the
+# extracted core, so each period is taken over eight cycles, which hold several resets of the
+# Cx-loaded oscillator in both states, as a tester counting many cycles would see it.
+CYCLES = 8
 
-    Without a period from an earlier run the swap and the end leave room for the slow corner.
-    """
-    tswap, tstop = (20e-6 + 5.5 * period, 20e-6 + 12.5 * period) if period else (95e-6, 185e-6)
-    body = BODY.replace("CODES", code_lines(code1, code2)).replace("TSWAP", f"{tswap:.4g}").replace("TSTOP", f"{tstop:.4g}")
+# Cref-loaded period at mid-scale and typ, with margin, for the first run
+FIRST_PERIOD = 11.7e-6
+
+
+def periods(name, code1, code2, period=None):
+    """Both Cref-loaded periods at the given codes, over CYCLES cycles each."""
+    period = period or FIRST_PERIOD
+    tswap = 20e-6 + (CYCLES + 2.5) * period
+    tstop = tswap + (CYCLES + 3.5) * period
+    body = (BODY.replace("CODES", code_lines(code1, code2)).replace("TSWAP", f"{tswap:.4g}")
+            .replace("TSTOP", f"{tstop:.4g}").replace("CYCLES_1", str(CYCLES + 1)).replace("CYCLES_2", str(CYCLES + 2)))
     text = deck("grucap trim: Cref-loaded periods through TEST_EN and TEST_SWAP", body, {})
     values = run(name, text, ["t1_first", "t1_last", "t2_first", "t2_last"], released=20e-6)
-    return (values["t1_last"] - values["t1_first"]) / 4, (values["t2_last"] - values["t2_first"]) / 4
+    return (values["t1_last"] - values["t1_first"]) / CYCLES, (values["t2_last"] - values["t2_first"]) / CYCLES
 
 
 def main():

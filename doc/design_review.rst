@@ -207,7 +207,9 @@ analog macro. The state column names the run behind each figure.
      - ratio_gain stops each run after the edges it needs. trim takes its mid-scale run as
        the pick when it picks mid-scale, skips the neighbouring codes when the residual is
        within half of the step measured on the part, and ends its later runs after the edges
-       they need. The two sign-off configurations run side by side in `make check`.
+       they need. The two sign-off configurations run side by side in `make check`, each
+       bench runs two ngspice at a time, and the whole IP takes half as many jobs as there
+       are cores and the drawn core a quarter, so that no bench times out under the load.
      - the CI run
      - trim ran 66 simulations for 30 seeds where it ran 90 (trim, schematic run of the
        README). The whole CI time is given with the README's results

@@ -43,15 +43,20 @@ def rising_edges(time, values, level):
 
 
 def ramp_peaks(time, node, edges, start):
-    """Highest value of the timing node between each edge and the one before it (or start)."""
+    """Highest value of the timing node on the ramp into each edge, from the lowest point since the edge before it (or start).
+
+    Taking the ramp from its floor keeps a second edge just after a reset from borrowing the
+    peak of the trip before it.
+    """
     time = np.asarray(time, dtype=float)
     node = np.asarray(node, dtype=float)
     peaks = []
     for edge in edges:
-        window = (time > start) & (time <= edge)
-        if not np.any(window):
+        window = np.nonzero((time > start) & (time <= edge))[0]
+        if window.size == 0:
             raise ValueError(f"no sample of the timing node before the edge at {edge:.6g} s")
-        peaks.append(float(node[window].max()))
+        ramp = window[int(np.argmin(node[window])):]
+        peaks.append(float(node[ramp].max()))
         start = edge
     return np.array(peaks)
 
@@ -94,13 +99,14 @@ def check_trips(time, node, output, level, start, name, tolerance=TRIP_TOLERANCE
     return {"edges": int(edges.size), "low": float(peaks.min()), "high": float(peaks.max())}
 
 
-def window_periods(edges_x, edges_ref, first=1, cycles=4):
+def window_periods(edges_x, edges_ref, first=1, cycles=4, least=None):
     """Mean periods of two oscillators over one stretch of time, as a conversion counts them.
 
     The stretch runs over `cycles` periods of the first oscillator from its edge `first`
     (counted from 0). The reference period is the mean over its own edges inside that stretch,
-    which must span at least `cycles` periods too.
+    which must span at least `least` periods (`cycles` unless given).
     """
+    least = cycles if least is None else least
     edges_x = np.asarray(edges_x, dtype=float)
     edges_ref = np.asarray(edges_ref, dtype=float)
     if edges_x.ndim != 1 or edges_ref.ndim != 1:
@@ -109,6 +115,6 @@ def window_periods(edges_x, edges_ref, first=1, cycles=4):
         raise ValueError(f"{edges_x.size} edges of the first oscillator, {first + cycles + 1} needed")
     start, stop = edges_x[first], edges_x[first + cycles]
     inside = edges_ref[(edges_ref >= start) & (edges_ref <= stop)]
-    if inside.size < cycles + 1:
-        raise ValueError(f"{inside.size - 1} reference periods inside the stretch, {cycles} needed")
+    if inside.size < least + 1:
+        raise ValueError(f"{inside.size - 1} reference periods inside the stretch, {least} needed")
     return (stop - start) / cycles, (inside[-1] - inside[0]) / (inside.size - 1)

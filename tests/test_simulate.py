@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from simulate import ERRORS  # noqa: E402
+from simulate import ERRORS, in_lanes  # noqa: E402
 
 CLEAN = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 tdone               =  5.280733e-04
@@ -34,3 +34,8 @@ def test_dead_logic_is_caught():
 
 def test_error_line_is_caught():
     assert ERRORS.search("Error: unknown subckt: xip.xbrst\n" + CLEAN)
+
+
+def test_lanes_keep_the_order_of_the_items():
+    assert in_lanes(lambda item: item * item, [3, 1, 2]) == [9, 1, 4]
+    assert in_lanes(lambda item: item, []) == []

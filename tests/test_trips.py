@@ -8,8 +8,11 @@ TRIP = 0.6
 VDD = 1.2
 
 
-def oscillator(peaks, start=5e-6, step=10e-9):
-    """A sawtooth on T that resets at each given peak, and an output pulse of 200 ns at each reset."""
+def oscillator(peaks, start=5e-6, step=10e-9, hold=0.0):
+    """A sawtooth on T that resets at each given peak, and an output pulse of 200 ns at each reset.
+
+    T stays at its peak for `hold` after the output rises, as the reset switch takes a moment.
+    """
     time = np.arange(0, start + len(peaks) * PERIOD + 2e-6, step)
     node = np.zeros_like(time)
     output = np.zeros_like(time)
@@ -19,6 +22,7 @@ def oscillator(peaks, start=5e-6, step=10e-9):
         ramp = (time >= begin) & (time < end)
         node[ramp] = TRIP * (time[ramp] - begin) / PERIOD
         output[(time >= end) & (time < end + 200e-9)] = VDD
+        node[(time >= end) & (time < end + hold)] = peak
         begin = end + 200e-9
     return time, node, output
 
@@ -74,6 +78,17 @@ def test_runt_edge_without_reset_fails(ramp):
     runt = (time >= begin + 0.96 * PERIOD) & (time < begin + 0.96 * PERIOD + 30e-9)
     output[runt] = VDD
     with pytest.raises(ValueError, match="no reset"):
+        check_trips(time, node, output, VDD / 2, 1e-6, "osc")
+
+
+@pytest.mark.parametrize("ramp", [1, 3])
+def test_second_edge_after_the_reset_fails(ramp):
+    # The output falls at the end of the reset and rises again for 20 ns with T near 0 V.
+    time, node, output = oscillator([TRIP] * 5, hold=50e-9)
+    assert check_trips(time, node, output, VDD / 2, 1e-6, "osc")["edges"] == 5
+    end = 5e-6 + ramp * (PERIOD + 200e-9) + PERIOD + 200e-9
+    output[(time >= end + 20e-9) & (time < end + 40e-9)] = VDD
+    with pytest.raises(ValueError, match="median trip level"):
         check_trips(time, node, output, VDD / 2, 1e-6, "osc")
 
 
@@ -147,6 +162,18 @@ def test_window_periods_in_swapped_order():
         window_periods(edges_fast, edges_slow)
     tx, tref = window_periods(edges_slow, edges_fast)
     assert (tx, tref) == (pytest.approx(25e-6), pytest.approx(10e-6))
+
+
+def test_window_periods_least_reference_count():
+    # 5 periods of 10 us hold only 4 whole periods of a 11 us reference that starts late
+    edges_x = 10e-6 * np.arange(8)
+    edges_ref = 16e-6 + 11e-6 * np.arange(10)
+    with pytest.raises(ValueError, match="4 reference periods"):
+        window_periods(edges_x, edges_ref, cycles=5)
+    tx, tref = window_periods(edges_x, edges_ref, cycles=5, least=4)
+    assert (tx, tref) == (pytest.approx(10e-6), pytest.approx(11e-6))
+    with pytest.raises(ValueError):
+        window_periods(edges_x, edges_ref, cycles=5, least=5)
 
 
 def test_window_periods_refuse_short_input():

@@ -42,3 +42,18 @@ Cycle-to-cycle spread, OSC2 stopped                    0.0006%
 OSC2 period                                            6.7645 us
 Largest move of one OSC1 cycle with OSC2 running       0.039%
 =====================================================  =========
+
+On the extracted core
+---------------------
+
+The drawn core couples the oscillators far more than the schematic. In the mid-scale runs of
+the trim bench on the extracted core (30 seeds at typical, 4.7 pF on the sensor), a
+Cref-loaded period that holds a reset of the other oscillator is 0.25% longer than one that
+does not (163 and 226 periods, +0.15% and -0.09% against each run's median). The suspected
+path is PB: T1 and T2 each carry 2 to 3.5 fF to it in the extraction, and PB, a few picofarads
+of gate on a bias of some 100 nA, should take microseconds to recover from the charge of a
+reset. No run has yet separated this path from the others. This stands open in
+signoff/pending against the 0.1% aim. The trim bench takes each period over eight cycles, so
+that the resets of the Cx-loaded oscillator average out as they do on a tester that counts
+many cycles.
+

@@ -50,3 +50,10 @@ Step limit    Edges  Largest deviation of T from the trip
 
 The period at both limits is in the table of the bench's log. For the whole-IP benches we
 keep the 200 ns limit, with this check as the guard.
+
+The check in the command benches takes each ramp from its lowest point since the edge before
+it. It first took the highest value of T between two edges, so a second output edge just
+after a reset borrowed the peak of the trip before it and passed. A trial reroute of the core
+gave exactly that at fast: the output fell at the end of the reset and rose again for about
+2 ns with T near 0 V, and the logic counted both edges. The check's tests hold that case.
+

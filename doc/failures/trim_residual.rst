@@ -20,7 +20,7 @@ Fix
 
 The procedure simulates the picked codes, then the codes one LSB further in the direction
 that the residual asks for, and keeps the pair with the smaller residual. The residual is then
-at most half of the part's own step plus the error of a four-period measurement. The bench
+at most half of the part's own step plus the error of the period measurement. The bench
 also prints the step that the mid-scale and the last run imply (trim_step_pct).
 
 The trip level of the new detector is VR from a ladder of 8 um2 diodes, compared by a pair.
@@ -46,4 +46,18 @@ pair as well as their offset, lengthen the output mirrors and widen the pair to 
 step costs detector delay through the capacitance on A, B and TX, so we stopped where the
 delay at the slow corner came close to 1% of the period.
 
-MC_TABLE
+Results
+-------
+
+On the schematic (signoff run at commit 8249989, 30 seeds at typical) the untrimmed sigma was
+1.20% and the worst trimmed seed 0.23%, with codes from 4 to 12.
+
+On the extracted core the same procedure reached 0.359% (CI run of commit f19090e), three
+seeds over 0.3%. The steps that the runs implied ranged from 0.22% to 0.73% an LSB against the
+nominal 0.44%, so the four-period measurement, not the leg, set the residual. Each reset of
+the Cx-loaded oscillator lengthens a Cref-loaded period by about 0.25% there (see the note on
+coupling between the oscillators), and four periods hold one or two of them. The procedure now
+takes each period over eight cycles. Over the first 14 seeds (signoff sim trim at typical,
+extracted layout) the implied steps came to 0.22% to 0.47% and the worst trimmed seed to
+0.166%. The smallest steps (0.22% to 0.34%) came where TRIM1 moved from 8 to 7, which trades
+the single unit of bit 3 for the three lower legs.

@@ -88,6 +88,9 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
+| gain rows | reported | 0.8696 | 0.9049 | 0.8569 | ratio_gain, extracted layout |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.8480, 0.8759 | - | 0.8193 (0.9 V) | ratio_gain, extracted layout |
+| mismatch_trimmed, worst of the first 14 seeds | 0.3 % | 0.166 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.5 | 15.8 | 6.8 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
@@ -98,11 +101,20 @@ extracted T1 and T2 carry 69 and 73 fF of wiring where the schematic estimated 1
 adds about 60 fF to the offset C0, and at fast the error at 4.7 pF then misses its limit
 (4.73 LSB), which stands in signoff/pending.
 
-The ratio gain spread misses its 1% goal. Against typ it reaches -2.1% at fast and 0.9 V,
-where the detector delay and the junctions on T add to C0 (see the failure note on the ratio
-gain spread). The slow gains did not come out of the schematic run, because the bench then
-took four OSC1 periods, which at 2.2 pF hold only three OSC2 periods at slow. It now takes
-five.
+The ratio gain spread misses its 1% goal. On the schematic it reaches -2.1% at fast and
+0.9 V against typ, where the detector delay and the junctions on T add to C0 (see the failure
+note on the ratio gain spread). On the extracted core it reaches -5.8% there, with C0 near
+300 fF at typ, because the drawn T nodes carry more wiring and couple to TY, VCP and VR. The
+extracted gains come from the CI run of commit f19090e, except typ at 0.9 V, which timed out
+there under the machine's load and comes from a `signoff sim` run, and slow, which comes from
+a `signoff sim` run after the bench took Tref over at least four OSC2 periods inside five
+OSC1 periods (at slow with 2.2 pF five OSC1 periods hold only four whole OSC2 periods). The
+slow gain at 1.32 V is not yet measured on the extracted core.
+
+The trim procedure takes each Cref-loaded period over eight cycles, because on the extracted
+core each reset of the Cx-loaded oscillator lengthens the other's period by about 0.25%. With
+four cycles it reached 0.359% on the extracted core in CI (see the failure note on the trim
+residual, and the coupling row in signoff/pending).
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
 match, 29699 um² against a budget of 30000 um², inl_core of 0.005, 0.37 and 0.07 LSB at typ,
