@@ -57,7 +57,7 @@ seeds over 0.3%. The steps that the runs implied ranged from 0.22% to 0.73% an L
 nominal 0.44%, so the four-period measurement, not the leg, set the residual. Each reset of
 the Cx-loaded oscillator lengthens a Cref-loaded period by about 0.25% there (see the note on
 coupling between the oscillators), and four periods hold one or two of them. The procedure now
-takes each period over eight cycles. Over the first 14 seeds (signoff sim trim at typical,
-extracted layout) the implied steps came to 0.22% to 0.47% and the worst trimmed seed to
-0.166%. The smallest steps (0.22% to 0.34%) came where TRIM1 moved from 8 to 7, which trades
+takes each period over eight cycles. Over the first 22 seeds (signoff sim trim at typical,
+extracted layout, stopped there to free the machine for CI) the implied steps came to 0.22%
+to 0.47% and the worst trimmed seed to 0.255% (seed 21). The smallest steps (0.22% to 0.34%) came where TRIM1 moved from 8 to 7, which trades
 the single unit of bit 3 for the three lower legs.

@@ -90,7 +90,7 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
 | gain rows | reported | 0.8696 | 0.9049 | 0.8569 | ratio_gain, extracted layout |
 | ratio gain at 0.9 V and 1.32 V | reported | 0.8480, 0.8759 | - | 0.8193 (0.9 V) | ratio_gain, extracted layout |
-| mismatch_trimmed, worst of the first 14 seeds | 0.3 % | 0.166 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of the first 22 seeds | 0.3 % | 0.255 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.5 | 15.8 | 6.8 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
