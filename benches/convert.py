@@ -18,7 +18,9 @@ def convert(index):
 
 
 def main():
-    results = in_lanes(convert, range(len(SENSORS)))
+    # The 1.0 pF conversion, which swaps, takes about as long as the 6.8 pF one, so the four
+    # run side by side and the longest sets the bench's time.
+    results = in_lanes(convert, range(len(SENSORS)), lanes=len(SENSORS))
     cref = cref_corner(area_factor=CAP_AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")])
 
     codes = []

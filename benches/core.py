@@ -5,10 +5,12 @@ import sys
 from pathlib import Path
 
 from grucap_measure import endpoint_inl, period, read_wrdata, rising_edges
-from simulate import ROOT, in_lanes, run
+from simulate import ROOT, edge_stop, in_lanes, run
 
 M = 16
 RELEASE = 20e-6
+# edges 1 to 5 after the release give four periods
+EDGES = 6
 # three direct loads and one swapped, where OSC2 carries Cx
 LOADS = [(1.0e-12, 1), (2.2e-12, 0), (4.7e-12, 0), (6.8e-12, 0)]
 
@@ -18,7 +20,8 @@ def deck(title, params):
     lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{stdcells}"', f'.include "{ROOT}/build/netlist/grucap_bias.spice"',
              f'.include "{ROOT}/benches/sensor.spice"', *(f".param {name}={value}" for name, value in params.items()),
-             (ROOT / "benches/core_load.sp").read_text(), ".end"]
+             (ROOT / "benches/core_load.sp").read_text().replace("{edge_stop}", edge_stop({"osc1": EDGES, "osc2": EDGES}, RELEASE)),
+             ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -33,7 +36,7 @@ def code(load):
     periods = []
     for output in (osc1, osc2):
         edges = rising_edges(time, output, level)
-        periods.append(period(edges[edges > RELEASE][1:6]))
+        periods.append(period(edges[edges > RELEASE][1:EDGES]))
     tx, tref = reversed(periods) if swapped else periods
     return M * tx / tref
 

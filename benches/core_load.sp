@@ -27,9 +27,13 @@ xsensor cx vdda 0 sensor cx={cx}
 xl1 l1 osc1 vddd 0 sg13g2_buf_1
 xl2 l2 osc2 vddd 0 sg13g2_buf_1
 
+{edge_stop}
+* the run ends once both outputs have risen six times after the release, or at the time that
+* seven periods at the 70 us budget of the 6.8 pF period take
 .control
 set num_threads=1
-save v(xcore.t1) v(osc1) v(xcore.t2) v(osc2)
+save v(xcore.t1) v(osc1) v(xcore.t2) v(osc2) v(edges_done)
+stop when v(edges_done) > 0.5
 tran 20n 520u 0 200n uic
 wrdata {trips} v(xcore.t1) v(osc1) v(xcore.t2) v(osc2)
 .endc

@@ -6,14 +6,17 @@ import sys
 from pathlib import Path
 
 from grucap_measure import CAP_AREA_FACTOR, cref_corner, gain_slope, read_wrdata, rising_edges, window_periods
-from simulate import ROOT, deck, in_lanes, run
+from simulate import ROOT, deck, edge_stop, in_lanes, run
 
 SENSORS = [2.2e-12, 4.7e-12, 6.8e-12]
 RELEASE = 20e-6
 
 
-# Seven OSC1 edges after the release at 20 us, with the 70 us budget of the 6.8 pF period
-# scaled down to each sensor, so that the short runs stop early.
+# The run stops at the seventh OSC1 edge after the release at 20 us. Its time limit is that of
+# seven and a half periods at the 70 us budget of the 6.8 pF period, scaled down to each sensor.
+EDGES = 7
+
+
 def stop_time(cx):
     return 20e-6 + 7.5 * 70e-6 * (cx + 0.5e-12) / 7.3e-12
 
@@ -28,11 +31,12 @@ def periods(index):
     cx = SENSORS[index]
     name = f"cx{index + 1}"
     body = (ROOT / "benches/ratio_gain.sp").read_text().replace("{tstop}", f"{stop_time(cx) * 1e6:.0f}u")
+    body = body.replace("{edge_stop}", edge_stop({"osc1": EDGES}, RELEASE))
     run(name, deck(f"grucap ratio_gain at {cx * 1e12:g} pF", body, {"cx": cx}), [], released=RELEASE)
     time, (_, osc1, _, osc2) = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.trips", 4)
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     edges = [edge[edge > RELEASE] for edge in (rising_edges(time, osc1, level), rising_edges(time, osc2, level))]
-    return window_periods(*edges, cycles=5, least=4)
+    return window_periods(*edges, cycles=EDGES - 2, least=4)
 
 
 def main():

@@ -25,10 +25,13 @@ xsensor cx vdda 0 sensor cx={cx}
 xl1 l1 osc1 vddd 0 sg13g2_buf_1
 xl2 l2 osc2 vddd 0 sg13g2_buf_1
 
-* ratio_gain.py reads both periods from the edges that wrdata writes
+{edge_stop}
+* ratio_gain.py reads both periods from the edges that wrdata writes; the run ends at the
+* seventh OSC1 edge after the release, or at the time that the period budget allows
 .control
 set num_threads=1
-save v(osc1) v(osc2) v(xmacro.xcore.t1) v(xmacro.xcore.t2)
+save v(osc1) v(osc2) v(xmacro.xcore.t1) v(xmacro.xcore.t2) v(edges_done)
+stop when v(edges_done) > 0.5
 tran 20n {tstop} 0 200n uic
 wrdata {trips} v(xmacro.xcore.t1) v(osc1) v(xmacro.xcore.t2) v(osc2)
 .endc

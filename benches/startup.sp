@@ -52,7 +52,8 @@ set num_threads=1
 save vdd_a vpr_a#branch vpr_r#branch
 alter vsupe 0
 let tstop = ramp + 160u
-tran 10n $&tstop uic
+* a 200 ns step limit; without one ngspice would take the 10 ns print step as its limit
+tran 10n $&tstop 0 200n uic
 
 * reference: the last 50 us of the reference copy, which must be flat to 0.1 %
 let tflat = tstop - 50u
@@ -86,7 +87,7 @@ meas tran t90 when v(vdd_a)=$&v90 rise=1
 save vpr_e#branch
 alter vsupe $&vdd
 alter @vsup[pwl] = [ 0 0 1 0 ]
-tran 10n 100u uic
+tran 10n 100u 0 200n uic
 
 * settling: last sample outside the 2 % band, counted from VDDA at 90 % or from the last EN edge
 let ie = vpr_e#branch

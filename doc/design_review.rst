@@ -210,9 +210,17 @@ analog macro. The state column names the run behind each figure.
        they need. The two sign-off configurations run side by side in `make check`, each
        bench runs two ngspice at a time, and the whole IP takes half as many jobs as there
        are cores and the drawn core a quarter, so that no bench times out under the load.
-     - the CI run
+       With the core drawn in, CI took over two hours: each oscillator edge costs some 900
+       time points, and the runs were fixed in time for the slowest corner. Now every run
+       of ratio_gain, core and trim ends at the edges that its figures need (edge counters
+       in the deck), trim holds CX at VSS and measures each state in its own run over four
+       cycles, and every simulation uses trap with chgtol=1e-16, which gives the same
+       periods in about half the time points.
+     - the CI run, whose log ends with its time; the failure note on CI time
      - trim ran 66 simulations for 30 seeds where it ran 90 (trim, schematic run of the
-       README). The whole CI time is given with the README's results
+       README). On the extracted core at typ, trim of two seeds went from 15.6 to 1.6
+       minutes, ratio_gain at 1.2 V from 15 to 2.6 and core from 25 to 2.6 (signoff sim,
+       failure note on CI time)
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's
        gain error.
      - misleads a user

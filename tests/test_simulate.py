@@ -39,3 +39,4 @@ def test_error_line_is_caught():
 def test_lanes_keep_the_order_of_the_items():
     assert in_lanes(lambda item: item * item, [3, 1, 2]) == [9, 1, 4]
     assert in_lanes(lambda item: item, []) == []
+    assert in_lanes(lambda item: -item, [3, 1, 2, 5], lanes=4) == [-3, -1, -2, -5]

@@ -32,3 +32,9 @@ Cx = 1.0, 2.2, 4.7 and 6.8 pF with a 200 ns step limit and no stall, for the pre
 the present oscillator, and each of the decks that had stalled before ran clean. Either
 tolerance alone still stalled, and vntol made no difference. The tighter tolerances roughly
 double the run time.
+
+Later, to shorten CI, the method became trap and chgtol 1e-16, with abstol and reltol as
+above: the same periods within 0.003% in about half the time points (see the note on CI time).
+The oscillator then had no starved node left. convert, ratio_gain and core ran at typ, slow
+and fast with them, and trim over 30 seeds at typ, with no stall (signoff sim, extracted
+layout). The start-up bench keeps gear, which its deck sets.

@@ -53,7 +53,9 @@ does not (163 and 226 periods, +0.15% and -0.09% against each run's median). The
 path is PB: T1 and T2 each carry 2 to 3.5 fF to it in the extraction, and PB, a few picofarads
 of gate on a bias of some 100 nA, should take microseconds to recover from the charge of a
 reset. No run has yet separated this path from the others. This stands open in
-signoff/pending against the 0.1% aim. The trim bench takes each period over eight cycles, so
-that the resets of the Cx-loaded oscillator average out as they do on a tester that counts
-many cycles.
+signoff/pending against the 0.1% aim. The trim bench first took each period over eight cycles, so
+that the resets of the Cx-loaded oscillator averaged out. It now holds CX at VSS while it
+measures, so that the oscillator on CX stays reset and the coupling, which belongs to the
+conversion and not to the mismatch that trim takes out, does not enter the trim codes. The
+conversion figures still carry it.
 

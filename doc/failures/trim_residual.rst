@@ -61,3 +61,13 @@ takes each period over eight cycles. Over the first 22 seeds (signoff sim trim a
 extracted layout, stopped there to free the machine for CI) the implied steps came to 0.22%
 to 0.47% and the worst trimmed seed to 0.255% (seed 21). The smallest steps (0.22% to 0.34%) came where TRIM1 moved from 8 to 7, which trades
 the single unit of bit 3 for the three lower legs.
+
+The eight-cycle measurement was the long tail of CI (see the note on CI time). The procedure
+now holds CX at VSS, so the oscillator on CX stays reset, and takes each state's period in a
+run of its own over four cycles. The coupling then no longer enters the trim codes; it stays
+a figure of the conversion. Over all 30 seeds (signoff sim trim at typical, extracted layout,
+with trap and chgtol=1e-16) the worst trimmed seed came to 0.236% (seed 21), the untrimmed
+sigma to 1.27%, and the implied steps to 0.29% to 0.50% an LSB. The smallest steps (0.29%,
+seeds 10, 18, 23, 27 and 28) came where TRIM1 moved between 8 and 9, so the
+lowest leg of TRIM1 is short of its design step on the extracted core; those seeds still
+ended at 0.14% or less. Codes ranged from 4 to 11.

@@ -1,0 +1,88 @@
+CI longer than its time limit
+=============================
+
+With the core drawn in, CI on a clean clone took over two hours on 8 cores, and the project's
+CI stopped it at its limit of 7200 s, where the aim is 30 to 40 minutes. The trim bench alone
+took over an hour: 30 seeds, two or three runs a seed, each run some 280 us of the whole IP
+with each period taken over eight cycles.
+
+Cause
+-----
+
+Run time goes with the number of oscillator edges simulated, not with the time span. In the
+trim bench's mid-scale run at typical (seed 1, extracted layout), each edge took about 900 of
+the 31281 accepted time points: the sub-nanosecond output edge and the end of the reset go in
+steps of 2 to 5 ps, while 10 us of ramp take about 50 points at the 200 ns step limit. A
+larger step limit then buys nothing (1 us: 31007 points).
+
+- ratio_gain ran every sensor for seven and a half periods at the 70 us budget of the 6.8 pF
+  period, and the core bench ran 520 us a load, both set for the slowest corner. At typical
+  the 6.8 pF period is about 37 us and the Cref-loaded one 11 us, so most of the simulated
+  edges came after the last edge that the figures use.
+- trim ran both states in one run, eight cycles each, with the Cx-loaded oscillator running
+  beside the Cref-loaded one on a 4.7 pF sensor. Eight cycles were needed because each reset
+  of the Cx-loaded oscillator stretches the other's period (see the note on coupling between
+  the oscillators).
+- gear with chgtol=1e-17 takes about twice the time points of trap with chgtol=1e-16 for the
+  same periods (table below).
+
+Fix
+---
+
+- A run ends at the edge that its figures need. benches/simulate.py adds edge counters to a
+  deck (a four-bit ripple counter of XSPICE flip-flops on each output, held at zero until the
+  oscillators are released, and a latch for the count's arrival), and the deck stops on them.
+  ratio_gain stops at the seventh OSC1 edge after the release, the core bench when both
+  outputs have risen six times, and each trim run at the fifth edge of its test pin. The time
+  of the old fixed runs stays as the limit, so a run whose edges don't come still ends.
+- trim holds CX at VSS, so the oscillator on CX stays reset and the Cref-loaded period is
+  steady from the first cycle. Each state is its own run with TEST_SWAP held, the two side by
+  side, over four cycles each. Both runs check that the held oscillator gives no edge. The
+  first run no longer assumes a period, which had made the bench right at typ only.
+- Every simulation runs with trap and chgtol=1e-16 (abstol=1e-15 and reltol=1e-4 as before).
+- The start-up bench had no step limit, so ngspice took its 10 ns print step as the limit
+  and a 1 ms supply ramp took about 116 000 points of an idle circuit. It now has the 200 ns
+  limit of the other benches. Its time is the last sample outside the 2% band, so it now reads
+  up to 0.2 us early: 9.28, 15.75 and 6.74 us at typ, slow and fast against 9.47, 15.77 and
+  6.83 us before (signoff sim startup, schematic), and a run takes under a minute instead of
+  six to eight. The planted start-up fault still reads 1e6 us at slow.
+
+Results
+-------
+
+The trim bench's mid-scale deck at typical, seed 1, extracted layout, 278 us with both states
+and the 4.7 pF sensor, each run by hand with the options shown while seven others ran; the
+periods are over eight cycles and compared with the first line:
+
+====================================================  ======  =======  ========  ========  ==========
+Options (besides xtrtol=7)                            Points  Seconds  T1        T2        T1 - T2
+====================================================  ======  =======  ========  ========  ==========
+gear, reltol=1e-4, abstol=1e-15, chgtol=1e-17         31281   287      reference reference -1.5455%
+gear, reltol=3e-4, abstol=1e-15, chgtol=1e-17         22277   220      +0.007%   -0.035%   -1.5031%
+gear, reltol=1e-3, abstol=1e-15, chgtol=1e-17         14051   133      +0.020%   -0.132%   -1.3938%
+gear, reltol=1e-4, abstol=1e-15, chgtol=1e-16         23171   230      +0.007%   -0.022%   -1.5160%
+trap, reltol=1e-4, abstol=1e-15, chgtol=1e-17         22329   215      -0.005%   +0.011%   -1.5612%
+trap, reltol=1e-4, abstol=1e-15, chgtol=1e-16         16726   174      -0.002%   +0.001%   -1.5489%
+trap, reltol=2e-4, abstol=1e-15, chgtol=1e-16         13065   143      +0.000%   -0.026%   -1.5194%
+gear, reltol=1e-4, ..., CX held at VSS                22966   218      +0.034%   -0.013%   -1.4979%
+====================================================  ======  =======  ========  ========  ==========
+
+A looser reltol moves the mismatch by a tenth of the 0.3% limit or more; trap at 1e-4 with
+chgtol=1e-16 keeps both periods within 0.003% and takes 0.53 of the points. With CX held the
+mismatch moves by 0.05%, the share of the Cx-loaded oscillator's resets over eight cycles.
+
+Benches at typical, `signoff sim`, extracted layout. Before: the old options and fixed runs,
+with 13 ngspice at once on 8 cores (trim, the three typ supplies of ratio_gain, convert, startup
+and core). After: the new options and stops, with 8 ngspice at once (trim, ratio_gain at 1.2 V
+and core). The load of the first set stretches its times by about 1.6 against the second:
+
+==========================================  ===============  ==============
+Bench                                       Before           After
+==========================================  ===============  ==============
+trim, two seeds                             15.6 min         1.6 min
+ratio_gain at 1.2 V, three sensors          15 min           2.6 min
+core, four loads                            25 min           2.6 min
+==========================================  ===============  ==============
+
+The figures held: ratio gain 0.869581 against 0.86957, core codes 10.506, 18.803, 36.1 and
+50.63 against 10.506, 18.802, 36.1 and 50.628 (inl_core 0.0043 against 0.0054 LSB).

@@ -88,10 +88,11 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
-| gain rows | reported | 0.8696 | 0.9049 | 0.8569 | ratio_gain, extracted layout |
-| ratio gain at 0.9 V and 1.32 V | reported | 0.8480, 0.8759 | - | 0.8193 (0.9 V) | ratio_gain, extracted layout |
-| mismatch_trimmed, worst of the first 22 seeds | 0.3 % | 0.255 % | | | trim, extracted layout |
-| bias_startup, from a supply ramp and from EN | 100 us | 9.5 | 15.8 | 6.8 | startup, schematic |
+| gain rows | reported | 0.8696 | 0.9048 | 0.8569 | ratio_gain, extracted layout |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.8480, 0.8759 | 0.8947 (1.32 V) | 0.8193 (0.9 V) | ratio_gain, extracted layout |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 1.27 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.236 % | | | trim, extracted layout |
+| bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
 The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 50 LSB at
@@ -105,19 +106,19 @@ The ratio gain spread misses its 1% goal. On the schematic it reaches -2.1% at f
 0.9 V against typ, where the detector delay and the junctions on T add to C0 (see the failure
 note on the ratio gain spread). On the extracted core it reaches -5.8% there, with C0 near
 300 fF at typ, because the drawn T nodes carry more wiring and couple to TY, VCP and VR. The
-extracted gains come from the CI run of commit f19090e, except typ at 0.9 V, which timed out
-there under the machine's load and comes from a `signoff sim` run, and slow, which comes from
-a `signoff sim` run after the bench took Tref over at least four OSC2 periods inside five
-OSC1 periods (at slow with 2.2 pF five OSC1 periods hold only four whole OSC2 periods). The
-slow gain at 1.32 V is not yet measured on the extracted core.
+extracted gains come from `signoff sim signoff/grucap.toml ratio_gain` at each corner, with
+Tref taken over at least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five
+OSC1 periods hold only four whole OSC2 periods).
 
-The trim procedure takes each Cref-loaded period over eight cycles, because on the extracted
-core each reset of the Cx-loaded oscillator lengthens the other's period by about 0.25%. With
-four cycles it reached 0.359% on the extracted core in CI (see the failure note on the trim
-residual, and the coupling row in signoff/pending).
+The trim procedure holds CX at VSS, so that only the Cref-loaded oscillator runs, and
+measures each state's period over four cycles at its test pin. On the extracted core each
+reset of the Cx-loaded oscillator lengthens the other's period by about 0.25% (the coupling
+row in signoff/pending); with the sensor on CX the procedure needed eight cycles a period and
+reached 0.255% over the first 22 seeds, and with four cycles 0.359% (see the failure note on
+the trim residual).
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
-match, 29699 um² against a budget of 30000 um², inl_core of 0.005, 0.37 and 0.07 LSB at typ,
+match, 29699 um² against a budget of 30000 um², inl_core of 0.004, 0.37 and 0.07 LSB at typ,
 slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
 
 With EN high and no conversion the analog supply draws 1870 nA at typ, most of it in the two
