@@ -20,7 +20,7 @@ ifeq ($(CORE),schematic)
 CORE_VARS := --schematic -D core_schematic=spice/grucap_core.spice
 endif
 
-.PHONY: all netlist typ corners crossings mc layout model datasheet check test clean
+.PHONY: all netlist typ corners crossings mc layout layout_figure model datasheet check test clean
 
 all: netlist rtl
 
@@ -63,6 +63,10 @@ build/layout/grucap_core.gds: layout/grucap_core.tcl
 	@rm -rf build/layout; mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/grucap_core.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the layout figure of doc/, with KLayout's Python
+layout_figure: layout
+	$(PYTHON_EXE) doc/layout_figure.py
 
 model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1

@@ -159,8 +159,13 @@ analog macro. The state column names the run behind each figure.
      - degrades fine mode and noise
      - The charger drives T through a cascode whose gate is local to each oscillator, and
        the detector and the pulse timer no longer hang on PB.
-     - osc_coupling
-     - one OSC1 cycle moves by at most 0.037% with OSC2 running (osc_coupling, typ)
+       On the extracted core the path was 3.7 fF between the T1 and T2 trunks, and a VDDA
+       track between them in the shared rows shields them.
+     - osc_coupling; core bench deck with parts of the extraction taken out
+     - one OSC1 cycle moves by at most 0.037% with OSC2 running (osc_coupling, typ,
+       schematic); on the extracted core a period with a reset of the other oscillator was
+       0.27% longer, and 0.026% with the shield (failure note on coupling, typ, extracted
+       layout)
    * - Standby current is read 5 to 7.9 us after a `uic` start, with every node still
        settling: 667 nA at typ with EN low.
      - hides the standby figure

@@ -12,7 +12,8 @@ the longer output mirror and the 32-unit detector tail).
 
 .. figure:: grucap_core_layout.png
 
-   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 298.3 um. From
+   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 296.3 um, drawn by
+   doc/layout_figure.py (`make layout_figure`). From
    the top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
    both oscillators.
 
@@ -70,8 +71,10 @@ upwards and its source, drain and ring leave downwards, all on Metal2. Each row 
 channel above it for gates and one below for the rest. A net takes one Metal3 track in every
 channel it reaches, and one Metal4 riser joins its tracks. Riser columns are picked from the
 axis outwards, and a net of OSC1 and its OSC2 twin always take mirrored columns. In every
-source-drain channel that T1 or T2 reaches, the timing node takes the first track with a
-free track below it, so both trunks have the same neighbours. MIM plates are brought to
+source-drain channel that T1 or T2 reaches, the timing node takes the first track with one
+track below it, so both trunks have the same neighbours. Where both T1 and T2 run along one
+row (the trim rows and the PMOS row of the swap matrix), the track between them is VDDA's,
+which shields one timing node from the other's reset. MIM plates are brought to
 Metal2 pads through via stacks above and below each capacitor.
 
 PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
@@ -121,22 +124,23 @@ oscillator edge comes at its trip level.
      - match
      - drawn layout
    * - grucap_core.area_um2
-     - 29699 um² (budget 30000 um²)
+     - 29500 um² (budget 30000 um²)
      - drawn layout
    * - inl_core at typ, slow and fast (at most 1.5 LSB)
-     - 0.005, 0.37 and 0.07 LSB
+     - 0.012, 0.37 and 0.06 LSB
      - core bench, extracted layout
    * - planted fault cref_via (CREF lead without its TopVia1)
      - caught by LVS
      - drawn layout
 
-The extraction gives each T node 69.1 fF (T1) and 73.2 fF (T2) of wiring capacitance, where
-the schematic estimated 13 fF. The 4 fF between them comes from the trim rows, where the two
+The extraction gives each T node 80.9 fF (T1) and 84.8 fF (T2) of wiring capacitance, where
+the schematic estimated 13 fF; 12 fF of each is the VDDA shield, which brought the coupling
+between T1 and T2 from 3.7 fF to 0.13 fF (see the note on coupling between the oscillators). The 4 fF between them comes from the trim rows, where the two
 legs are not wired alike. Inside the rest of the two oscillators, every net agrees with its
 twin within 2 fF, except the charger nodes of the shared common-centroid rows.
 
 On the extracted core the whole IP converts at typical with an INL of 0.47 LSB, an error of
-3.41 LSB at 4.7 pF, 634 us at 6.8 pF and 2.79 uW at 4.7 pF (`signoff sim signoff/grucap.toml
+3.41 LSB at 4.7 pF, 635 us at 6.8 pF and 2.79 uW at 4.7 pF (`signoff sim signoff/grucap.toml
 convert --corner typ`, extracted layout). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
 36 and 50 LSB.
 

@@ -172,14 +172,22 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     set yc [expr {$ytop - $track_pitch * ($gate_count - 1) - 0.6 - $tallest}]
     channel $tag.gate $ytop
     channel $tag.sd [expr {$yc - $tallest - 0.6}]
-    # T1 and T2 take the first tracks, each with an empty track below it, so that their
-    # trunks see the same neighbours and both nodes keep the same wiring capacitance.
+    # T1 and T2 take the first tracks, each with one track below it, so that their trunks see
+    # the same neighbours and both nodes keep the same wiring capacitance. Where both run along
+    # one row, the track between them is VDDA's: a reset of one oscillator then couples to the
+    # supply rather than to the other's timing node (3.7 fF T1 to T2 with an empty track there
+    # stretched the other's period by 0.16%).
     global track_next
-    set nets [concat {*}[lmap spec $devices {lrange $spec 6 7}]]
+    set nets [concat {*}[lmap spec $devices {lrange $spec 6 8}]]
+    set shield [expr {"T_1" in $nets && "T_2" in $nets && "VDDA" in $nets}]
     foreach net {T_1 T_2} {
         if {$net in $nets} {
             track $tag.sd $net
-            incr track_next($tag.sd)
+            if {$shield && $net eq "T_1"} {
+                track $tag.sd VDDA
+            } else {
+                incr track_next($tag.sd)
+            }
         }
     }
     # A mirrored row takes its tracks in its twin's order, so that every net of OSC2 has the

@@ -59,3 +59,32 @@ measures, so that the oscillator on CX stays reset and the coupling, which belon
 conversion and not to the mismatch that trim takes out, does not enter the trim codes. The
 conversion figures still carry it.
 
+Path on the extracted core, and the shield
+------------------------------------------
+
+Runs of the core bench's deck at typical with 4.7 pF on CX, OSC2 on Cref in the direct state,
+taken to 330 us without the edge stop, each with one change to the extracted netlist of the
+core. Each OSC2 period from the second after the release (27 of them) is grouped by whether an
+OSC1 edge falls inside it; the figure is the mean of those with an edge against the mean of
+those without.
+
+===============================================================  =====================
+Extracted netlist                                                Period with a reset
+===============================================================  =====================
+As extracted                                                     +0.27%
+T1 and T2 to PB and NB taken out (4 capacitors)                  +0.44%
+Every capacitor between the two oscillators taken out (289)      +0.11%
+Only T1 to T2 taken out (3.7 fF)                                 +0.11%
+Only TN1 to TN2 taken out (7.3 fF)                               +0.27%
+Every capacitor between the two trim legs taken out              +0.27%
+OSC1 held off (OSC2 alone, spread of its periods)                0.011%
+===============================================================  =====================
+
+So the path is the 3.7 fF between T1 and T2, not PB: a reset drops T1 by the trip level and
+pulls T2 down by about 1 mV of its 0.53 V ramp. The two trunks ran two tracks apart along the
+trim rows. The layout now puts VDDA's track between them in every row that holds both, which
+brings T1 to T2 to 0.13 fF and the figure to +0.026% (same deck on the new extraction), within
+the 0.1% aim. The shield adds 12 fF to each T node (80.9 and 84.8 fF of wiring), which lowers
+the typical core code at 4.7 pF from 36.10 to 35.99 (core bench, extracted layout) and leaves
+the conversion codes at typ and fast as they were at 4.7 pF (36 and 39; convert, extracted
+layout).

@@ -71,3 +71,9 @@ sigma to 1.27%, and the implied steps to 0.29% to 0.50% an LSB. The smallest ste
 seeds 10, 18, 23, 27 and 28) came where TRIM1 moved between 8 and 9, so the
 lowest leg of TRIM1 is short of its design step on the extracted core; those seeds still
 ended at 0.14% or less. Codes ranged from 4 to 11.
+
+With the VDDA track between T1 and T2 (see the note on coupling between the oscillators) the
+core was extracted anew, and its devices come in another order, so each seed draws other
+mismatch. Over 30 seeds (signoff sim trim at typical, extracted layout) the worst trimmed seed
+came to 0.244% (seed 19), the untrimmed sigma to 1.32% and the implied steps to 0.25% to
+0.56%; the smallest again where TRIM1 moved between 8 and 9 (seeds 9, 17 and 29).

@@ -76,9 +76,9 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | 0.53 | 0.21 | convert, extracted layout |
-| function_typ and function_all, error at 4.7 pF | 4 LSB | 3.41 | 1.86 | 4.73 | convert, extracted layout |
-| conv_time, fast conversion at 6.8 pF | 1500 us | 634 | 727 | 381 | convert, extracted layout |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | 0.55 | 0.52 | convert, extracted layout |
+| function_typ and function_all, error at 4.7 pF | 4 LSB | 3.41 | 2.86 | 4.73 | convert, extracted layout |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 635 | 728 | 382 | convert, extracted layout |
 | power, analog power at 4.7 pF | 8 uW | 2.79 | | | convert, extracted layout |
 | inl_fast | 1.5 LSB | 0.02 | 0.69 | 0.67 | convert, schematic |
 | function_typ and function_all | 4 LSB | 1.41 | 1.86 | 2.73 | convert, schematic |
@@ -88,23 +88,24 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
-| gain rows | reported | 0.8696 | 0.9048 | 0.8569 | ratio_gain, extracted layout |
-| ratio gain at 0.9 V and 1.32 V | reported | 0.8480, 0.8759 | 0.8947 (1.32 V) | 0.8193 (0.9 V) | ratio_gain, extracted layout |
-| mismatch_untrimmed, sigma over 30 seeds | reported | 1.27 % | | | trim, extracted layout |
-| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.236 % | | | trim, extracted layout |
+| gain rows | reported | 0.8652 | 0.9005 | 0.8521 | ratio_gain, extracted layout |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.8441, 0.8717 | 0.8903 (1.32 V) | 0.8144 (0.9 V) | ratio_gain, extracted layout |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 1.32 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.244 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
 The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 50 LSB at
-typ, 9.85, 17, 34 and 47 at slow, and 11.13, 20, 39 and 55 at fast (the 1.0 pF conversion
+typ, 9.85, 17, 33 and 47 at slow, and 11.13, 20, 39 and 54 at fast (the 1.0 pF conversion
 swaps at every corner). Every oscillator edge of these runs came at its trip level. The
-extracted T1 and T2 carry 69 and 73 fF of wiring where the schematic estimated 13 fF. That
-adds about 60 fF to the offset C0, and at fast the error at 4.7 pF then misses its limit
+extracted T1 and T2 carry 81 and 85 fF of wiring where the schematic estimated 13 fF, 12 fF
+of each from the VDDA track that shields them from each other (see the note on coupling
+between the oscillators). That adds about 70 fF to the offset C0, and at fast the error at 4.7 pF then misses its limit
 (4.73 LSB), which stands in signoff/pending.
 
 The ratio gain spread misses its 1% goal. On the schematic it reaches -2.1% at fast and
 0.9 V against typ, where the detector delay and the junctions on T add to C0 (see the failure
-note on the ratio gain spread). On the extracted core it reaches -5.8% there, with C0 near
+note on the ratio gain spread). On the extracted core it reaches -5.9% there, with C0 near
 300 fF at typ, because the drawn T nodes carry more wiring and couple to TY, VCP and VR. The
 extracted gains come from `signoff sim signoff/grucap.toml ratio_gain` at each corner, with
 Tref taken over at least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five
@@ -118,7 +119,7 @@ reached 0.255% over the first 22 seeds, and with four cycles 0.359% (see the fai
 the trim residual).
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
-match, 29699 um² against a budget of 30000 um², inl_core of 0.004, 0.37 and 0.07 LSB at typ,
+match, 29500 um² against a budget of 30000 um², inl_core of 0.012, 0.37 and 0.06 LSB at typ,
 slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
 
 With EN high and no conversion the analog supply draws 1870 nA at typ, most of it in the two
