@@ -72,8 +72,9 @@ model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 # the test command of CI; the configurations run side by side and their logs follow in turn
-# A bench runs two ngspice at a time (convert four), so the whole IP takes half as many jobs as
-# there are cores and the drawn core a quarter, which keeps the load near the core count.
+# A bench runs two ngspice at a time, so the whole IP takes half as many jobs as there are
+# cores and the drawn core a quarter, which keeps the load near the core count; convert runs
+# four at a time and lifts the load above it while it runs.
 check: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending

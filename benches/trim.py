@@ -39,7 +39,7 @@ ctp1 tp1 0 5p
 ctp2 tp2 0 5p
 
 EDGE_STOP
-.meas tran t_first when v(PIN)='vdd/2' rise=1 td=RELEASE
+.meas tran t_first when v(PIN)='vdd/2' rise=2 td=RELEASE
 .meas tran t_last when v(PIN)='vdd/2' rise=EDGES td=RELEASE
 
 * the run ends at the last edge that the period needs, or at the time that as many periods at
@@ -64,7 +64,8 @@ def code_lines(code1, code2):
 
 
 # With the other oscillator held, the period is steady from cycle to cycle, so four cycles
-# are enough.
+# are enough. They start at the second edge after the release: the first period after TEST_EN
+# is about 0.25% longer while the oscillator settles.
 CYCLES = 4
 BUDGET = 70e-6
 
@@ -73,9 +74,9 @@ def state_period(name, code1, code2, swapped):
     """The Cref-loaded period in one state at the given codes, over CYCLES cycles at its test pin."""
     pin, held = ("tp1", "osc2") if swapped else ("tp2", "osc1")
     body = (BODY.replace("CODES", code_lines(code1, code2)).replace("SWAPPED", "{vdd}" if swapped else "0")
-            .replace("EDGE_STOP", edge_stop({pin: CYCLES + 1}, RELEASE)).replace("PIN", pin)
-            .replace("RELEASE", f"{RELEASE:.6g}").replace("EDGES", str(CYCLES + 1))
-            .replace("TSTOP", f"{RELEASE + (CYCLES + 2) * BUDGET:.6g}"))
+            .replace("EDGE_STOP", edge_stop({pin: CYCLES + 2}, RELEASE)).replace("PIN", pin)
+            .replace("RELEASE", f"{RELEASE:.6g}").replace("EDGES", str(CYCLES + 2))
+            .replace("TSTOP", f"{RELEASE + (CYCLES + 3) * BUDGET:.6g}"))
     state = "swapped" if swapped else "direct"
     text = deck(f"grucap trim: Cref-loaded period in the {state} state through TEST_EN", body, {})
     values = run(f"{name}_{state}", text, ["t_first", "t_last"], released=RELEASE, idle=(held,))

@@ -33,11 +33,14 @@ Fix
   deck (a four-bit ripple counter of XSPICE flip-flops on each output, held at zero until the
   oscillators are released, and a latch for the count's arrival), and the deck stops on them.
   ratio_gain stops at the seventh OSC1 edge after the release, the core bench when both
-  outputs have risen six times, and each trim run at the fifth edge of its test pin. The time
+  outputs have risen six times, and each trim run at the sixth edge of its test pin. The time
   of the old fixed runs stays as the limit, so a run whose edges don't come still ends.
 - trim holds CX at VSS, so the oscillator on CX stays reset and the Cref-loaded period is
-  steady from the first cycle. Each state is its own run with TEST_SWAP held, the two side by
-  side, over four cycles each. Both runs check that the held oscillator gives no edge. The
+  steady from cycle to cycle. Each state is its own run with TEST_SWAP held, the two side by
+  side, over four cycles each from the second edge after TEST_EN (the first period is about
+  0.25% longer while the oscillator settles; a first version of this change took it in,
+  and the trim timings below come from that version). Both runs check that the held
+  oscillator gives no edge. The
   first run no longer assumes a period, which had made the bench right at typ only.
 - Every simulation runs with trap and chgtol=1e-16 (abstol=1e-15 and reltol=1e-4 as before).
 - The start-up bench had no step limit, so ngspice took its 10 ns print step as the limit
@@ -86,3 +89,6 @@ core, four loads                            25 min           2.6 min
 
 The figures held: ratio gain 0.869581 against 0.86957, core codes 10.506, 18.803, 36.1 and
 50.63 against 10.506, 18.802, 36.1 and 50.628 (inl_core 0.0043 against 0.0054 LSB).
+
+CI on a clean clone (the time that .ci/run prints, 8 cores): 1746 s at commit 80df342, which
+brought these changes, and 1374 s at commit 3474dea.

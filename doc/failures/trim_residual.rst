@@ -65,15 +65,15 @@ the single unit of bit 3 for the three lower legs.
 The eight-cycle measurement was the long tail of CI (see the note on CI time). The procedure
 now holds CX at VSS, so the oscillator on CX stays reset, and takes each state's period in a
 run of its own over four cycles. The coupling then no longer enters the trim codes; it stays
-a figure of the conversion. Over all 30 seeds (signoff sim trim at typical, extracted layout,
-with trap and chgtol=1e-16) the worst trimmed seed came to 0.236% (seed 21), the untrimmed
-sigma to 1.27%, and the implied steps to 0.29% to 0.50% an LSB. The smallest steps (0.29%,
-seeds 10, 18, 23, 27 and 28) came where TRIM1 moved between 8 and 9, so the
-lowest leg of TRIM1 is short of its design step on the extracted core; those seeds still
-ended at 0.14% or less. Codes ranged from 4 to 11.
+a figure of the conversion.
 
-With the VDDA track between T1 and T2 (see the note on coupling between the oscillators) the
-core was extracted anew, and its devices come in another order, so each seed draws other
-mismatch. Over 30 seeds (signoff sim trim at typical, extracted layout) the worst trimmed seed
-came to 0.244% (seed 19), the untrimmed sigma to 1.32% and the implied steps to 0.25% to
-0.56%; the smallest again where TRIM1 moved between 8 and 9 (seeds 9, 17 and 29).
+Its first version took the four cycles from the first edge after TEST_EN. The first period
+there is about 0.25% longer than the ones after it, while the oscillator settles, and by a
+share that moved with the codes, so the steps implied came to 0.25% to 0.56% an LSB, the
+smallest wherever TRIM1 moved between 8 and 9, which looked like a short lowest leg of TRIM1.
+The cycles now start at the second edge. With the VDDA track between T1 and T2 (see the note
+on coupling between the oscillators), over 30 seeds (signoff sim trim at typical, extracted
+layout, trap and chgtol=1e-16) the worst trimmed seed came to 0.221% (seed 30), the untrimmed
+sigma to 1.32%, the implied steps to 0.34% to 0.45% an LSB, those at TRIM1 8 and 9 among
+them (0.36% to 0.41%), and the codes to 4 to 11. The extraction with the shield numbers the
+devices anew, so each seed draws other mismatch than in the runs before it.

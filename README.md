@@ -91,7 +91,7 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 | gain rows | reported | 0.8652 | 0.9005 | 0.8521 | ratio_gain, extracted layout |
 | ratio gain at 0.9 V and 1.32 V | reported | 0.8441, 0.8717 | 0.8903 (1.32 V) | 0.8144 (0.9 V) | ratio_gain, extracted layout |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.32 % | | | trim, extracted layout |
-| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.244 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.221 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
@@ -112,11 +112,12 @@ Tref taken over at least four OSC2 periods inside five OSC1 periods (at slow wit
 OSC1 periods hold only four whole OSC2 periods).
 
 The trim procedure holds CX at VSS, so that only the Cref-loaded oscillator runs, and
-measures each state's period over four cycles at its test pin. On the extracted core each
-reset of the Cx-loaded oscillator lengthens the other's period by about 0.25% (the coupling
-row in signoff/pending); with the sensor on CX the procedure needed eight cycles a period and
-reached 0.255% over the first 22 seeds, and with four cycles 0.359% (see the failure note on
-the trim residual).
+measures each state's period at its test pin over four cycles from the second edge after
+TEST_EN. Before the core had a VDDA track between T1 and T2, each reset of the Cx-loaded
+oscillator lengthened the other's period by about 0.27% on the extracted core (0.026% with
+it; see the note on coupling between the oscillators); with the sensor on CX the procedure
+then needed eight cycles a period and reached 0.255% over the first 22 seeds, and with four
+cycles 0.359% (see the failure note on the trim residual).
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
 match, 29500 um² against a budget of 30000 um², inl_core of 0.012, 0.37 and 0.06 LSB at typ,
