@@ -17,6 +17,7 @@ COSIM = "$ROOT/build/rtl/grucap_ctrl_cosim.vvp"
 LANES = 2
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
                     r"mismatched XSPICE|Unable to open|failed!\s*$")
+STALL = re.compile(r"[Tt]imestep too small")
 
 
 def deck(title, body, params):
@@ -88,6 +89,23 @@ def edge_stop(counts, release):
     return "\n".join(lines) + "\n"
 
 
+def with_gear(text):
+    """The deck with gear integration in place of the header's method, set just before its .end."""
+    body = text.rstrip()
+    if not body.endswith("\n.end"):
+        raise ValueError("the deck does not end with .end")
+    return body[:-len(".end")] + ".option method=gear\n.end\n"
+
+
+def ngspice(folder, name, text):
+    """Write and run one deck; returns its exit code and log."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    return done.returncode, log.read_text()
+
+
 def run(name, text, names, released=None, idle=()):
     """Run one deck in SIGNOFF_DIR and return the wanted figures; any ngspice error is fatal.
 
@@ -97,12 +115,16 @@ def run(name, text, names, released=None, idle=()):
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = text.replace("{trips}", f"{name}.trips")
-    (folder / f"{name}.sp").write_text(text)
+    code, output = ngspice(folder, name, text)
+    # The trapezoidal rule can stall where a detector trips, on the femtosecond node of the pad
+    # diode's series resistance. The deck then runs once more with gear, and says so; its first
+    # log is kept beside it.
+    if STALL.search(output):
+        (folder / f"{name}.trap.log").write_text(output)
+        print(f"{name}_gear_rerun = 1")
+        code, output = ngspice(folder, name, with_gear(text))
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if done.returncode or ERRORS.search(output):
+    if code or ERRORS.search(output):
         raise RuntimeError(f"ngspice failed on {folder / name}.sp; see {log}")
     values = parse_values(output, names)
 

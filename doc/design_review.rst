@@ -136,16 +136,22 @@ analog macro. The state column names the run behind each figure.
        ngspice named, so the sensor model keeps the kit's ESD diodes.
      - convert and ratio_gain at every corner and supply
      - convert at every corner on the schematic and on the extracted core, ratio_gain at
-       every corner and supply on the schematic, with no stall
+       every corner and supply on the schematic, with no stall. On the extracted core the
+       trapezoidal rule stalled once at a detector trip (slow, 1.32 V, 6.8 pF); a deck that
+       stalls now runs again with gear and says so
    * - C0 is three times its budget and drifts: 185 to 228 fF, a gain spread of 3.0%.
      - blocks ratio_gain_spread_pct
      - The trip level is VR, 3/7 of VDDA from a PMOS diode ladder, so it scales with the
        supply. The detector is a pair on a 620 nA tail, under 1% of the 2 pF period. The pulse
        is a MIM fill emptied by a mirror of the charger, and lasts about 0.13 us at typ. The
-       charger reaches T through a cascode, which takes its wide drain off T.
+       charger reaches T through a cascode, which takes its wide drain off T. On the drawn core
+       every riser sits in the middle of its pads, and CD is a 58 fF MIM, twice its
+       wiring.
      - osc_block prints C0 and its parts at each corner and supply; ratio_gain rows
      - C0 is 102 fF at typ (osc_block) and 97 to 136 fF over the crossings. The gain moves by
-       up to 2.1% (fast, 0.9 V), so ratio_gain_spread_pct stays open
+       up to 2.1% (fast, 0.9 V), so ratio_gain_spread_pct stays open. On the extracted core C0
+       is about 220 fF at typ and the gain moves by up to 3.0% (fast, 0.9 V; ratio_gain,
+       extracted layout), down from 320 fF and 5.9% before the risers moved
    * - Mismatch has no margin: 0.29% after trim against 0.3%, 1.94% sigma before.
      - degrades mismatch_trimmed
      - The largest contributors were found with one group of devices in mismatch at a time:
@@ -165,7 +171,8 @@ analog macro. The state column names the run behind each figure.
      - one OSC1 cycle moves by at most 0.037% with OSC2 running (osc_coupling, typ,
        schematic); on the extracted core a period with a reset of the other oscillator was
        0.27% longer, and 0.026% with the shield (failure note on coupling, typ, extracted
-       layout)
+       layout). On the present layout such a period is 0.12% longer at typ and 0.3% at fast
+       (core bench, extracted layout), open in signoff/pending
    * - Standby current is read 5 to 7.9 us after a `uic` start, with every node still
        settling: 667 nA at typ with EN low.
      - hides the standby figure

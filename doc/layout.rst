@@ -8,11 +8,12 @@ cparasitic wire loads that the drawn wires replace). The sizes that follow the o
 design are Tcl variables at the top of the script, and each oscillator device is one entry
 in the table of rows near its end, so a new oscillator size is a one-word edit. The layout
 follows the final grucap_osc schematic (2 um / 1.5 um detector pair, 0.3 um / 1.2 um loads,
-the longer output mirror and the 32-unit detector tail).
+the longer output mirror, the 32-unit detector tail, and the 6.2 um timer cap with its
+three-finger sink).
 
 .. figure:: grucap_core_layout.png
 
-   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 296.3 um, drawn by
+   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 297.3 um, drawn by
    doc/layout_figure.py (`make layout_figure`). From
    the top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
    both oscillators.
@@ -54,10 +55,11 @@ OSC2 with T2 on the right. From the top down:
    * - 3
      - the detector tail MTL as four parts of two 4 um / 4 um fingers
    * - 4
-     - the detector pair MN1 and MN2 side by side, the timer mirror MND and MNM, the
+     - the detector pair MN1 and MN2 side by side, the timer mirror's diode MND, the
        output mirror MN7 and MN8, the reset switch MR and the trim NANDs
    * - 5
-     - the timer and detector inverters, the reset latch NMOS, the output stage NMOS and MCN
+     - the timer sink MNM, the timer and detector inverters, the reset latch NMOS, the output
+       stage NMOS and MCN
    * - 6
      - the timer inverter PMOS, the reset latch PMOS, the trim switches and the NAND PMOS
    * - 7
@@ -69,8 +71,12 @@ Routing
 Every transistor has its own guard ring and is contacted on top only, so its gate leaves
 upwards and its source, drain and ring leave downwards, all on Metal2. Each row has a
 channel above it for gates and one below for the rest. A net takes one Metal3 track in every
-channel it reaches, and one Metal4 riser joins its tracks. Riser columns are picked from the
-axis outwards, and a net of OSC1 and its OSC2 twin always take mirrored columns. In every
+channel it reaches, and one Metal4 riser joins its tracks. A shared net takes the first free
+column from the axis outwards. A net of one oscillator takes the free column nearest the
+middle of its pads, and its twin in the other oscillator takes the mirrored column. Risers of
+the slow nodes (T, VR, the detector's A, B and TX, and CD and DX of the pulse timer) keep a
+gap of 1.5 um to each other and to every riser that switches at the edge, where other risers
+sit 0.6 um apart. In every
 source-drain channel that T1 or T2 reaches, the timing node takes the first track with one
 track below it, so both trunks have the same neighbours. Where both T1 and T2 run along one
 row (the trim rows and the PMOS row of the swap matrix), the track between them is VDDA's,
@@ -124,28 +130,32 @@ oscillator edge comes at its trip level.
      - match
      - drawn layout
    * - grucap_core.area_um2
-     - 29500 um² (budget 30000 um²)
+     - 29600 um² (budget 30000 um²)
      - drawn layout
    * - inl_core at typ, slow and fast (at most 1.5 LSB)
-     - 0.012, 0.37 and 0.06 LSB
+     - 0.028, 0.089 and 0.033 LSB
      - core bench, extracted layout
    * - planted fault cref_via (CREF lead without its TopVia1)
      - caught by LVS
      - drawn layout
 
-The extraction gives each T node 80.9 fF (T1) and 84.8 fF (T2) of wiring capacitance, where
-the schematic estimated 13 fF; 12 fF of each is the VDDA shield, which brought the coupling
-between T1 and T2 from 3.7 fF to 0.13 fF (see the note on coupling between the oscillators). The 4 fF between them comes from the trim rows, where the two
-legs are not wired alike. Inside the rest of the two oscillators, every net agrees with its
-twin within 2 fF, except the charger nodes of the shared common-centroid rows.
+The extraction gives T1 64.2 fF and T2 68.0 fF of wiring capacitance, where the schematic
+estimated 13 fF. 12 fF of each is the VDDA shield, which brought the coupling between T1 and
+T2 from 3.7 fF to 0.13 fF (see the note on coupling between the oscillators). The 4 fF between
+them comes from the trim rows, where the two legs are not wired alike. Inside the rest of the
+two oscillators, every net agrees with its twin within 2 fF, except the charger nodes of the
+shared common-centroid rows. The slow nodes of each oscillator carry 12 to 31 fF (CD 30.2,
+A 27.3, B 23.2, TX 17.1 and VR 31.3 fF in OSC1), since each riser now sits in the middle of
+its pads; with the risers packed from the axis outwards they carried 30 to 63 fF, which doubled
+C0 (see the failure note on the ratio gain spread).
 
-On the extracted core the whole IP converts at typical with an INL of 0.47 LSB, an error of
-3.41 LSB at 4.7 pF, 635 us at 6.8 pF and 2.79 uW at 4.7 pF (`signoff sim signoff/grucap.toml
-convert --corner typ`, extracted layout). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
-36 and 50 LSB.
+On the extracted core the whole IP converts at typical with an INL of 0.67 LSB, an error of
+3.41 LSB at 4.7 pF, 623 us at 6.8 pF and 2.63 uW at 4.7 pF (convert, typ, extracted layout,
+from `signoff run signoff/grucap.toml`). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
+36 and 51 LSB.
 
-At slow, the Cx-loaded period of the core bench still grows by about 0.2% a cycle over the
-cycles that it measures (26.87 to 27.13 us at 4.7 pF), while the Cref-loaded period is steady.
-We suspect that the reset pulse leaves some charge on Cx behind the swap switches, which are
-weak at that corner, and that it takes several cycles to settle. It has not been separated
-from the 0.37 LSB yet.
+At slow, the Cx-loaded period of the core bench still grows by about 0.17% a cycle over the
+cycles that it measures (26.28 to 26.46 us at 4.7 pF), and the Cref-loaded one by about
+0.06% a cycle (12.47 to 12.54 us). In ratio_gain at slow and 1.32 V both trip levels rise by 16 to 25 mV over the first
+280 us (6.8 pF deck with VR saved), so VR is still settling there. It has not been separated
+from the 0.089 LSB of inl_core at slow yet.

@@ -282,7 +282,7 @@ proc rise {net x chans} {
     rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     global obstacles
     lappend obstacles [list [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] [kind $net]]
 }
 
 proc channels_of {net} {
@@ -294,11 +294,26 @@ proc channels_of {net} {
     return [lsort $chans]
 }
 
-proc free {x y1 y2} {
+# Risers of nets of different kinds keep a wider gap. The slow nodes (the timing node and its
+# trip level, the detector's A, B and TX, CD and DX of the pulse timer) sit next to no riser
+# that switches at the edge, nor next to each other. Packed side by side, the risers put 6.7 fF
+# between VR and RST and 6.8 fF between DX and RST, and the pulse timer rang.
+proc kind {net} {
+    set base [regsub {_[12]$} $net ""]
+    if {$base in {TS C VCP CM V1 V2 V3 V5 V6 PB NB CX CREF}} { return quiet }
+    if {$base in {T VR A B CD DX TX}} { return $base }
+    if {$base in {RST DY DZ TY OUT ON RN OSC1 OSC2}} { return switching }
+    return other
+}
+
+proc free {x y1 y2 {class other}} {
     global obstacles
     foreach box $obstacles {
-        lassign $box bx1 by1 bx2 by2
-        if {$x + 0.45 > $bx1 && $x - 0.45 < $bx2 && $y2 + 0.45 > $by1 && $y1 - 0.45 < $by2} {
+        lassign $box bx1 by1 bx2 by2 other
+        if {$other eq ""} { set other other }
+        set margin 0.45
+        if {$class ne $other && $class ne "other" && $other ne "other"} { set margin 1.5 }
+        if {$x + $margin > $bx1 && $x - $margin < $bx2 && $y2 + 0.45 > $by1 && $y1 - 0.45 < $by2} {
             return 0
         }
     }
@@ -311,17 +326,31 @@ proc span {net} {
     return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
-# One Metal4 riser joins all the channel tracks of a net, in the first free column from start
-# outwards. A net of OSC1 and its OSC2 twin take mirrored columns.
+# One Metal4 riser joins all the channel tracks of a net. A shared net takes the first free
+# column from the axis outwards. An oscillator's net takes the free column nearest the middle
+# of its pads, which keeps its tracks short, and its OSC2 twin takes the mirrored column.
 proc riser {net start step {twin ""}} {
-    global track_y
+    global track_y extent
     set chans [channels_of $net]
     if {[llength $chans] < 2} { return }
     lassign [span $net] y1 y2
-    if {$twin ne ""} { lassign [span $twin] z1 z2 }
-    for {set x $start} {abs($x) < 70} {set x [expr {$x + $step}]} {
-        if {[free $x $y1 $y2] && ($twin eq "" || [free [expr {-$x}] $z1 $z2])} { break }
+    if {$twin ne ""} {
+        lassign [span $twin] z1 z2
+        set xs [lsort -real [concat {*}[lmap chan $chans {set extent($chan,$net)}]]]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set start [expr {round($middle / 0.6) * 0.6}]
     }
+    set found 0
+    for {set k 0} {$k < 240} {incr k} {
+        set x [expr {$start + ($twin eq "" ? $k : ($k % 2 ? ($k + 1) / 2 : -$k / 2)) * $step}]
+        if {abs($x) >= 70 || ($twin ne "" && $x > -0.6)} { continue }
+        set class [kind $net]
+        if {[free $x $y1 $y2 $class] && ($twin eq "" || [free [expr {-$x}] $z1 $z2 $class])} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} { error "no free riser column for $net" }
     rise $net $x $chans
     if {$twin ne ""} { rise $twin [expr {-$x}] [channels_of $twin] }
 }
@@ -540,7 +569,7 @@ set osc_rows {
     }
     {
         {mn1 nmos 2 1.5 1 T A TS VSS} {mn2 nmos 2 1.5 1 VR B TS VSS}
-        {mnd nmos 2 2 1 TN TN VSS VSS} {mnm nmos 4 2 1 TN CD VSS VSS}
+        {mnd nmos 2 2 1 TN TN VSS VSS}
         {mn8 nmos 0.3 2 1 C C VSS VSS} {mn7 nmos 1.2 1 1 C TX VSS VSS}
         {mr nmos 2 0.13 2 RST VSS T VSS}
         {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
@@ -549,6 +578,7 @@ set osc_rows {
         {mg0na nmos 0.3 0.13 1 EN S0 G0 VSS} {mg0nb nmos 0.3 0.13 1 D0 G0 VSS VSS}
     }
     {
+        {mnm nmos 4 2 3 TN CD VSS VSS}
         {mde nmos 0.3 0.13 1 ENB CD VSS VSS} {mdn nmos 0.15 1 1 CD DX VSS VSS}
         {mi1n nmos 0.3 0.13 1 EN ENB VSS VSS} {mi2n nmos 0.3 0.13 1 TX TY VSS VSS}
         {mi3n nmos 0.3 0.13 1 DX DY VSS VSS} {mi4n nmos 0.3 0.13 1 DY DZ VSS VSS}
@@ -567,7 +597,7 @@ set osc_rows {
         {mg0pa pmos 0.5 0.13 1 EN S0 VDDA VDDA} {mg0pb pmos 0.5 0.13 1 D0 S0 VDDA VDDA}
     }
     {
-        {cvt mim 6.9 VDDA VR} {cvb mim 8 VR VSS} {cd mim 3.1 CD VSS}
+        {cvt mim 6.9 VDDA VR} {cvb mim 8 VR VSS} {cd mim 6.2 CD VSS}
     }
 }
 

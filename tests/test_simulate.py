@@ -1,11 +1,13 @@
-"""The error screen that the command benches apply to ngspice logs."""
+"""The error screen that the command benches apply to ngspice logs, and the rerun of a stalled deck."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from simulate import ERRORS, in_lanes  # noqa: E402
+import pytest  # noqa: E402
+
+from simulate import ERRORS, STALL, in_lanes, with_gear  # noqa: E402
 
 CLEAN = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 tdone               =  5.280733e-04
@@ -40,3 +42,21 @@ def test_lanes_keep_the_order_of_the_items():
     assert in_lanes(lambda item: item * item, [3, 1, 2]) == [9, 1, 4]
     assert in_lanes(lambda item: item, []) == []
     assert in_lanes(lambda item: -item, [3, 1, 2, 5], lanes=4) == [-3, -1, -2, -5]
+
+
+def test_only_a_stall_asks_for_a_rerun():
+    assert STALL.search("doAnalyses: TRAN:  Timestep too small; time = 0.000332116, timestep = 2.5e-19\n")
+    assert STALL.search(CLEAN) is None
+    assert STALL.search("Error: unknown subckt: xip.xbrst\n") is None
+
+
+def test_gear_goes_in_before_the_end():
+    deck = "title\n.include header.spice\nv1 a 0 1\n.end\n"
+    assert with_gear(deck) == "title\n.include header.spice\nv1 a 0 1\n.option method=gear\n.end\n"
+
+
+def test_a_deck_without_its_end_is_refused():
+    with pytest.raises(ValueError):
+        with_gear("title\nv1 a 0 1\n")
+    with pytest.raises(ValueError):
+        with_gear("")

@@ -228,20 +228,20 @@ C {lab_pin.sym} 6620 -430 0 0 {name=l134 lab=TN}
 C {lab_pin.sym} 6620 -370 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 6620 -400 0 0 {name=l136 lab=VSS}
 T {MND: mirror diode} 6630 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -140 0 0 {name=MNM l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -140 0 0 {name=MNM l=2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6580 -140 0 0 {name=l137 lab=TN}
 C {lab_pin.sym} 6620 -170 0 0 {name=l138 lab=CD}
 C {lab_pin.sym} 6620 -110 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 6620 -140 0 0 {name=l140 lab=VSS}
-T {MNM: twice the diode, empties CD} 6630 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 6900 -400 0 0 {name=CD model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
+T {MNM: six times the diode, empties CD} 6630 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 6900 -400 0 0 {name=CD model=cap_cmim w=6.2u l=6.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 6900 -430 0 0 {name=l141 lab=CD}
 C {lab_pin.sym} 6900 -370 0 0 {name=l142 lab=VSS}
-T {CD: timer cap, about 15 fF of MIM: 6.8 pF is just empty at fast, where the pulse is shortest} 6930 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 6900 -140 0 0 {name=CCD model=cparasitic C=2f spiceprefix=X}
+T {CD: timer cap, 58 fF of MIM, twice its wiring, so that the pulse follows the MIM} 6930 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 6900 -140 0 0 {name=CCD model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 6900 -170 0 0 {name=l143 lab=CD}
 C {lab_pin.sym} 6900 -110 0 0 {name=l144 lab=VSS}
-T {CCD: estimated CD wiring} 6930 -210 0 0 0.15 0.15 {}
+T {CCD: CD wiring of the drawn core} 6930 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 -400 0 0 {name=MDE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7180 -400 0 0 {name=l145 lab=ENB}
 C {lab_pin.sym} 7220 -430 0 0 {name=l146 lab=CD}

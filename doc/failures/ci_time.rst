@@ -43,6 +43,8 @@ Fix
   oscillator gives no edge. The
   first run no longer assumes a period, which had made the bench right at typ only.
 - Every simulation runs with trap and chgtol=1e-16 (abstol=1e-15 and reltol=1e-4 as before).
+  A deck on which the trapezoidal rule stalls runs once more with gear (see the note on the
+  stalls named in the pad diode).
 - The start-up bench had no step limit, so ngspice took its 10 ns print step as the limit
   and a 1 ms supply ramp took about 116 000 points of an idle circuit. It now has the 200 ns
   limit of the other benches. Its time is the last sample outside the 2% band, so it now reads

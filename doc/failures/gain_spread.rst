@@ -57,3 +57,70 @@ Attempts
 
 The spread left is that of C0 at fast and 0.9 V. It needs a faster detector at low supply
 and fewer junctions on T, and stands in the pending list with its figure.
+
+On the extracted core
+---------------------
+
+With the core drawn, C0 rose to about 320 fF at typ (core bench, extracted layout: a slope of
+6.88 LSB/pF between 2.2 and 6.8 pF against 8 for no offset) and the spread to 5.9% (0.8144
+at fast and 0.9 V against 0.8652 at typ; ratio_gain, extracted layout). The layout script
+placed each Metal4 riser in the first free column from the axis outwards, so a net whose
+devices sit at the outer end of a row ran a Metal3 track across half the row in every channel
+that it reached. The nodes of the pulse timer and the detector, which are driven by
+sub-microampere currents or by minimum inverters, carried 30 to 63 fF each, and CD carried
+62 fF of wiring beside its 15 fF MIM, so four fifths of the pulse no longer followed the MIM.
+
+Each net of an oscillator now takes the free riser column nearest the middle of its pads, and
+the risers of the slow nodes keep a wider gap to each other and to the nodes that switch at
+the edge (the first attempt at this put VR and DX next to RST, and the pulse timer rang; see
+the note on the pulse timer ringing). CD is now a 58 fF MIM emptied by a sink of six times
+the timer diode (MNM, three fingers), so the wiring is a third of CD and the pulse is about
+40% shorter (152 ns at typ). A sink of eight times the diode made it shorter still, but left
+the 6.8 pF sensor at 0.97 mV after the pulse at fast and 0.9 V. With six, the sensor ends each
+pulse at 0.05 mV at fast, 0.22 mV at fast and 0.9 V, and below 0.05 mV at typ and slow (the
+core bench's 6.8 pF deck with the sensor node saved).
+
+=======  ===============  ============
+Net      Before (fF)      After (fF)
+=======  ===============  ============
+T1, T2   80.9, 84.8       64.2, 68.0
+CD       62.5             30.2
+DX       50.8             17.3
+DY       41.6             16.3
+DZ       55.6             24.3
+RST      33.0             12.8
+TX       30.8             17.1
+TY       36.5             14.9
+A, B     32.5, 34.0       27.3, 23.2
+=======  ===============  ============
+
+Wiring capacitance of OSC1's nets in the extraction (OSC2's twins agree within 4 fF).
+
+This took C0 to about 220 fF at typ and the spread to 3.0% (ratio_gain, extracted layout;
+the gains are in the README). To see what is left, the core bench's 2.2 pF deck was run with
+the extracted capacitors of some nets taken out, and the change of the Cref-loaded period
+(OSC2) converted to capacitance:
+
+================================  ===========  ===================
+Capacitors taken out              typ (fF)     fast, 0.9 V (fF)
+================================  ===========  ===================
+T2                                64.3         63.6
+CREF                              50.1         48.7
+A and B                           13.9         24.2
+TX                                20.9         28.2
+TY                                4.0          6.1
+C                                 11.3         9.9
+TS                                2.8          4.0
+DX, DY, DZ and RST                20.1         23.0
+CD                                7.6          9.2
+================================  ===========  ===================
+
+With the sink of eight times the diode, the core bench's slope at fast and 0.9 V gave a gain
+3.7% below typ, and 2.3% below with the MIM at its typical value instead of bcs, so the MIM
+corner against the fixed part of C0 makes up about 1.4%, and the transistors at fast, 0.9 V
+and 70 C the rest. Two further trials on that layout did not help: an output stage of twice the
+width (MP7 and MN7) left both periods within 0.1%, and a row order that put the detector's
+loads next to its pair shortened TX and A by 2 to 5 fF but left the spread at fast and 0.9 V
+at 3.7% (core bench, extracted layout, neither kept). What remains is
+the fixed wiring on T and on CREF (about 65 and 50 fF), which the MIM corner moves against,
+and the detector's and pulse logic's parasitics, whose delay grows at low supply.

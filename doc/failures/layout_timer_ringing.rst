@@ -26,3 +26,15 @@ net of OSC2 has the neighbours of the same net in OSC1. CD to DX is 0.86 fF in b
 oscillators. Every other net of the two oscillators agrees within 2 fF, except the charger
 nodes, which share the common-centroid rows, and T1 and T2 (69.1 and 73.2 fF), whose trunks
 cross the trim rows, where the two legs are not wired alike.
+
+The same ringing in both oscillators
+------------------------------------
+
+It came back when the risers moved next to the pads of their nets (see the note on the ratio
+gain spread). DX took the column beside RST, with 6.8 fF between them. At the end of each
+pulse DX rises, RST falls three inversions later and pulls DX back below the next inverter's
+threshold, so RST pulsed again 1 ns later with T already at 0 V. The core bench stopped at
+its edge check at typ and fast with 6.8 pF (an edge with T1 near 0 V). The risers are now
+sorted by kind: the timing node, VR, the detector's A, B and TX, and CD and DX each keep 1.5 um
+to every riser of another of these kinds and to every riser that switches at the edge. DX to
+RST is 1.4 fF, and every edge of the core bench comes at its trip level at typ, slow and fast.

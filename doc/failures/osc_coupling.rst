@@ -88,3 +88,15 @@ the 0.1% aim. The shield adds 12 fF to each T node (80.9 and 84.8 fF of wiring),
 the typical core code at 4.7 pF from 36.10 to 35.99 (core bench, extracted layout) and leaves
 the conversion codes at typ and fast as they were at 4.7 pF (36 and 39; convert, extracted
 layout).
+
+With the risers in the middle of their pads
+-------------------------------------------
+
+Once every riser moved to the middle of its pads (see the note on the ratio gain spread), the
+core bench's runs gave, over the OSC2 periods after the first, a period that holds an OSC1
+edge 0.12 to 0.13% longer than the median at typ and 0.28 to 0.32% at fast (4.7 and 6.8 pF,
+five such periods in each run, extracted layout). The runs are short, so these figures carry
+a few hundredths of a percent of scatter. The trunks of T1 and T2 keep their shield. A run at
+fast with 6.8 pF in which the four source fingers of OSC1's pulse timer (MT) took their gate
+from an ideal copy of PB gave +0.313% against +0.316%, so PB is not the path. The figure
+stands open in signoff/pending.

@@ -41,4 +41,7 @@ the 2.5 uA of the power budget.
 Results
 -------
 
-RESULTS_TABLE
+On the schematic, the oscillator block bench gave C0 = 101.9 fF at typ, of which 29.2 fF came
+from the pulse, 14.8 fF from the detector delay and 57.9 fF from junctions and wires
+(osc_block, typ, schematic, before the core was drawn). The drawn core adds its wiring to
+every one of these terms; the note on the ratio gain spread follows C0 on the extracted core.

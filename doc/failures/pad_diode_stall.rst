@@ -31,3 +31,21 @@ detector was redesigned (see the oscillator's own note), and every bench that co
 edges now checks each edge against its ramp: the timing node must have reached within 5 % of
 the median trip level, and must have been reset below a tenth of it before the next edge. The
 runt edge above fails that check.
+
+Again with the trapezoidal rule
+-------------------------------
+
+After the benches moved to the trapezoidal rule (see the note on CI time), ratio_gain at slow
+process and 1.32 V stopped at 332 us with 6.8 pF, "Timestep too small" and "trouble with
+diodevss_mod-instance d.xsensor.xesdn.diodevss_2kv". Again the diode was only the device that
+ngspice named. At that moment OSC1's detector was switching (T1 at 0.564 V against a VR1 of
+0.565 V, A and B crossing, TX at 0.45 V), and the pad, tied to T1 through the swap switch,
+followed T1. The diode's 0.02 Ohm series resistance against its 28 fF makes a node of under a
+femtosecond, which the trapezoidal rule does not damp.
+
+The same deck ran through with gear, and with the trapezoidal rule damped by xmu=0.3, and the
+two gave OSC1 periods within 0.003% of each other. But with xmu=0.3 in every run, ratio_gain at
+typ and 0.9 V stopped the same way at 109 us with 4.7 pF, as OSC2's detector switched, where
+the undamped rule had run through. A deck that stalls now runs once more with gear, and the
+bench prints NAME_gear_rerun = 1 and keeps the first log as NAME.trap.log. The failing typ, 0.9 V
+deck ran through that way. The sensor model keeps the kit's ESD diodes.

@@ -70,16 +70,16 @@ The whole-IP benches run the core as Magic extracts it from layout/grucap_core.t
 bias and the test-pin buffers on their schematics and the logic in d_cosim through kit standard
 cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
 70 C, bcs). Each figure names the bench and its source. The extracted figures come from
-`signoff sim signoff/grucap.toml convert` at each corner. The schematic figures come from
+`signoff run signoff/grucap.toml` on the core as it now stands. The schematic figures come from
 `signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with the
 same oscillator and every leaf on its schematic with estimated wire loads.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| inl_fast, INL of four fast conversions | 1.5 LSB | 0.47 | 0.55 | 0.52 | convert, extracted layout |
-| function_typ and function_all, error at 4.7 pF | 4 LSB | 3.41 | 2.86 | 4.73 | convert, extracted layout |
-| conv_time, fast conversion at 6.8 pF | 1500 us | 635 | 728 | 382 | convert, extracted layout |
-| power, analog power at 4.7 pF | 8 uW | 2.79 | | | convert, extracted layout |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.67 | 0.42 | 0.41 | convert, extracted layout |
+| function_typ and function_all, error at 4.7 pF | 4 LSB | 3.41 | 2.86 | 3.73 | convert, extracted layout |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 623 | 715 | 377 | convert, extracted layout |
+| power, analog power at 4.7 pF | 8 uW | 2.63 | | | convert, extracted layout |
 | inl_fast | 1.5 LSB | 0.02 | 0.69 | 0.67 | convert, schematic |
 | function_typ and function_all | 4 LSB | 1.41 | 1.86 | 2.73 | convert, schematic |
 | conv_time | 1500 us | 617 | 723 | 372 | convert, schematic |
@@ -88,28 +88,31 @@ same oscillator and every leaf on its schematic with estimated wire loads.
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
-| gain rows | reported | 0.8652 | 0.9005 | 0.8521 | ratio_gain, extracted layout |
-| ratio gain at 0.9 V and 1.32 V | reported | 0.8441, 0.8717 | 0.8903 (1.32 V) | 0.8144 (0.9 V) | ratio_gain, extracted layout |
-| mismatch_untrimmed, sigma over 30 seeds | reported | 1.32 % | | | trim, extracted layout |
-| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.221 % | | | trim, extracted layout |
+| gain rows | reported | 0.9016 | 0.9000 | 0.8883 | ratio_gain, extracted layout |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.8928, 0.9030 | 0.9167 (1.32 V) | 0.8743 (0.9 V) | ratio_gain, extracted layout |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 0.99 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.204 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
-The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 50 LSB at
-typ, 9.85, 17, 33 and 47 at slow, and 11.13, 20, 39 and 54 at fast (the 1.0 pF conversion
-swaps at every corner). Every oscillator edge of these runs came at its trip level. The
-extracted T1 and T2 carry 81 and 85 fF of wiring where the schematic estimated 13 fF, 12 fF
-of each from the VDDA track that shields them from each other (see the note on coupling
-between the oscillators). That adds about 70 fF to the offset C0, and at fast the error at 4.7 pF then misses its limit
-(4.73 LSB), which stands in signoff/pending.
+The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 51 LSB at
+typ, 9.48, 17, 33 and 47 at slow, and 11.13, 20, 40 and 56 at fast (the 1.0 pF conversion
+swaps at every corner). Every oscillator edge of these runs came at its trip level. The error
+at 4.7 pF is the offset C0 of both oscillators, which pulls every code towards M: about 220 fF
+at typ on the extracted core against 105 fF on the schematic, because the drawn T1 and T2
+carry 64 and 68 fF of wiring where the schematic estimated 13 fF (12 fF of each from the VDDA
+track that shields them from each other; see the note on coupling between the oscillators),
+and CREF 52 fF.
 
 The ratio gain spread misses its 1% goal. On the schematic it reaches -2.1% at fast and
-0.9 V against typ, where the detector delay and the junctions on T add to C0 (see the failure
-note on the ratio gain spread). On the extracted core it reaches -5.9% there, with C0 near
-300 fF at typ, because the drawn T nodes carry more wiring and couple to TY, VCP and VR. The
-extracted gains come from `signoff sim signoff/grucap.toml ratio_gain` at each corner, with
-Tref taken over at least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five
-OSC1 periods hold only four whole OSC2 periods).
+0.9 V against typ, where the detector delay and the junctions on T add to C0. On the extracted
+core it reaches -3.0% there, and +1.7% at slow and 1.32 V. At fast and 0.9 V about 1.4% of
+it is the MIM corner against the fixed wiring on T and CREF, and the rest the delays of the
+detector and the pulse logic, which grow at low supply (see the failure note on the ratio gain
+spread, which also gives the wiring of each node before and after the risers were moved to
+the middle of their pads). The extracted gains come from ratio_gain, with Tref taken over at
+least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five OSC1 periods hold
+only four whole OSC2 periods).
 
 The trim procedure holds CX at VSS, so that only the Cref-loaded oscillator runs, and
 measures each state's period at its test pin over four cycles from the second edge after
@@ -117,11 +120,14 @@ TEST_EN. Before the core had a VDDA track between T1 and T2, each reset of the C
 oscillator lengthened the other's period by about 0.27% on the extracted core (0.026% with
 it; see the note on coupling between the oscillators); with the sensor on CX the procedure
 then needed eight cycles a period and reached 0.255% over the first 22 seeds, and with four
-cycles 0.359% (see the failure note on the trim residual).
+cycles 0.359% (see the failure note on the trim residual). On the present layout, where every riser sits
+in the middle of its pads, a period that holds a reset of the other oscillator is 0.12%
+longer at typ and 0.3% at fast (core bench, extracted layout), which stands open in
+signoff/pending.
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
-match, 29500 um² against a budget of 30000 um², inl_core of 0.012, 0.37 and 0.06 LSB at typ,
-slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
+match, 29600 um² against a budget of 30000 um², inl_core of 0.028, 0.089 and 0.033 LSB at
+typ, slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
 
 With EN high and no conversion the analog supply draws 1870 nA at typ, most of it in the two
 detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA at fast
