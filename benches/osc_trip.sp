@@ -41,10 +41,11 @@ set vtrip = $&vtrip
 echo "vtrip_v = $vtrip"
 
 * T must sit at the static trip level whenever the detector output TX rises. A failed measure
-* keeps its old value, so every edge time must also be later than the one before.
+* keeps its old value, so every edge time must also be later than the one before. The run holds
+* 16 periods of 9.5 us, the longest of the crossings (ss_hi).
 foreach limit 200n 50n
   save t xosc.tx
-  tran 5n 130u 0 $limit
+  tran 5n 180u 0 $limit
   let edges = 0
   let worst = 0
   let previous = 0

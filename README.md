@@ -71,8 +71,10 @@ bias and the test-pin buffers on their schematics and the logic in d_cosim throu
 cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
 70 C, bcs). Each figure names the bench and its source. The extracted figures come from
 `signoff run signoff/grucap.toml` on the core as it now stands. The schematic figures come from
-`signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with the
-same oscillator and every leaf on its schematic with estimated wire loads.
+`signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with every
+leaf on its schematic with estimated wire loads; the oscillator then had a 15 fF timer cap
+where it now has 58 fF (the crossings of the ranges give the present oscillator on its
+schematic).
 
 | Row | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
