@@ -232,8 +232,10 @@ analog macro. The state column names the run behind each figure.
      - trim ran 66 simulations for 30 seeds where it ran 90 (trim, schematic run of the
        README). On the extracted core at typ, trim of two seeds went from 15.6 to 1.6
        minutes, ratio_gain at 1.2 V from 15 to 2.6 and core from 25 to 2.6 (signoff sim,
-       failure note on CI time). CI on a clean clone took 1746 s at commit 80df342 and
-       1374 s at commit 3474dea, as .ci/run prints it
+       failure note on CI time). CI on a clean clone took 1746 s at commit 80df342, 1374 s
+       at commit 3474dea and 1567 s at commit d063304, as .ci/run prints it. With the larger
+       pulse timer it took 1834 s at commit a0dfdfd, over the aim again, with the three
+       convert runs at 814 to 839 s each; open in signoff/pending
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's
        gain error.
      - misleads a user
