@@ -74,8 +74,9 @@ Each net of an oscillator now takes the free riser column nearest the middle of 
 the risers of the slow nodes keep a wider gap to each other and to the nodes that switch at
 the edge (the first attempt at this put VR and DX next to RST, and the pulse timer rang; see
 the note on the pulse timer ringing). CD is now a 58 fF MIM emptied by a sink of six times
-the timer diode (MNM, three fingers), so the wiring is a third of CD and the pulse is about
-40% shorter (152 ns at typ). A sink of eight times the diode made it shorter still, but left
+the timer diode (MNM, three fingers), so the wiring is a third of CD and the pulse is less
+than half as long (152 ns at typ against 359 ns). A sink of eight times the diode made it
+shorter still, but left
 the 6.8 pF sensor at 0.97 mV after the pulse at fast and 0.9 V. With six, the sensor ends each
 pulse at 0.05 mV at fast, 0.22 mV at fast and 0.9 V, and below 0.05 mV at typ and slow (the
 core bench's 6.8 pF deck with the sensor node saved).
