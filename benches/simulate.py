@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 COSIM = "$ROOT/build/rtl/grucap_ctrl_cosim.vvp"
 # A bench runs two ngspice at a time unless it asks for more, so that signoff's job count sets the machine's load.
 LANES = 2
-ERRORS = re.compile(r"(?m)^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
-                    r"mismatched XSPICE|Unable to open|failed!\s*$")
 STALL = re.compile(r"[Tt]imestep too small")
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR)\b|" + STALL.pattern + r"|simulation\(s\) aborted|"
+                    r"mismatched XSPICE|Unable to open|failed!\s*$")
 
 
 def deck(title, body, params):

@@ -79,9 +79,21 @@ gap of 1.5 um to each other and to every riser that switches at the edge, where 
 sit 0.6 um apart. In every
 source-drain channel that T1 or T2 reaches, the timing node takes the first track with one
 track below it, so both trunks have the same neighbours. Where both T1 and T2 run along one
-row (the trim rows and the PMOS row of the swap matrix), the track between them is VDDA's,
-which shields one timing node from the other's reset. MIM plates are brought to
-Metal2 pads through via stacks above and below each capacitor.
+row (the trim rows), the track between them is VDDA's, which shields one timing node from
+the other's reset. In the swap matrix every pair of T1, T2, CX and CREF couples one
+oscillator's reset into the other's load in one of the two states, so there T1 and T2 take the
+first two tracks and CX and CREF the fifth and seventh, with a supply track between them. CX
+and CREF are each a kind of their own for the riser gap, which keeps their Metal4 risers
+1.5 um apart (side by side they coupled 1.9 fF). The risers of T1 and T2 run on Metal5, one
+layer further from the bias tracks that they cross. MIM plates are brought to Metal2 pads
+through via stacks above and below each capacitor.
+
+Fingers of 1 um and wider take their Metal2 over the lower tenth of the source and drain
+only, and their pads sit there. A Metal2 strip the length of the finger, as the PCell draws
+by default, doubled the coupling between source and drain: across an open swap switch that
+coupling carries one oscillator's reset into the other's load. With short strips the T1 to
+CREF and T2 to CX couplings fell from 2.4 and 2.7 fF to 1.5 and 1.8 fF, and the wiring of T1
+and T2 from 64 and 67 fF to 57 and 59 fF.
 
 PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
 because each of its wells is tied to its own source.

@@ -36,6 +36,11 @@ proc stack {x y top} {
     }
 }
 
+proc via1_rects {text} {
+    set section [lindex [regexp -inline {<< via1 >>\n((?:rect [^\n]*\n)*)} $text] 1]
+    return [regsub -all {rect } $section ""]
+}
+
 # transistors
 # Each PCell is saved and read back once, so that its own port labels give the pad places.
 # The gate is contacted on top only, so sources and drains leave downwards on Metal2.
@@ -46,8 +51,12 @@ proc device {name type xc yc w l nf} {
     set side [expr {[info exists flip($name)] ? "viagr" : "viagl"}]
     box [um $xc] [um $yc] [um $xc] [um $yc]
     set gates [expr {$nf > 1 ? 1 : 0}]
+    # Sources and drains of wide fingers take their Metal2 at the lower end only. A strip the
+    # length of the finger doubles the coupling between source and drain, which across an open
+    # swap switch carries one oscillator's reset into the other's load.
+    set via [expr {$w >= 1 ? "+10" : -100}]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 topc 1 botc 0 $side 100 \
-        viasrc -100 viadrn -100 set_y_to_guard 0.4 conn_gates $gates
+        viasrc $via viadrn $via set_y_to_guard 0.4 conn_gates $gates
     set def [instance list celldef $name]
     load $def
     catch {save $def}
@@ -73,7 +82,16 @@ proc device {name type xc yc w l nf} {
                 set pad($name,B) [list [list [expr {$xc + $ring}] $yc]]
             }
             G* { lappend pad($name,G) [list $px $py] }
-            default { lappend columns [list $px $py] }
+            default {
+                # a wide finger's pad sits on its lowest via
+                set low $ly
+                if {$w >= 1} {
+                    foreach {x1 y1 x2 y2} [via1_rects $text] {
+                        if {$x1 <= $lx && $lx <= $x2} { set low [expr {min($low, $y1 + 20)}] }
+                    }
+                }
+                lappend columns [list $px [expr {$yc + $low / 200.0}]]
+            }
         }
     }
     set columns [lsort -real -index 0 $columns]
@@ -177,11 +195,16 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     # one row, the track between them is VDDA's: a reset of one oscillator then couples to the
     # supply rather than to the other's timing node (3.7 fF T1 to T2 with an empty track there
     # stretched the other's period by 0.16%).
-    global track_next
+    global track_next sd_order
     set nets [concat {*}[lmap spec $devices {lrange $spec 6 8}]]
     set shield [expr {"T_1" in $nets && "T_2" in $nets && "VDDA" in $nets}]
+    if {[info exists sd_order($tag)]} {
+        foreach net $sd_order($tag) {
+            if {$net eq "-"} { incr track_next($tag.sd) } else { track $tag.sd $net }
+        }
+    }
     foreach net {T_1 T_2} {
-        if {$net in $nets} {
+        if {$net in $nets && ![info exists sd_order($tag)]} {
             track $tag.sd $net
             if {$shield && $net eq "T_1"} {
                 track $tag.sd VDDA
@@ -269,17 +292,23 @@ proc hook {chan net args} {
     }
 }
 
+# The timing nodes rise on Metal5, a layer further from the bias tracks that they cross.
 proc rise {net x chans} {
+    set high [expr {[kind $net] eq "T"}]
     set ys {}
     foreach chan $chans {
         set y [track $chan $net]
         lappend ys $y
         rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$high} {
+            rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
         reach $chan $net $x
     }
     set y1 [expr {min([tcl::mathfunc::min {*}$ys] - 0.15, [tcl::mathfunc::max {*}$ys] - 0.45)}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.6)}]
-    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect [expr {$high ? "metal5" : "metal4"}] [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     global obstacles
     lappend obstacles [list [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
         [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] [kind $net]]
@@ -295,13 +324,13 @@ proc channels_of {net} {
 }
 
 # Risers of nets of different kinds keep a wider gap. The slow nodes (the timing node and its
-# trip level, the detector's A, B and TX, CD and DX of the pulse timer) sit next to no riser
-# that switches at the edge, nor next to each other. Packed side by side, the risers put 6.7 fF
+# trip level, the detector's A, B and TX, CD and DX of the pulse timer, and the two loads) sit
+# next to no riser that switches at the edge, nor next to each other. Packed side by side, the risers put 6.7 fF
 # between VR and RST and 6.8 fF between DX and RST, and the pulse timer rang.
 proc kind {net} {
     set base [regsub {_[12]$} $net ""]
-    if {$base in {TS C VCP CM V1 V2 V3 V5 V6 PB NB CX CREF}} { return quiet }
-    if {$base in {T VR A B CD DX TX}} { return $base }
+    if {$base in {TS C VCP CM V1 V2 V3 V5 V6 PB NB}} { return quiet }
+    if {$base in {T VR A B CD DX TX CX CREF}} { return $base }
     if {$base in {RST DY DZ TY OUT ON RN OSC1 OSC2}} { return switching }
     return other
 }
@@ -329,22 +358,23 @@ proc span {net} {
 # One Metal4 riser joins all the channel tracks of a net. A shared net takes the first free
 # column from the axis outwards. An oscillator's net takes the free column nearest the middle
 # of its pads, which keeps its tracks short, and its OSC2 twin takes the mirrored column.
-proc riser {net start step {twin ""}} {
+proc riser {net step {twin ""}} {
     global track_y extent
     set chans [channels_of $net]
     if {[llength $chans] < 2} { return }
     lassign [span $net] y1 y2
+    set start $step
     if {$twin ne ""} {
         lassign [span $twin] z1 z2
         set xs [lsort -real [concat {*}[lmap chan $chans {set extent($chan,$net)}]]]
         set middle [lindex $xs [expr {[llength $xs] / 2}]]
         set start [expr {round($middle / 0.6) * 0.6}]
     }
+    set class [kind $net]
     set found 0
     for {set k 0} {$k < 240} {incr k} {
         set x [expr {$start + ($twin eq "" ? $k : ($k % 2 ? ($k + 1) / 2 : -$k / 2)) * $step}]
         if {abs($x) >= 70 || ($twin ne "" && $x > -0.6)} { continue }
-        set class [kind $net]
         if {[free $x $y1 $y2 $class] && ($twin eq "" || [free [expr {-$x}] $z1 $z2 $class])} {
             set found 1
             break
@@ -462,6 +492,10 @@ set flip(md1) 1
 set flip(mb2) 1
 set flip(md2) 1
 # The inverter for SWAP sits at the right end, so that x0 puts the four switches on the axis.
+# Every pair of T1, T2, CX and CREF couples one oscillator's reset into the other's load in
+# one of the two states, so their tracks keep apart, with a supply between CX and CREF.
+set sd_order(swap_n) {T_1 T_2 - - CX VSS CREF}
+set sd_order(swap_p) {T_1 T_2 - - CX VDDA CREF}
 set y [expr {$cref_y - 3.0}]
 set offset [expr {(0.13 + 0.44 + 1.1 + 1.6) / 2.0}]
 set y [build_row swap_n $offset $y 1.6 [list \
@@ -632,7 +666,7 @@ foreach specs $osc_rows {
 
 # risers: shared nets first, then each oscillator's nets in mirrored columns
 foreach name {VSS VDDA PB NB CREF CX SWAP SWAP_B} {
-    riser $name -0.6 -0.6
+    riser $name -0.6
 }
 proc twin {name} {
     if {[regexp {^TRIM1_(\d)$} $name -> bit]} { return TRIM2_$bit }
@@ -648,7 +682,7 @@ foreach key [array names track_y] {
     }
 }
 foreach name [lsort -unique $names] {
-    riser $name -1.2 -0.6 [twin $name]
+    riser $name -0.6 [twin $name]
 }
 
 trunks

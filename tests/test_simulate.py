@@ -1,5 +1,6 @@
 """The error screen that the command benches apply to ngspice logs, and the rerun of a stalled deck."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pytest  # noqa: E402
 
-from simulate import ERRORS, STALL, in_lanes, with_gear  # noqa: E402
+from simulate import ERRORS, STALL, in_lanes, run, with_gear  # noqa: E402
 
 CLEAN = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 tdone               =  5.280733e-04
@@ -60,3 +61,44 @@ def test_a_deck_without_its_end_is_refused():
         with_gear("title\nv1 a 0 1\n")
     with pytest.raises(ValueError):
         with_gear("")
+
+
+STUB = """#!/bin/sh
+# stands in for ngspice: stalls under trap, or under both methods when {always} is set
+if [ -n "{always}" ] || ! grep -q "method=gear" "$2"; then
+    echo "doAnalyses: TRAN:  Timestep too small; time = 8.18e-05, timestep = 2.5e-19"
+    exit 1
+fi
+echo "period_us = 12.5"
+"""
+
+
+def stub_ngspice(folder, monkeypatch, always=""):
+    binary = folder / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    script.write_text(STUB.replace("{always}", always))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
+def test_a_stalled_deck_runs_again_with_gear(tmp_path, monkeypatch, capsys):
+    stub_ngspice(tmp_path, monkeypatch)
+    assert run("deck", "title\nv1 a 0 1\n.end\n", ["period_us"]) == {"period_us": 12.5}
+    assert "deck_gear_rerun = 1" in capsys.readouterr().out
+    assert "Timestep too small" in (tmp_path / "deck.trap.log").read_text()
+    assert "method=gear" in (tmp_path / "deck.sp").read_text()
+
+
+def test_a_deck_that_stalls_under_gear_too_fails(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path, monkeypatch, always="yes")
+    with pytest.raises(RuntimeError):
+        run("deck", "title\nv1 a 0 1\n.end\n", ["period_us"])
+
+
+def test_a_clean_deck_runs_once(tmp_path, monkeypatch, capsys):
+    stub_ngspice(tmp_path, monkeypatch)
+    assert run("deck", "title\nv1 a 0 1\n.option method=gear\n.end\n", ["period_us"]) == {"period_us": 12.5}
+    assert "gear_rerun" not in capsys.readouterr().out
+    assert not (tmp_path / "deck.trap.log").exists()

@@ -98,5 +98,44 @@ edge 0.12 to 0.13% longer than the median at typ and 0.28 to 0.32% at fast (4.7 
 five such periods in each run, extracted layout). The runs are short, so these figures carry
 a few hundredths of a percent of scatter. The trunks of T1 and T2 keep their shield. A run at
 fast with 6.8 pF in which the four source fingers of OSC1's pulse timer (MT) took their gate
-from an ideal copy of PB gave +0.313% against +0.316%, so PB is not the path. The figure
-stands open in signoff/pending.
+from an ideal copy of PB gave +0.313% against +0.316%, so the pulse timer's share of PB is
+not the path. The runs below show that PB does carry a share, through the timing node itself.
+
+Three paths, and short source and drain strips
+----------------------------------------------
+
+Long runs of the core bench's 4.7 pF deck at fast (330 us without the edge stop, 53 OSC2
+periods of which 21 hold an OSC1 edge), each with one change to the extracted netlist. The
+range is that of the 21 periods against the median of the others; it alternates with the
+phase at which the OSC1 edge falls.
+
+=========================================================================  ==================
+Extracted netlist                                                          Period with an edge
+=========================================================================  ==================
+Layout before this change, as extracted                                    +0.19 to +0.40%
+T1 to CREF, CX to T2, CX to CREF and T1 to T2 (8.1 fF) moved to VSS         -0.21 to 0.00%
+TN1 to TN2 (13.4 fF) taken out                                             +0.19 to +0.40%
+the four above and T1, T2 to PB (3.2 and 1.8 fF) taken out                 +0.01 to +0.16%
+Short strips, CX and CREF risers apart, T risers on Metal5, as extracted   0.00 to +0.20%
+the same, with OSC2's NB from a bias of its own                            +0.01 to +0.21%
+the same, with OSC2's PB from a bias of its own                            +0.25 to +0.33%
+the same, with its own PB and the 3.5 fF between T and loads to VSS        +0.07 to +0.15%
+=========================================================================  ==================
+
+So three paths add up. The capacitance between one oscillator's timing node and load and the
+other's lowers the other ramp by that capacitance over the 2 pF load, times the trip level,
+which lengthens the period by 0.18% for the 3.5 fF that is left. Most of it sits in the open swap switches themselves (0.9 fF across the 4 um PMOS, 0.5
+fF across the 2 um NMOS) and in the adjacent CX and CREF risers, which coupled 1.9 fF before
+they were kept apart. A reset also pulls PB down through the 2.9 fF between T1 and the bias
+tracks that its riser and trunks cross, and every charger then runs faster for the
+microsecond or two that PB takes to recover. That shortens the period that holds the reset
+by up to 0.3%, depending on where in it the reset falls. About 0.1% more comes from
+capacitance inside the devices, which the split runs cannot take out. NB carries nothing
+measurable.
+
+Each of these paths moves charge into the other oscillator at the reset and takes it back
+along the next ramp, so a whole OSC1 cycle leaves the other's phase unchanged. The count of
+OSC2 periods at the close of a 16-period window moved by 0.002 periods when the 8.1 fF were
+moved to VSS (40.1920 against 40.1898, same runs), which is 0.002 LSB in fast mode. The
+single period still moves by more than the 0.1% of the plan, and the figure stays open in
+signoff/pending.
