@@ -150,8 +150,10 @@ analog macro. The state column names the run behind each figure.
      - osc_block prints C0 and its parts at each corner and supply; ratio_gain rows
      - C0 is 102 fF at typ (osc_block) and 97 to 136 fF over the crossings. The gain moves by
        up to 2.1% (fast, 0.9 V), so ratio_gain_spread_pct stays open. On the extracted core C0
-       is about 220 fF at typ and the gain moves by up to 3.0% (fast, 0.9 V; ratio_gain,
-       extracted layout), down from 320 fF and 5.9% before the risers moved
+       is about 210 fF at typ and the gain moves by up to 3.0% (fast, 0.9 V; ratio_gain,
+       extracted layout), down from 320 fF and 5.9% before the risers moved. The wiring of
+       T2 and CREF alone (59 and 50 fF) is most of the plan's 60 fF, so with this floorplan
+       the goal is out of reach (failure note on the ratio gain spread)
    * - Mismatch has no margin: 0.29% after trim against 0.3%, 1.94% sigma before.
      - degrades mismatch_trimmed
      - The largest contributors were found with one group of devices in mismatch at a time:
@@ -171,14 +173,21 @@ analog macro. The state column names the run behind each figure.
      - one OSC1 cycle moves by at most 0.037% with OSC2 running (osc_coupling, typ,
        schematic); on the extracted core a period with a reset of the other oscillator was
        0.27% longer, and 0.026% with the shield (failure note on coupling, typ, extracted
-       layout). On the present layout such a period is 0.12% longer at typ and 0.3% at fast
-       (core bench, extracted layout), open in signoff/pending
+       layout). With the risers in the middle of their pads it was 0.12% longer at typ and
+       0.3% at fast. Short source and drain strips on wide fingers, CX and CREF risers kept
+       apart and the T risers on Metal5 bring it to 0 to 0.20% at fast and -0.16 to +0.18%
+       at typ, where the other periods scatter by 0.06% (long core bench decks, extracted
+       layout). The count at the close of a window moves by 0.002 LSB. Open in
+       signoff/pending
    * - Standby current is read 5 to 7.9 us after a `uic` start, with every node still
        settling: 667 nA at typ with EN low.
      - hides the standby figure
      - The standby bench holds EN low for 3 ms and reads two windows that must agree within
        1%. M2 of the bias is opened with EN, and the new oscillator has no floating TX. Switches on the detector's tail and on the trip ladder were tried and undone,
        because VR then took tens of microseconds (tail) or milliseconds (ladder) to settle.
+       A tail switch on the extracted core cut the idle current to 371 nA with EN high and
+       4.6 nA with EN low at typ, but mismatch_trimmed then missed its row (0.308%), so it is
+       undone too (failure note on standby current).
      - standby bench at every corner
      - settled at every corner: 19.2 nA at typ, 1.07 nA at slow, 366 nA at fast (standby,
        extracted layout). The tails' leakage and the ladders' few nA remain, so the row stays
@@ -234,8 +243,9 @@ analog macro. The state column names the run behind each figure.
        minutes, ratio_gain at 1.2 V from 15 to 2.6 and core from 25 to 2.6 (signoff sim,
        failure note on CI time). CI on a clean clone took 1746 s at commit 80df342, 1374 s
        at commit 3474dea and 1567 s at commit d063304, as .ci/run prints it. With the larger
-       pulse timer it took 1834 s at commit a0dfdfd, over the aim again, with the three
-       convert runs at 814 to 839 s each; open in signoff/pending
+       pulse timer it took 1834 s at commit a0dfdfd, with the three convert runs at 814 to
+       839 s each, and then 1729 s at commit 42cb36b and 1588 s at commit f797b43, under the
+       aim
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's
        gain error.
      - misleads a user

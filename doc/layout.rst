@@ -142,22 +142,22 @@ oscillator edge comes at its trip level.
      - match
      - drawn layout
    * - grucap_core.area_um2
-     - 29600 um² (budget 30000 um²)
+     - 29649 um² (budget 30000 um²)
      - drawn layout
    * - inl_core at typ, slow and fast (at most 1.5 LSB)
-     - 0.028, 0.089 and 0.033 LSB
+     - 0.021, 0.086 and 0.027 LSB
      - core bench, extracted layout
    * - planted fault cref_via (CREF lead without its TopVia1)
      - caught by LVS
      - drawn layout
 
-The extraction gives T1 64.2 fF and T2 68.0 fF of wiring capacitance, where the schematic
+The extraction gives T1 56.2 fF and T2 59.0 fF of wiring capacitance, where the schematic
 estimated 13 fF. 12 fF of each is the VDDA shield, which brought the coupling between T1 and
 T2 from 3.7 fF to 0.13 fF (see the note on coupling between the oscillators). The 4 fF between
 them comes from the trim rows, where the two legs are not wired alike. Inside the rest of the
 two oscillators, every net agrees with its twin within 2 fF, except the charger nodes of the
-shared common-centroid rows. The slow nodes of each oscillator carry 12 to 31 fF (CD 30.2,
-A 27.3, B 23.2, TX 17.1 and VR 31.3 fF in OSC1), since each riser now sits in the middle of
+shared common-centroid rows. The slow nodes of each oscillator carry 12 to 31 fF (CD 29.0,
+A 27.0, B 22.9, TX 16.9 and VR 29.9 fF in OSC1), since each riser now sits in the middle of
 its pads; with the risers packed from the axis outwards they carried 30 to 63 fF, which doubled
 C0 (see the failure note on the ratio gain spread).
 
@@ -170,4 +170,6 @@ At slow, the Cx-loaded period of the core bench still grows by about 0.17% a cyc
 cycles that it measures (26.28 to 26.46 us at 4.7 pF), and the Cref-loaded one by about
 0.06% a cycle (12.47 to 12.54 us). In ratio_gain at slow and 1.32 V both trip levels rise by 16 to 25 mV over the first
 280 us (6.8 pF deck with VR saved), so VR is still settling there. It has not been separated
-from the 0.089 LSB of inl_core at slow yet.
+from the 0.086 LSB of inl_core at slow yet. At typ, too, VR rises by about 7 mV over the first
+50 to 100 us of oscillation (507 to 514 mV, core bench deck at 2.2 pF with VR saved), as the
+switching of each cycle works against a ladder of a nanoampere.

@@ -93,4 +93,6 @@ The figures held: ratio gain 0.869581 against 0.86957, core codes 10.506, 18.803
 50.63 against 10.506, 18.802, 36.1 and 50.628 (inl_core 0.0043 against 0.0054 LSB).
 
 CI on a clean clone (the time that .ci/run prints, 8 cores): 1746 s at commit 80df342, which
-brought these changes, and 1374 s at commit 3474dea.
+brought these changes, and 1374 s at commit 3474dea. With the larger pulse timer it took 1834 s at commit a0dfdfd,
+1729 s at commit 42cb36b and 1588 s at commit f797b43, so the first of these was the spread
+between runs rather than a lasting growth.

@@ -125,3 +125,39 @@ loads next to its pair shortened TX and A by 2 to 5 fF but left the spread at fa
 at 3.7% (core bench, extracted layout, neither kept). What remains is
 the fixed wiring on T and on CREF (about 65 and 50 fF), which the MIM corner moves against,
 and the detector's and pulse logic's parasitics, whose delay grows at low supply.
+
+Short source and drain strips
+-----------------------------
+
+Wide fingers now take their Metal2 over the lower tenth of source and drain only, the CX and
+CREF risers keep apart and the T risers run on Metal5 (see the note on coupling). The wiring
+of T1 and T2 fell from 64 and 68 fF to 56 and 59 fF, and that of CREF stayed at 50 fF. C0 at
+typ fell from about 220 to 210 fF, but the spread did not move (ratio_gain, extracted layout,
+commit f797b43):
+
+================  ========  =======================
+Corner, supply    Gain      Difference from typ
+================  ========  =======================
+typ, 1.2 V        0.9042    0
+typ, 0.9 V        0.8954    -0.97%
+typ, 1.32 V       0.9059    +0.19%
+slow, 0.9 V       0.9023    -0.21%
+slow, 1.32 V      0.9186    +1.59%
+fast, 1.32 V      0.8913    -1.43%
+fast, 0.9 V       0.8768    -3.04%
+================  ========  =======================
+
+What the goal needs
+-------------------
+
+The ratio gain is Cref/(Cref + C0), with Cref at its corner value. The MIM corner moves Cref
+by 9.4% either way, while the part of C0 that is not MIM stays put, so that part alone moves
+the gain by about C0/(Cref + C0) times 9.4%: 0.3% for the plan's 60 fF and 0.8% for 180 fF,
+more where C0 grows (about 1.4% at fast and 0.9 V, the cap_typ run above). The supply and the
+delays of the detector and the pulse logic need the rest of the 1%. In the drawn core the
+wiring of T2 and of CREF alone is 59 and 50 fF, before the junctions and gates on the node and
+the delay terms. With this floorplan, where T runs the height of the core from the swap matrix
+past the charger and trim rows down to the detector, and CREF from the Cref array to the swap
+matrix, the goal is out of reach. It needs a floorplan that gathers every device on T beside
+the swap matrix and the Cref array, or a guard driven at T's own voltage around T's wiring,
+and it stays open with its best figure.

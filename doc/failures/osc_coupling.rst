@@ -122,6 +122,10 @@ the same, with OSC2's PB from a bias of its own                            +0.25
 the same, with its own PB and the 3.5 fF between T and loads to VSS        +0.07 to +0.15%
 =========================================================================  ==================
 
+The layout as it now stands, with Metal4 landing pads at each via of the T risers, gives the
+same 0.00 to +0.20% at fast, and at typ -0.16 to +0.18% of the median, where the periods
+without an edge scatter by 0.06% (same deck, 28 OSC2 periods).
+
 So three paths add up. The capacitance between one oscillator's timing node and load and the
 other's lowers the other ramp by that capacitance over the 2 pF load, times the trip level,
 which lengthens the period by 0.18% for the 3.5 fF that is left. Most of it sits in the open swap switches themselves (0.9 fF across the 4 um PMOS, 0.5

@@ -37,3 +37,33 @@ ladders draw their design current of 0.9 nA each at typ and 27 nA each at fast. 
 tails and the ladders off was tried and undone, because VR then took tens of microseconds
 (tail) or milliseconds at slow (ladder) to settle again (see the note on the ratio gain
 spread).
+
+A switch under the detector tail
+--------------------------------
+
+A wide NMOS (MTS, 4 um / 0.13 um) between the tail MTL and VSS, gated by the oscillator's
+enable, turns the tail off between conversions. It was drawn in the tail row and run on the
+extracted core (standby, extracted layout):
+
+====== ============ ============
+Corner EN high (nA) EN low (nA)
+====== ============ ============
+typ    371          4.6
+slow   209          0.13
+fast   774          130
+====== ============ ============
+
+With EN high only the bias and the oscillators' own bias branches (the timer diode and the
+cascode bias) were left, and with EN low the stack of switch and tail leaked far less than
+the tail alone. The switch kicked both VR down by 3 mV as the oscillators started, and they
+came back within about 30 us (core bench deck at typ with VR saved), on top of the 7 mV that
+VR rises by in the first 50 to 100 us of oscillation with or without the switch. The core
+bench's codes and the conversions at fast were as before (40.16 at 4.7 pF against 40.17; err47
+3.73 LSB, convert, extracted layout). But the trim bench failed its row: mismatch_trimmed
+reached 0.308% over 30 seeds at typ against 0.3%, with steps measured on the part of 0.36 to
+0.74% where the same layout without the switch gives 0.33 to 0.63% and 0.213%. Taking the four
+cycles from the sixth edge after TEST_EN instead of the second left it at 0.308%, so it is
+not the settling after the kick alone. The switch is undone and idle_en_high stays open. A
+first version that also held TX low with a small NMOS on EN put TX's track between DX and TY
+and stopped the pulse timer at mid-rail (TX to DX 3.8 fF against 0.7 fF), which the core
+bench caught as a code of 33 at 6.8 pF.

@@ -90,29 +90,30 @@ schematic).
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
-| gain rows | reported | 0.9016 | 0.9000 | 0.8883 | ratio_gain, extracted layout |
-| ratio gain at 0.9 V and 1.32 V | reported | 0.8928, 0.9030 | 0.9167 (1.32 V) | 0.8743 (0.9 V) | ratio_gain, extracted layout |
-| mismatch_untrimmed, sigma over 30 seeds | reported | 0.99 % | | | trim, extracted layout |
-| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.204 % | | | trim, extracted layout |
+| gain rows | reported | 0.9042 | 0.9023 | 0.8913 | ratio_gain, extracted layout |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.8954, 0.9059 | 0.9186 (1.32 V) | 0.8768 (0.9 V) | ratio_gain, extracted layout |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 1.02 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.213 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 
 The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 51 LSB at
 typ, 9.48, 17, 33 and 47 at slow, and 11.13, 20, 40 and 56 at fast (the 1.0 pF conversion
 swaps at every corner). Every oscillator edge of these runs came at its trip level. The error
-at 4.7 pF is the offset C0 of both oscillators, which pulls every code towards M: about 220 fF
+at 4.7 pF is the offset C0 of both oscillators, which pulls every code towards M: about 210 fF
 at typ on the extracted core against 105 fF on the schematic, because the drawn T1 and T2
-carry 64 and 68 fF of wiring where the schematic estimated 13 fF (12 fF of each from the VDDA
+carry 56 and 59 fF of wiring where the schematic estimated 13 fF (12 fF of each from the VDDA
 track that shields them from each other; see the note on coupling between the oscillators),
-and CREF 52 fF.
+and CREF 50 fF.
 
 The ratio gain spread misses its 1% goal. On the schematic it reaches -2.1% at fast and
 0.9 V against typ, where the detector delay and the junctions on T add to C0. On the extracted
-core it reaches -3.0% there, and +1.7% at slow and 1.32 V. At fast and 0.9 V about 1.4% of
+core it reaches -3.0% there, and +1.6% at slow and 1.32 V. At fast and 0.9 V about 1.4% of
 it is the MIM corner against the fixed wiring on T and CREF, and the rest the delays of the
 detector and the pulse logic, which grow at low supply (see the failure note on the ratio gain
 spread, which also gives the wiring of each node before and after the risers were moved to
-the middle of their pads). The extracted gains come from ratio_gain, with Tref taken over at
+the middle of their pads, and why the goal is out of reach with this floorplan). The
+extracted gains come from ratio_gain, with Tref taken over at
 least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five OSC1 periods hold
 only four whole OSC2 periods).
 
@@ -122,13 +123,14 @@ TEST_EN. Before the core had a VDDA track between T1 and T2, each reset of the C
 oscillator lengthened the other's period by about 0.27% on the extracted core (0.026% with
 it; see the note on coupling between the oscillators); with the sensor on CX the procedure
 then needed eight cycles a period and reached 0.255% over the first 22 seeds, and with four
-cycles 0.359% (see the failure note on the trim residual). On the present layout, where every riser sits
-in the middle of its pads, a period that holds a reset of the other oscillator is 0.12%
-longer at typ and 0.3% at fast (core bench, extracted layout), which stands open in
-signoff/pending.
+cycles 0.359% (see the failure note on the trim residual). On the present layout a period that
+holds a reset of the other oscillator is 0 to 0.20% longer at fast and -0.16 to +0.18% of the
+median at typ, where the other periods scatter by 0.06% (long core bench decks, extracted
+layout). That misses the plan's 0.1% and stands open in signoff/pending, although the count
+at the close of a window moves by only 0.002 LSB (see the note on coupling).
 
 `signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
-match, 29600 um² against a budget of 30000 um², inl_core of 0.028, 0.089 and 0.033 LSB at
+match, 29649 um² against a budget of 30000 um², inl_core of 0.021, 0.086 and 0.027 LSB at
 typ, slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
 
 With EN high and no conversion the analog supply draws 1870 nA at typ, most of it in the two
