@@ -325,8 +325,8 @@ proc channels_of {net} {
 
 # Risers of nets of different kinds keep a wider gap. The slow nodes (the timing node and its
 # trip level, the detector's A, B and TX, CD and DX of the pulse timer, and the two loads) sit
-# next to no riser that switches at the edge, nor next to each other. Packed side by side, the risers put 6.7 fF
-# between VR and RST and 6.8 fF between DX and RST, and the pulse timer rang.
+# next to no riser that switches at the edge, nor next to each other. Packed side by side, the
+# risers put 6.7 fF between VR and RST and 6.8 fF between DX and RST, and the pulse timer rang.
 proc kind {net} {
     set base [regsub {_[12]$} $net ""]
     if {$base in {TS C VCP CM V1 V2 V3 V5 V6 PB NB}} { return quiet }
@@ -355,7 +355,7 @@ proc span {net} {
     return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
-# One Metal4 riser joins all the channel tracks of a net. A shared net takes the first free
+# One riser joins all the channel tracks of a net. A shared net takes the first free
 # column from the axis outwards. An oscillator's net takes the free column nearest the middle
 # of its pads, which keeps its tracks short, and its OSC2 twin takes the mirrored column.
 proc riser {net step {twin ""}} {
