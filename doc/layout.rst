@@ -90,10 +90,10 @@ through via stacks above and below each capacitor.
 
 Fingers of 1 um and wider take their Metal2 over the lower tenth of the source and drain
 only, and their pads sit there. A Metal2 strip the length of the finger, as the PCell draws
-by default, doubled the coupling between source and drain: across an open swap switch that
+by default, raised the coupling between source and drain by about 60%: across an open swap switch that
 coupling carries one oscillator's reset into the other's load. With short strips the T1 to
 CREF and T2 to CX couplings fell from 2.4 and 2.7 fF to 1.5 and 1.8 fF, and the wiring of T1
-and T2 from 64 and 67 fF to 57 and 59 fF.
+and T2 from 64 and 68 fF to 56 and 59 fF.
 
 PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
 because each of its wells is tied to its own source.
@@ -171,5 +171,5 @@ cycles that it measures (26.28 to 26.46 us at 4.7 pF), and the Cref-loaded one b
 0.06% a cycle (12.47 to 12.54 us). In ratio_gain at slow and 1.32 V both trip levels rise by 16 to 25 mV over the first
 280 us (6.8 pF deck with VR saved), so VR is still settling there. It has not been separated
 from the 0.086 LSB of inl_core at slow yet. At typ, too, VR rises by about 7 mV over the first
-50 to 100 us of oscillation (507 to 514 mV, core bench deck at 2.2 pF with VR saved), as the
-switching of each cycle works against a ladder of a nanoampere.
+50 to 100 us of oscillation (507 to 514 mV, core bench deck at 2.2 pF with VR saved), against
+a ladder that carries about a nanoampere there. What drives it has not been separated.

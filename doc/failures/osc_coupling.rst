@@ -133,9 +133,9 @@ fF across the 2 um NMOS) and in the adjacent CX and CREF risers, which coupled 1
 they were kept apart. A reset also pulls PB down through the 2.9 fF between T1 and the bias
 tracks that its riser and trunks cross, and every charger then runs faster for the
 microsecond or two that PB takes to recover. That shortens the period that holds the reset
-by up to 0.3%, depending on where in it the reset falls. About 0.1% more comes from
-capacitance inside the devices, which the split runs cannot take out. NB carries nothing
-measurable.
+by up to 0.3%, depending on where in it the reset falls. About 0.1% more is left with both
+taken out. It is most likely capacitance inside the devices, which an edit of the extracted
+netlist cannot take out, but that has not been shown. NB carries nothing measurable.
 
 Each of these paths moves charge into the other oscillator at the reset and takes it back
 along the next ramp, so a whole OSC1 cycle leaves the other's phase unchanged. The count of

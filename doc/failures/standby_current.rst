@@ -64,6 +64,6 @@ reached 0.308% over 30 seeds at typ against 0.3%, with steps measured on the par
 0.74% where the same layout without the switch gives 0.33 to 0.63% and 0.213%. Taking the four
 cycles from the sixth edge after TEST_EN instead of the second left it at 0.308%, so it is
 not the settling after the kick alone. The switch is undone and idle_en_high stays open. A
-first version that also held TX low with a small NMOS on EN put TX's track between DX and TY
+first version that also held TX low with a small NMOS while EN was low put TX's track between DX and TY
 and stopped the pulse timer at mid-rail (TX to DX 3.8 fF against 0.7 fF), which the core
 bench caught as a code of 33 at 6.8 pF.
