@@ -25,6 +25,7 @@ endif
 all: netlist rtl
 
 include mk/rtl.mk
+include mk/flow.mk
 
 # leaf netlists
 netlist: $(NETLISTS)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic bench: grucap_ctrl against its reference model in Icarus, from the project root
+# Logic bench: grucap_ctrl (RTL or gates) against its reference model in Icarus, from the project root
 set -u
 
 out=${SIGNOFF_DIR:-build/logic}
@@ -12,7 +12,15 @@ for tool in iverilog vvp; do
     fi
 done
 
-sources=(rtl/grucap_ctrl.sv tb/grucap_ref.sv tb/grucap_osc_model.sv tb/grucap_ctrl_tb.sv)
+# A gate-level netlist named by LOGIC_NETLIST takes the place of the RTL, on the kit's cell models.
+# Icarus leaves their specify blocks out, and their delays are all zero anyway.
+if [ -n "${LOGIC_NETLIST:-}" ]; then
+    cells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    design=("$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" "$LOGIC_NETLIST")
+else
+    design=(rtl/grucap_ctrl.sv)
+fi
+sources=("${design[@]}" tb/grucap_ref.sv tb/grucap_osc_model.sv tb/grucap_ctrl_tb.sv)
 for source in "${sources[@]}"; do
     if [ ! -f "$source" ]; then
         echo "logic: $source missing" >&2

@@ -96,6 +96,11 @@ schematic).
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.213 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
+| flow_setup, worst setup slack of slow_1p08V_125C and fast_1p32V_m40C | 0 ns | 97.77 | | | flow |
+| flow_hold, worst hold slack of both | 0 ns | 0.182 | | | flow |
+| flow_drc, violations after detailed routing | 0 | 0 | | | flow |
+| logic_power at the clock rates of a 4.7 pF conversion (typ_1p20V_25C) | reported | 0.270 uW | | | flow |
+| logic_area | reported | 5186 um² | | | flow |
 
 The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 51 LSB at
 typ, 9.48, 17, 33 and 47 at slow, and 11.13, 20, 40 and 56 at fast (the 1.0 pF conversion
@@ -140,18 +145,68 @@ detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA 
 The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron, standby,
 shorted, one) run through `signoff sim` and `make crossings`. The note Crossings of the ranges in doc/ records the
 block benches at the crossings of the ranges. The rows of the Python model (noise_fine,
-inl_fine, model_agreement) and of the OpenROAD flow are not built yet and stand in
-signoff/pending, as do the datasheet and the model fault.
+inl_fine, model_agreement) are not built yet and stand in signoff/pending, as do the
+datasheet and the model fault.
 
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
 core_schematic=spice/grucap_core.spice BENCH`, or `make typ CORE=schematic`.
 
+## Logic flow
+
+grucap_ctrl goes through the stock ORFS flow on sg13g2_stdcell with `flow/run.sh`, from
+synthesis to the routed GDS, under build/flow (or the folder given). flow/config.mk sets the
+slow and fast Liberty corners, a hold margin of 0.1 ns, the kit's fanout limit on the clock
+trees, and routing tracks on the cells' grid. flow/grucap_ctrl.sdc gives each of START, OSC1
+and OSC2 its shortest period, with the oscillators high for the shortest reset pulse of 100 ns,
+which is then the budget of every path from the rising to the falling edge of OSC1. The three
+clocks are asynchronous groups, every crossing between them is bounded at 100 ns without
+clock latency, and every timing check carries a 5% derate early and late.
+
+The flow bench (`benches/flow.py`, `make flow`) runs the flow, then times the routed database
+in OpenSTA with one Liberty corner loaded at a time and the flow's extracted parasitics, and
+prints the worst of the two corners. Power comes from the typical Liberty with OSC1 at 25 us,
+OSC2 at 11 us and one START in the 475 us of a fast conversion at 4.7 pF; the data nets take
+the activity that OpenSTA propagates from those clocks, which is close to none through the
+registers, so the figure is mostly the clock trees, the flops' clock pins and leakage. The
+routed netlist then runs the logic testbench in Icarus on the kit's cell models through
+`LOGIC_NETLIST=... bash benches/logic.sh`.
+
+| Figure (flow bench, `signoff sim signoff/grucap.toml flow`) | slow_1p08V_125C | fast_1p32V_m40C |
+| --- | --- | --- |
+| setup slack, including recovery | 97.77 ns | 99.07 ns |
+| hold slack, including removal | 0.431 ns | 0.182 ns |
+| route violations | 0 | |
+| cells, cell area | 339, 5186 um² | |
+| gate_failures, gate_unknown_outputs | 0 and 0 (78 cases) | |
+
+The kit's cell models carry zero delays, so the gate-level run shows that synthesis and the
+flow kept the function and the reset, and says nothing of hazards that need real delays. With
+SDF delays from the routed design the same bench misses its swap-sequence checks, which
+expect SWAP and OSC2_EN to move at the exact time of the OSC1 edge, by the cell delay, while
+every N, SWAPPED and ERR is still right; that run is not part of the bench.
+
+The worst setup is the recovery of `opened` in the OSC1 half cycle: fin1 toggles on the rising
+edge, and the clear it raises reaches `opened` through an XNOR, an AND and two fanout buffers.
+The Liberty ends at 1.08 V, so the logic_path deck runs that path on the kit's cell netlists
+(clock-to-Q of the launching flop, each gate with the next cell and the rest of its routed
+load, the capturing flop's RESET_B as the last load) at each corner, against the 100 ns
+reset pulse. `make logic_path` writes the deck again from the last `make flow`.
+
+| logic_path (`signoff sim signoff/grucap.toml logic_path`) | typ | slow (ss, 0.9 V, 0 C) | fast |
+| --- | --- | --- | --- |
+| delay from the flop's clock to RESET_B | 0.966 ns | 2.924 ns | 0.652 ns |
+| margin against the 100 ns pulse | 99.03 ns | 97.08 ns | 99.35 ns |
+
+The deck leaves out the capturing flop's recovery time and the clock skew, which are 0.31 ns
+and 0.06 ns at slow_1p08V_125C. At ss, 1.08 V and 0 C (`--corner slow --at vdd=1.08`) the deck
+gives 1.59 ns, against 1.62 ns that OpenSTA times at slow_1p08V_125C before the derate.
+
 ## Using it
 
 The project needs the machine's tools: ngspice 45 with d_cosim, xschem, Icarus Verilog, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which judges every row
-of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD and Yosys with ORFS under `$FLOW_HOME`, and
+`signoff`, the sign-off command, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends `SIGNOFF OPEN` still has rows in `signoff/pending`.
 
 ```
@@ -160,7 +215,8 @@ make check                    # the test command: pytest, then signoff run on ev
 ```
 
 Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `make rtl` (the
-d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make corners` (the
+d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make flow` (the
+OpenROAD flow of the logic and its figures), `make corners` (the
 transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
 seeds). `make layout` draws the core in Magic into build/layout. `make model` and
 `make datasheet` stop with an error, because those parts are not built yet.
@@ -172,6 +228,7 @@ seeds). `make layout` draws the core in Magic into build/layout. `make model` an
 | xschem/ | leaf schematics |
 | spice/ | grucap_core and grucap, the SPICE levels above the leaves |
 | rtl/ | grucap_ctrl and its d_cosim wrapper |
+| flow/ | the ORFS configuration, SDC and flow script of grucap_ctrl |
 | layout/ | the Magic script that draws grucap_core |
 | tb/ | the logic testbench and its reference model |
 | benches/ | ngspice decks and the scripts that run or read them |
