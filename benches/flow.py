@@ -15,6 +15,7 @@ from grucap_measure.flow_reports import (  # noqa: E402
     instance_count,
     route_violations,
     total_power_uw,
+    vcd_annotation,
     worst_over_corners,
     worst_slack,
 )
@@ -42,13 +43,27 @@ def run(command, log, env=None):
     return text
 
 
-def openroad(script, log, results, liberty):
-    env = {"FLOW_RESULTS": str(results), "FLOW_LIBERTY": str(liberty), "FLOW_SDC": str(SDC)}
+def openroad(script, log, results, liberty, extra=None):
+    env = {"FLOW_RESULTS": str(results), "FLOW_LIBERTY": str(liberty), "FLOW_SDC": str(SDC), **(extra or {})}
     text = run(["openroad", "-no_init", "-threads", THREADS, "-exit", str(script)], log, env)
     errors = [line for line in text.splitlines() if re.match(r"\s*(\[ERROR|Error)", line)]
     if errors:
         raise FlowError(f"{script.name}: {errors[0]}")
     return text
+
+
+def conversion_vcd(netlist, folder):
+    """The routed netlist through one fast conversion at 4.7 pF in Icarus, dumped as a VCD."""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+    folder.mkdir(parents=True, exist_ok=True)
+    image, vcd = folder / "power_tb.vvp", folder / "conversion.vcd"
+    run(["iverilog", "-g2012", "-s", "grucap_power_tb", "-o", str(image), str(cells / "sg13g2_udp.v"),
+         str(cells / "sg13g2_stdcell.v"), str(netlist), "tb/grucap_osc_model.sv", "tb/grucap_power_tb.sv"],
+        folder / "compile.log")
+    log = run(["vvp", "-n", str(image), f"+dump={vcd}"], folder / "run.log")
+    if not re.search(r"^power bench: N \d+ M 16 SWAPPED 0 ERR 0 at", log, flags=re.M):
+        raise FlowError(f"the conversion for the power activity did not end cleanly, see {folder / 'run.log'}")
+    return vcd
 
 
 def main():
@@ -73,8 +88,12 @@ def main():
             area = design_area_um2(report)
     setup, hold = worst_over_corners(slacks)
 
-    # power at typical
-    power = total_power_uw(openroad(ROOT / "flow/power.tcl", work / "power.rpt", results, libraries / LIBERTY["typ"]))
+    # power at typical, at the activity of the routed netlist in one conversion
+    vcd = conversion_vcd(results / "6_final.v", work / "power")
+    report = openroad(ROOT / "flow/power.tcl", work / "power.rpt", results, libraries / LIBERTY["typ"],
+                      {"FLOW_VCD": str(vcd)})
+    vcd_annotation(report)
+    power = total_power_uw(report)
 
     violations = route_violations(route_log.read_text())
     cells = instance_count((results / "6_final.v").read_text())
@@ -96,7 +115,8 @@ def main():
     print(f"gate_failures = {gate.failures}")
     print(f"gate_unknown_outputs = {gate.unknown_outputs}")
     print("Slack is the worst of slow_1p08V_125C and fast_1p32V_m40C with a 5% derate, each timed alone "
-          "on the routed database. Power is from typ_1p20V_25C at the clock rates of a fast conversion at 4.7 pF.")
+          "on the routed database. Power is from typ_1p20V_25C with the activity of every net in a fast "
+          "conversion at 4.7 pF (OSC1 25 us, OSC2 11 us) of the routed netlist in Icarus.")
     return 0
 
 

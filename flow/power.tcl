@@ -13,8 +13,10 @@ create_clock -name OSC2 -period 11000 -waveform {0 400} [get_ports OSC2]
 create_clock -name START -period 475000 -waveform {0 1000} [get_ports START]
 set_propagated_clock [all_clocks]
 
-# The other inputs stay put through a conversion.
-set_power_activity -input_ports [get_ports {RST_N EN MODE TEST_EN TEST_SWAP}] -activity 0 -duty 1
+# Every net toggles as in the gate-level run of that conversion, from START to DONE.
+read_vcd -scope grucap_power_tb/dut $::env(FLOW_VCD)
 
+puts "== activity"
+report_activity_annotation
 puts "== power"
 report_power -digits 6

@@ -11,10 +11,11 @@ puts "== worst slack"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
-puts "== setup path"
-report_checks -path_delay max -fields {cap slew input_pins} -digits 4
-puts "== hold path"
-report_checks -path_delay min -fields {cap slew input_pins} -digits 4
+# the worst path of each group, the worst first
+puts "== setup paths"
+report_checks -path_delay max -sort_by_slack -fields {cap slew input_pins} -digits 4
+puts "== hold paths"
+report_checks -path_delay min -sort_by_slack -fields {cap slew input_pins} -digits 4
 
 # The deepest path inside one domain, for the transistor-level check below the Liberty range.
 puts "== domain paths"

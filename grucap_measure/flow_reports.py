@@ -203,3 +203,22 @@ def instance_count(netlist_text):
     if count == 0:
         raise ValueError("no kit cell in the netlist")
     return count
+
+
+_ANNOTATION_LINE = re.compile(r"^(vcd|unannotated)\s+(\d+)\s*$")
+
+
+def vcd_annotation(text):
+    """Pins that the VCD annotated, after checking that none was left unannotated."""
+    found = {"vcd": [], "unannotated": []}
+    for line in text.splitlines():
+        match = _ANNOTATION_LINE.match(line.strip())
+        if match:
+            found[match.group(1)].append(int(match.group(2)))
+    annotated = _single("vcd annotation count", found["vcd"])
+    left = _single("unannotated count", found["unannotated"])
+    if left:
+        raise ValueError(f"{left} pins have no activity from the VCD")
+    if annotated == 0:
+        raise ValueError("the VCD annotated no pin")
+    return annotated

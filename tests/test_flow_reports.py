@@ -9,6 +9,7 @@ from grucap_measure.flow_reports import (
     route_violations,
     timing_paths,
     total_power_uw,
+    vcd_annotation,
     worst_domain_path,
     worst_over_corners,
     worst_slack,
@@ -91,7 +92,7 @@ def test_violations_garbled_fails():
 # total_power_uw
 
 def test_power_known_answer():
-    assert total_power_uw(case("flow_power.rpt")) == pytest.approx(0.2696897, rel=1e-6)
+    assert total_power_uw(case("flow_power.rpt")) == pytest.approx(0.3218059, rel=1e-6)
 
 
 def test_power_missing_total_fails():
@@ -100,9 +101,25 @@ def test_power_missing_total_fails():
 
 
 def test_power_columns_that_do_not_add_up_fail():
-    text = case("flow_power.rpt").replace("2.696897e-07", "5.393794e-07")
+    text = case("flow_power.rpt").replace("3.218059e-07", "6.436118e-07")
     with pytest.raises(ValueError):
         total_power_uw(text)
+
+
+# vcd_annotation
+
+def test_every_pin_annotated():
+    assert vcd_annotation(case("flow_power.rpt")) == 1160
+
+
+def test_unannotated_pins_fail():
+    with pytest.raises(ValueError):
+        vcd_annotation(case("flow_power.rpt").replace("unannotated     0", "unannotated    12"))
+
+
+def test_missing_annotation_fails():
+    with pytest.raises(ValueError):
+        vcd_annotation(without(case("flow_power.rpt"), "vcd "))
 
 
 # design_area_um2

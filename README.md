@@ -99,7 +99,7 @@ schematic).
 | flow_setup, worst setup slack of slow_1p08V_125C and fast_1p32V_m40C | 0 ns | 97.77 | | | flow |
 | flow_hold, worst hold slack of both | 0 ns | 0.182 | | | flow |
 | flow_drc, violations after detailed routing | 0 | 0 | | | flow |
-| logic_power at the clock rates of a 4.7 pF conversion (typ_1p20V_25C) | reported | 0.270 uW | | | flow |
+| logic_power over a 4.7 pF conversion (typ_1p20V_25C) | reported | 0.322 uW | | | flow |
 | logic_area | reported | 5186 um² | | | flow |
 
 The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 51 LSB at
@@ -165,12 +165,12 @@ clock latency, and every timing check carries a 5% derate early and late.
 
 The flow bench (`benches/flow.py`, `make flow`) runs the flow, then times the routed database
 in OpenSTA with one Liberty corner loaded at a time and the flow's extracted parasitics, and
-prints the worst of the two corners. Power comes from the typical Liberty with OSC1 at 25 us,
-OSC2 at 11 us and one START in the 475 us of a fast conversion at 4.7 pF; the data nets take
-the activity that OpenSTA propagates from those clocks, which is close to none through the
-registers, so the figure is mostly the clock trees, the flops' clock pins and leakage. The
-routed netlist then runs the logic testbench in Icarus on the kit's cell models through
-`LOGIC_NETLIST=... bash benches/logic.sh`.
+prints the worst of the two corners. Power comes from the typical Liberty (1.2 V, 25 C) over
+one fast conversion at 4.7 pF. The routed netlist runs that conversion in Icarus
+(tb/grucap_power_tb.sv, with OSC1 at 25 us on Cx and OSC2 at 11 us on Cref, which gives
+N = 36), and OpenSTA takes the activity of every net from its VCD between START and DONE. The
+cell models have no delays, so glitch power is left out. The routed netlist then runs the logic
+testbench in Icarus on the kit's cell models through `LOGIC_NETLIST=... bash benches/logic.sh`.
 
 | Figure (flow bench, `signoff sim signoff/grucap.toml flow`) | slow_1p08V_125C | fast_1p32V_m40C |
 | --- | --- | --- |
@@ -184,7 +184,10 @@ The kit's cell models carry zero delays, so the gate-level run shows that synthe
 flow kept the function and the reset, and says nothing of hazards that need real delays. With
 SDF delays from the routed design the same bench misses its swap-sequence checks, which
 expect SWAP and OSC2_EN to move at the exact time of the OSC1 edge, by the cell delay, while
-every N, SWAPPED and ERR is still right; that run is not part of the bench.
+every N, SWAPPED and ERR is still right; that run is not part of the bench. In the synthesised
+netlist OSC1 reaches OSC2_EN through one NAND with hold2 and then an a21o with the clear and
+TEST_EN, and each flop of the conversion ticket reaches the clear through a chain of two-input
+gates with no reconvergence, so a single edge cannot glitch either one.
 
 The worst setup is the recovery of `opened` in the OSC1 half cycle: fin1 toggles on the rising
 edge, and the clear it raises reaches `opened` through an XNOR, an AND and two fanout buffers.
