@@ -181,13 +181,18 @@ testbench in Icarus on the kit's cell models through `LOGIC_NETLIST=... bash ben
 | gate_failures, gate_unknown_outputs | 0 and 0 (78 cases) | |
 
 The kit's cell models carry zero delays, so the gate-level run shows that synthesis and the
-flow kept the function and the reset, and says nothing of hazards that need real delays. With
-SDF delays from the routed design the same bench misses its swap-sequence checks, which
-expect SWAP and OSC2_EN to move at the exact time of the OSC1 edge, by the cell delay, while
-every N, SWAPPED and ERR is still right; that run is not part of the bench. In the synthesised
-netlist OSC1 reaches OSC2_EN through one NAND with hold2 and then an a21o with the clear and
-TEST_EN, and each flop of the conversion ticket reaches the clear through a chain of two-input
-gates with no reconvergence, so a single edge cannot glitch either one.
+flow kept the function and the reset, and says nothing of hazards that need real delays. The
+same bench was also run once outside the flow bench with SDF delays of the routed design from
+OpenSTA (conditional arcs taken out, which Icarus cannot read). With the fast_1p32V_m40C delays
+36 cases miss, every one only on the swap-sequence checks, which expect SWAP and OSC2_EN to
+move at the exact time of the OSC1 edge, while every N, M, SWAPPED, ERR and DONE is right. With
+the slow_1p08V_125C delays DONE falls 1.26 ns after START, later than the bench's check 1 ns
+after START, and the outputs take longer than the 1 ns that the reset test waits, so the bench
+loses step with the conversions and 63 cases miss. Both are the bench's own timing, which
+assumes gates without delay, and not a hazard of the netlist. In the synthesised netlist OSC1
+reaches OSC2_EN through one NAND with hold2 and then an a21o with the clear and TEST_EN, and
+each flop of the conversion ticket reaches the clear through a chain of two-input gates with no
+reconvergence, so a single edge cannot glitch either one.
 
 The worst setup is the recovery of `opened` in the OSC1 half cycle: fin1 toggles on the rising
 edge, and the clear it raises reaches `opened` through an XNOR, an AND and two fanout buffers.
