@@ -19,6 +19,7 @@ from grucap_measure.flow_reports import (  # noqa: E402
     worst_over_corners,
     worst_slack,
 )
+from logic_path_deck import deck, domain_section  # noqa: E402
 
 SDC = ROOT / "flow/grucap_ctrl.sdc"
 LIBERTY = {
@@ -95,6 +96,11 @@ def main():
     vcd_annotation(report)
     power = total_power_uw(report)
 
+    # benches/logic_path.sp must still be the worst domain path of this routing
+    path_deck = deck(domain_section((work / "sta_slow.rpt").read_text()))
+    (work / "logic_path.sp").write_text(path_deck)
+    deck_current = int(path_deck == (ROOT / "benches/logic_path.sp").read_text())
+
     violations = route_violations(route_log.read_text())
     cells = instance_count((results / "6_final.v").read_text())
 
@@ -114,6 +120,7 @@ def main():
     print(f"cells = {cells}")
     print(f"gate_failures = {gate.failures}")
     print(f"gate_unknown_outputs = {gate.unknown_outputs}")
+    print(f"logic_path_current = {deck_current}")
     print("Slack is the worst of slow_1p08V_125C and fast_1p32V_m40C with a 5% derate, each timed alone "
           "on the routed database. Power is from typ_1p20V_25C with the activity of every net in a fast "
           "conversion at 4.7 pF (OSC1 25 us, OSC2 11 us) of the routed netlist in Icarus.")

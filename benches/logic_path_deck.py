@@ -163,12 +163,19 @@ def deck(report_text):
     return "\n".join(lines) + "\n"
 
 
+def domain_section(report):
+    """The domain paths of a report that flow/sta.tcl wrote."""
+    start, end = report.find("== domain paths"), report.find("== design area")
+    if start < 0 or end < start:
+        raise ValueError("the report has no domain paths")
+    return report[start:end]
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
-    report = Path(argv[1]).read_text()
-    text = report[report.index("== domain paths"):report.index("== design area")]
+    text = domain_section(Path(argv[1]).read_text())
     target = Path(argv[2]) if len(argv) == 3 else ROOT / "benches/logic_path.sp"
     target.write_text(deck(text))
     return 0

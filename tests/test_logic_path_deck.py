@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pytest  # noqa: E402
 
-from logic_path_deck import evaluate, side_inputs  # noqa: E402
+from logic_path_deck import domain_section, evaluate, side_inputs  # noqa: E402
 
 XNOR = {"A": {"function": None}, "B": {"function": None}, "Y": {"function": "!(A^B)"}}
 MUX = {"A0": {"function": None}, "A1": {"function": None}, "S": {"function": None},
@@ -38,3 +38,13 @@ def test_nand_with_inverted_input():
 def test_an_edge_that_no_level_passes_fails():
     with pytest.raises(ValueError):
         side_inputs(NAND3B, "B", "Y", "^", "^")
+
+
+def test_report_without_domain_paths_fails():
+    with pytest.raises(ValueError):
+        domain_section("== worst slack\nworst slack max 1.0\n== design area\n")
+
+
+def test_domain_section_ends_at_the_area():
+    report = "== worst slack\n== domain paths\nStartpoint: a\n== design area\nDesign area 1 um^2\n"
+    assert domain_section(report) == "== domain paths\nStartpoint: a\n"

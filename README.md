@@ -199,7 +199,11 @@ edge, and the clear it raises reaches `opened` through an XNOR, an AND and two f
 The Liberty ends at 1.08 V, so the logic_path deck runs that path on the kit's cell netlists
 (clock-to-Q of the launching flop, each gate with the next cell and the rest of its routed
 load, the capturing flop's RESET_B as the last load) at each corner, against the 100 ns
-reset pulse. `make logic_path` writes the deck again from the last `make flow`.
+reset pulse. `make logic_path` writes the deck again from the last `make flow`, and the flow
+bench prints logic_path_current = 0 when the committed deck no longer matches the routing.
+Besides the specification's rows, signoff/grucap.toml holds rows of its own on these figures:
+gate_bench and gate_reset (at most 0), logic_path_margin (at least 0 ns at every corner) and
+logic_path_current (1).
 
 | logic_path (`signoff sim signoff/grucap.toml logic_path`) | typ | slow (ss, 0.9 V, 0 C) | fast |
 | --- | --- | --- | --- |
