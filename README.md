@@ -101,6 +101,8 @@ schematic).
 | flow_drc, violations after detailed routing | 0 | 0 | | | flow |
 | logic_power over a 4.7 pF conversion (typ_1p20V_25C) | reported | 0.322 uW | | | flow |
 | logic_area | reported | 5186 um² | | | flow |
+| gate_bench and gate_reset, the logic bench on the routed netlist | 0 | 0 and 0 | | | flow, gates in Icarus |
+| logic_path_margin, worst domain path against its 100 ns half period | 0 ns | 99.03 | 97.08 | 99.35 | logic_path, kit cell netlists |
 
 The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 51 LSB at
 typ, 9.48, 17, 33 and 47 at slow, and 11.13, 20, 40 and 56 at fast (the 1.0 pF conversion
