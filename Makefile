@@ -68,8 +68,13 @@ build/layout/grucap_core.gds: layout/grucap_core.tcl
 layout_figure: layout
 	$(PYTHON_EXE) doc/layout_figure.py
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+
+# the datasheet from the sign-off runs in RUN (build/signoff/grucap when it holds one), or else
+# from its committed record
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN)
 
 # the test command of CI; the configurations run side by side and their logs follow in turn
 # A bench runs two ngspice at a time, so the whole IP takes half as many jobs as there are

@@ -1,0 +1,2 @@
+* fast
+.lib cornerMOSlv.lib mos_tt

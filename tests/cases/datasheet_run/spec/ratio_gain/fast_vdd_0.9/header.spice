@@ -1,0 +1,2 @@
+* fast vdd=0.9
+.lib cornerMOSlv.lib mos_tt

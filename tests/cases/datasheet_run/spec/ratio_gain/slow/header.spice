@@ -1,0 +1,2 @@
+* slow
+.lib cornerMOSlv.lib mos_tt

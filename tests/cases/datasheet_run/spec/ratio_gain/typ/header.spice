@@ -1,0 +1,2 @@
+* typ
+.lib cornerMOSlv.lib mos_tt

@@ -1,0 +1,2 @@
+* typ sample 1
+.lib cornerMOSlv.lib mos_tt

@@ -1,0 +1,2 @@
+* typ sample 2
+.lib cornerMOSlv.lib mos_tt

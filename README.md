@@ -141,7 +141,7 @@ The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron,
 shorted, one) run through `signoff sim` and `make crossings`. The note Crossings of the ranges in doc/ records the
 block benches at the crossings of the ranges. The rows of the Python model (noise_fine,
 inl_fine, model_agreement) and of the OpenROAD flow are not built yet and stand in
-signoff/pending, as do the datasheet and the model fault.
+signoff/pending, as does the model fault.
 
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
@@ -162,8 +162,16 @@ make check                    # the test command: pytest, then signoff run on ev
 Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `make rtl` (the
 d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make corners` (the
 transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
-seeds). `make layout` draws the core in Magic into build/layout. `make model` and
-`make datasheet` stop with an error, because those parts are not built yet.
+seeds). `make layout` draws the core in Magic into build/layout. `make model` stops with an
+error, because the model is not built yet.
+
+`make datasheet` writes doc/datasheet.md and its plots. It reads the sign-off run in
+build/signoff/grucap, or the run folders given as `RUN="DIR ..."`, keeps every figure that it
+uses in doc/datasheet_record.csv with its bench, corner, source and run, and renders the
+document from that record. Without a run folder it renders the committed record again. The
+committed record holds partial runs (startup at every corner, the logic bench, and ratio_gain
+at typ at its three supplies), so the datasheet reads "not in this run" wherever the other
+figures belong until it is regenerated after a whole `signoff run signoff/grucap.toml`.
 
 ## Layout of the repository
 
@@ -178,4 +186,4 @@ seeds). `make layout` draws the core in Magic into build/layout. `make model` an
 | grucap_measure/ | the measurements that the benches' scripts compute |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults and test inputs |
-| doc/ | the design review table, the core layout and notes on design failures |
+| doc/ | the datasheet with its template, record and generator, the design review table, the core layout and notes on design failures |
