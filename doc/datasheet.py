@@ -610,16 +610,16 @@ def provenance_of(sheet, bench, names):
 def plot_period(sheet, axes_factory):
     names = PLOT_FIGURES["ratio_gain"]
     data = plain(sheet, "ratio_gain", names)
-    series = []
+    curves = []
     for corner, values in data.items():
         keys = [k for k in range(1, 4) if f"tx_us_{k}" in values and f"tref_us_{k}" in values]
         if keys:
-            series.append((corner, [RATIO_GAIN_CX[k - 1] for k in keys], [values[f"tx_us_{k}"] for k in keys],
+            curves.append((corner, [RATIO_GAIN_CX[k - 1] for k in keys], [values[f"tx_us_{k}"] for k in keys],
                            [values[f"tref_us_{k}"] for k in keys]))
-    if not series:
+    if not curves:
         return None
     figure, (axes,) = axes_factory(1)
-    for index, (corner, cx, tx, tref) in enumerate(series):
+    for corner, cx, tx, tref in curves:
         colour = f"C{sheet.corner_index(corner)}"
         axes.plot(cx, tx, "o-", color=colour, label=f"Tx, {corner}")
         axes.plot(cx, tref, "s--", color=colour, label=f"Tref, {corner}")
