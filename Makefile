@@ -68,7 +68,20 @@ build/layout/grucap_core.gds: layout/grucap_core.tcl
 layout_figure: layout
 	$(PYTHON_EXE) doc/layout_figure.py
 
-model datasheet:
+# the model at one corner, from block runs on the drawn core: transfer, INL, noise and plots
+CORNER ?= typ
+MODEL_LOG := build/model/spec/model/$(CORNER)/command.log
+
+model: netlist rtl layout
+	signoff sim $(CONFIG) $(CORE_VARS) model --corner $(CORNER) --out build/model
+	@test -s $(MODEL_LOG) || { echo "make model: no log at $(MODEL_LOG)"; exit 1; }
+	@echo "== model at $(CORNER): codes in LSB of each mode"
+	@awk -F' = ' '/^cx_pf_/ {printf "Cx %6.3f pF", $$2} /^fast_code_/ {printf "  fast %8.4f", $$2} \
+	  /^fine_code_/ {printf "  fine %9.4f\n", $$2}' $(MODEL_LOG)
+	@grep -E '^(fast_inl_lsb|fast_inl_exact_lsb|inl_fine_lsb|inl_fine_exact_lsb|noise_fine_ff|jitter_period_ppm|jitter_window_ppm|gain_model|gain_other_model|gain_vdd_pct) ' $(MODEL_LOG)
+	@grep -E '^note: plot' $(MODEL_LOG)
+
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 # the test command of CI; the configurations run side by side and their logs follow in turn

@@ -1,0 +1,145 @@
+"""The model of grucap at one corner: block runs on the drawn core, the fit, then transfer, INL and noise."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import model_blocks as blocks
+from grucap_model import FAST_M, FINE_M, endpoint_inl, jitter_parts, reading_noise, window_jitter, write_parameters
+from simulate import LANES
+
+SWEEP = np.linspace(1.0e-12, 6.8e-12, 24)
+NOISE_CX = 4.7e-12
+
+
+def transfer(model):
+    rows = []
+    for cx in SWEEP:
+        fast, fine = model.convert(cx, FAST_M), model.convert(cx, FINE_M)
+        if fast.err or fine.err:
+            raise RuntimeError(f"the model ends the conversion at {cx * 1e12:.3g} pF with ERR")
+        rows.append((cx, fast, fine))
+    return rows
+
+
+def plots(rows, model, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    caps = np.array([row[0] for row in rows]) * 1e12
+    paths = []
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for index, (label, m) in enumerate((("fast, M = 16", FAST_M), ("fine, M = 64", FINE_M))):
+        codes = np.array([row[1 + index].code for row in rows])
+        exact = np.array([model.exact_code(cx, m) for cx in caps * 1e-12])
+        axes.step(caps, codes / m, where="mid", label=f"{label}, quantized")
+        axes.plot(caps, exact / m, ":", label=f"{label}, exact")
+    axes.set_xlabel("Cx (pF)")
+    axes.set_ylabel("Cx / Cref reading (N/M or M/N)")
+    axes.set_title("grucap transfer, model")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    paths.append(folder / "model_transfer.png")
+    figure.tight_layout()
+    figure.savefig(paths[-1], dpi=120)
+    plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for index, (label, m) in enumerate((("fast", FAST_M), ("fine", FINE_M))):
+        codes = np.array([row[1 + index].code for row in rows])
+        line = codes[0] + (codes[-1] - codes[0]) * (caps - caps[0]) / (caps[-1] - caps[0])
+        axes.plot(caps, codes - line, "o-", label=f"{label} (M = {m})")
+    axes.set_xlabel("Cx (pF)")
+    axes.set_ylabel("code - endpoint line (LSB)")
+    axes.set_title("grucap INL with quantization, model")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    paths.append(folder / "model_inl.png")
+    figure.tight_layout()
+    figure.savefig(paths[-1], dpi=120)
+    plt.close(figure)
+    return paths
+
+
+def main():
+    folder = blocks.folder()
+    vdd, other = blocks.corner_vdd(), blocks.other_vdd()
+    cref = blocks.cref()
+
+    # leaf runs are short and set the trip levels that the period runs check against
+    ratio = blocks.rhigh_run("rhigh")
+    print(f"rhigh_noise_ratio = {ratio:.6g}")
+    if not 0.8 < ratio < 1.25:
+        raise RuntimeError(f"rhigh gives {ratio:.3g} of its thermal noise in .noise, so the bias noise would be wrong")
+    leaf, leaf_other = blocks.leaf_run("leaf", vdd), blocks.leaf_run("leaf_other", other)
+    offsets = (leaf["offset"],) * 2
+    other_offsets = (leaf_other["offset"],) * 2
+
+    tasks = blocks.period_tasks(vdd, offsets) + blocks.direct_tasks(other, other_offsets, "other_")
+    # the 2.2 pF runs first, since they take longest
+    order = [3, 1, 5, 2, 0, 4]
+    with ThreadPoolExecutor(LANES) as pool:
+        futures = {index: pool.submit(tasks[index]) for index in order}
+        results = [futures[index].result() for index in range(len(tasks))]
+    direct, swapped, direct_other = results[0:2], results[2:4], results[4:6]
+    model = blocks.model_from(direct, swapped, cref)
+    noise = leaf["noise"]
+
+    print(f"cref_pf = {cref * 1e12:.6g}")
+    print(f"vtrip_leaf_v = {leaf['trip']:.6g}")
+    print(f"detector_offset_mv = {leaf['offset'] * 1e3:.6g}")
+    print(f"i_held_na = {leaf['held'] * 1e9:.6g}")
+    blocks.print_oscillators(model)
+
+    # ratio gain at both supply ends, from the same fit
+    gain = model.gain()
+    gain_other = blocks.direct_gain(direct_other, cref)
+    print(f"gain_model = {gain:.6g}")
+    print(f"gain_other_model = {gain_other:.6g}")
+    print(f"other_vdd = {other:g}")
+    print(f"gain_vdd_pct = {100 * (gain_other / gain - 1):.6g}")
+
+    # jitter: an estimate from .noise, since ngspice has no periodic noise analysis and its
+    # devices are silent in transient
+    print("note: jitter is an estimate from .noise of the oscillator leaf (charger with the bias, detector at "
+          "its trip point) and kT/C of the reset; both chargers are taken as independent")
+    print(f"charger_white_pa_rthz = {np.sqrt(noise.charger_white) * 1e12:.6g}")
+    print(f"charger_flicker_at_1khz_pa_rthz = {np.sqrt(noise.charger_flicker / 1e3) * 1e12:.6g}")
+    print(f"detector_white_nv_rthz = {np.sqrt(noise.detector_white) * 1e9:.6g}")
+    print(f"detector_flicker_at_1khz_nv_rthz = {np.sqrt(noise.detector_flicker / 1e3) * 1e9:.6g}")
+    print(f"detector_bandwidth_mhz = {noise.detector_bandwidth * 1e-6:.6g}")
+    band = noise.charger_white * (1e5 - 1e2) + noise.charger_flicker * np.log(1e5 / 1e2)
+    print(f"charger_sigma_ppm = {np.sqrt(band) / model.osc1.current * 1e6:.6g}")
+    load = NOISE_CX + model.cpad
+    for name, value in jitter_parts(model.osc1, noise, load).items():
+        print(f"jitter_{name}_ns = {value * 1e9:.6g}")
+    period = model.osc1.period(load)
+    print(f"jitter_period_ppm = {window_jitter(model.osc1, noise, load, 'sensor', 1) / period * 1e6:.6g}")
+    print(f"jitter_window_ppm = {window_jitter(model.osc1, noise, load, 'sensor', FINE_M) / (FINE_M * period) * 1e6:.6g}")
+    print(f"noise_fine_ff = {reading_noise(model, noise, noise, NOISE_CX, FINE_M) * 1e15:.6g}")
+
+    rows = transfer(model)
+    caps = [row[0] for row in rows]
+    for number, (cx, fast, fine) in enumerate(rows, 1):
+        print(f"cx_pf_{number} = {cx * 1e12:.6g}")
+        print(f"fast_code_{number} = {fast.code:.6g}")
+        print(f"fine_code_{number} = {fine.code:.6g}")
+    print(f"fast_inl_lsb = {endpoint_inl(caps, [row[1].code for row in rows]):.6g}")
+    print(f"fast_inl_exact_lsb = {endpoint_inl(caps, [model.exact_code(cx, FAST_M) for cx in caps]):.6g}")
+    print(f"inl_fine_exact_lsb = {endpoint_inl(caps, [model.exact_code(cx, FINE_M) for cx in caps]):.6g}")
+    print(f"inl_fine_lsb = {endpoint_inl(caps, [row[2].code for row in rows]):.6g}")
+
+    path = folder / "model_parameters.json"
+    write_parameters(path, model, noise, noise, {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd})
+    print(f"note: parameters in {path}")
+    for plot in plots(rows, model, folder):
+        print(f"note: plot {plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+"""The model's equations, counts and noise sums against cases worked by hand."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+from grucap_model import (BOLTZMANN, Model, Noise, Oscillator, edges_before, endpoint_inl, flicker_share,  # noqa: E402
+                          noise_bandwidth, read_parameters, reading_noise, split_spectrum, window_jitter,
+                          write_parameters)
+from model_blocks import direct_gain, fit_oscillator, model_from  # noqa: E402
+
+# 100 nA into 0.5 V is 5 us per pF
+PLAIN = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=0.0, pulse=0.2e-6)
+QUIET = Noise(charger_white=0.0, charger_flicker=0.0, detector_white=0.0, detector_flicker=0.0,
+              detector_bandwidth=1e6, temperature=0.0)
+
+
+def plain_model(lead1=0.0, lead2=0.0, opening_lead=0.0):
+    return Model(PLAIN, PLAIN, cref=2e-12, cpad=0.0, lead1=lead1, lead2=lead2, opening_lead=opening_lead)
+
+
+# ---- period equation
+
+def test_period_of_a_hand_case():
+    osc = Oscillator(current=100e-9, trip=0.5, cp_sensor=50e-15, cp_reference=20e-15, delay=0.3e-6, pulse=0.2e-6)
+    # (2 pF + 50 fF) 0.5 V / 100 nA + 0.3 us
+    assert osc.period(2e-12) == pytest.approx(10.55e-6, rel=1e-12)
+    assert osc.period(2e-12, "reference") == pytest.approx(10.40e-6, rel=1e-12)
+    assert osc.slope() == pytest.approx(5e6)
+
+
+def test_offset_is_cp_plus_current_times_delay_over_trip():
+    osc = Oscillator(current=100e-9, trip=0.5, cp_sensor=50e-15, cp_reference=20e-15, delay=0.3e-6, pulse=0.2e-6)
+    # 50 fF + 100 nA 0.3 us / 0.5 V = 110 fF, neither 220 nor 55
+    assert osc.offset() == pytest.approx(110e-15, rel=1e-12)
+    assert osc.offset("reference") == pytest.approx(80e-15, rel=1e-12)
+    # the period is the load plus C0 on the slope
+    assert osc.period(3e-12) == pytest.approx((3e-12 + osc.offset()) * osc.slope(), rel=1e-12)
+
+
+def test_unknown_path_is_refused():
+    with pytest.raises(ValueError):
+        PLAIN.period(1e-12, "cx")
+
+
+# ---- counts
+
+def test_edges_before_is_strict():
+    assert edges_before(230e-6, 10e-6) == 23
+    assert edges_before(230.5e-6, 10e-6) == 24
+    assert edges_before(-1e-6, 10e-6) == 0
+    with pytest.raises(ValueError):
+        edges_before(1e-6, 0.0)
+
+
+def test_direct_count_by_hand():
+    # Tx = 15.5 us, Tref = 10 us: the 16th OSC1 edge at 248 us, OSC2 edges at 10 ... 240 us
+    model = plain_model()
+    assert model.direct_count(3.1e-12, 16) == 24
+    result = model.convert(3.1e-12, 16)
+    assert (result.n, result.swapped, result.code) == (24, False, 24.0)
+    assert model.exact_code(3.1e-12, 16) == pytest.approx(24.8)
+
+
+def test_direct_edge_on_the_close_is_not_counted():
+    # Tx = 15 us: the 24th OSC2 edge lands on the close at 240 us
+    assert plain_model().direct_count(3.0e-12, 16) == 23
+
+
+def test_direct_leads_move_the_count_their_way():
+    # OSC2 8 us early: its edges at 2, 12 ... 242 us, before the close at 248 us
+    assert plain_model(lead2=8e-6).direct_count(3.1e-12, 16) == 25
+    # OSC1 8 us early: the close at 240 us, OSC2 edges at 10 ... 230 us
+    assert plain_model(lead1=8e-6).direct_count(3.1e-12, 16) == 23
+
+
+def test_swapped_count_by_hand():
+    # Tx = 6.5 us on OSC2, Tref = 10 us on OSC1: the window closes at 160 us, OSC2 edges at
+    # 6.5 ... 156 us are 24, and the preset makes 25
+    model = plain_model()
+    assert model.direct_count(1.3e-12, 16) == 10
+    result = model.convert(1.3e-12, 16)
+    assert (result.n, result.swapped) == (25, True)
+    assert result.code == pytest.approx(256 / 25)
+    assert result.ratio == pytest.approx(16 / 25)
+    assert model.exact_code(1.3e-12, 16) == pytest.approx(10.4)
+
+
+def test_swapped_opening_lead_adds_an_edge():
+    # OSC2's first edge 4 us early, at 2.5 us: edges at 2.5 ... 158.5 us are 25
+    assert plain_model(opening_lead=4e-6).swapped_count(1.3e-12, 16) == 26
+
+
+def test_quantization_is_one_sided():
+    model = plain_model()
+    caps = np.linspace(1.0e-12, 6.8e-12, 40)
+    for m in (16, 64):
+        for cx in caps:
+            error = model.convert(cx, m).code - model.exact_code(cx, m)
+            assert -1.0 < error <= 1e-9
+
+
+def test_endpoint_inl_of_a_bent_line():
+    assert endpoint_inl([1, 2, 3, 4], [0, 1.5, 2, 3]) == pytest.approx(0.5)
+    assert endpoint_inl([1, 2, 3, 4], [0, 0.5, 2, 3]) == pytest.approx(0.5)
+
+
+# ---- noise
+
+def test_white_charger_jitter_by_hand():
+    noise = Noise(**{**QUIET.__dict__, "charger_white": 1e-26})
+    # ramp of 10 us at 2 pF: sqrt(1e-26 A^2/Hz 10 us / 2) / 100 nA = 2.236 ns
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1) == pytest.approx(2.2361e-9, rel=1e-4)
+    # independent from ramp to ramp, so 64 periods give 8 times one
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 64) == pytest.approx(8 * 2.2361e-9, rel=1e-4)
+
+
+def test_reset_ktc_jitter_by_hand():
+    noise = Noise(**{**QUIET.__dict__, "temperature": 300.0})
+    # sqrt(kT / 2 pF) = 45.5 uV, over 0.5 V in 10 us
+    expected = math.sqrt(BOLTZMANN * 300.0 / 2e-12) * 10e-6 / 0.5
+    assert expected == pytest.approx(0.910e-9, rel=1e-3)
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_detector_white_jitter_by_hand():
+    noise = Noise(**{**QUIET.__dict__, "detector_white": 1e-14, "detector_bandwidth": 1e6})
+    # 100 uV rms over 0.5 V in 10 us is 2 ns
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1) == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_flicker_does_not_average_in_a_window():
+    noise = Noise(**{**QUIET.__dict__, "charger_flicker": 1e-22})
+    one = window_jitter(PLAIN, noise, 2e-12, "sensor", 1)
+    window = window_jitter(PLAIN, noise, 2e-12, "sensor", 64)
+    share = math.sqrt(flicker_share(64 * 10e-6) / flicker_share(10e-6))
+    assert window == pytest.approx(64 * one * share, rel=1e-9)
+    # far more than the sqrt(64) of white noise
+    assert window > 30 * one
+
+
+def test_flicker_share_far_above_the_window_rate():
+    # floor x window = 100: sinc^2 averages to 1 / (2 x^2), which leaves 1 / (4 pi^2 window^2 floor^2)
+    assert flicker_share(1.0, floor=100.0) == pytest.approx(1 / (4 * math.pi ** 2 * 1e4), rel=0.02)
+    assert flicker_share(1e-3) > flicker_share(1e-2)
+
+
+def test_reading_noise_by_hand():
+    noise = Noise(**{**QUIET.__dict__, "charger_white": 1e-26})
+    model = plain_model()
+    # Cx = 4 pF: Tx = 20 us over 64 periods, Tref = 10 us over 128 periods
+    error1 = math.sqrt(64 * 1e-26 * 20e-6 / 2) / 100e-9 / (64 * 20e-6)
+    error2 = math.sqrt(128 * 1e-26 * 10e-6 / 2) / 100e-9 / (128 * 10e-6)
+    expected = math.hypot(error1, error2) * 2.0 * 10e-6 / 5e6
+    assert reading_noise(model, noise, noise, 4e-12, 64) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ValueError):
+        reading_noise(model, noise, noise, 1e-12, 64)
+
+
+def test_split_spectrum_recovers_white_and_flicker():
+    freq = np.geomspace(10, 1e7, 121)
+    white, flicker = split_spectrum(freq, 4e-26 + 2e-22 / freq)
+    assert white == pytest.approx(4e-26, rel=1e-6)
+    assert flicker == pytest.approx(2e-22, rel=1e-6)
+
+
+def test_split_spectrum_refuses_a_silent_or_broken_spectrum():
+    freq = np.geomspace(10, 1e7, 121)
+    with pytest.raises(ValueError):
+        split_spectrum(freq, np.zeros_like(freq))
+    with pytest.raises(ValueError):
+        split_spectrum(freq, np.full_like(freq, np.nan))
+    with pytest.raises(ValueError):
+        split_spectrum(freq[:3], np.ones(3))
+
+
+def test_noise_bandwidth_of_one_pole():
+    freq = np.geomspace(1, 1e10, 4001)
+    bandwidth = noise_bandwidth(freq, 1 / (1 + (freq / 1e6) ** 2))
+    assert bandwidth == pytest.approx(math.pi / 2 * 1e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        noise_bandwidth(freq[:2000], 1 / (1 + (freq[:2000] / 1e6) ** 2))
+
+
+# ---- fit
+
+def records_of(osc, loads, cref, path_loads):
+    records = []
+    for load in loads:
+        records.append({"path": "sensor", "load": load, "period": osc.period(load), "ramp": osc.ramp(load),
+                        "trip": osc.trip, "pulse": osc.pulse, "lead": 0.1e-6})
+    for _ in range(path_loads):
+        records.append({"path": "reference", "load": cref, "period": osc.period(cref, "reference"),
+                        "ramp": osc.ramp(cref, "reference"), "trip": osc.trip, "pulse": osc.pulse, "lead": 0.2e-6})
+    return records
+
+
+def test_fit_recovers_the_oscillator():
+    osc = Oscillator(current=110e-9, trip=0.51, cp_sensor=60e-15, cp_reference=45e-15, delay=0.35e-6, pulse=0.17e-6)
+    fitted = fit_oscillator(records_of(osc, [1.25e-12, 2.45e-12], 2.01e-12, 2), 2.01e-12)
+    for name in ("current", "trip", "cp_sensor", "cp_reference", "delay", "pulse"):
+        assert getattr(fitted, name) == pytest.approx(getattr(osc, name), rel=1e-9)
+
+
+def test_fit_needs_two_loads_and_a_reference():
+    osc = PLAIN
+    with pytest.raises(RuntimeError):
+        fit_oscillator(records_of(osc, [1e-12], 2e-12, 1), 2e-12)
+    with pytest.raises(RuntimeError):
+        fit_oscillator(records_of(osc, [1e-12, 2e-12], 2e-12, 0), 2e-12)
+
+
+def test_model_from_runs_takes_each_lead_from_its_pass():
+    osc = Oscillator(current=110e-9, trip=0.51, cp_sensor=60e-15, cp_reference=45e-15, delay=0.35e-6, pulse=0.17e-6)
+    sensor = records_of(osc, [1.25e-12, 2.45e-12], 2.01e-12, 0)
+    reference = records_of(osc, [], 2.01e-12, 1)[0]
+    direct = [[sensor[0], reference], [sensor[1], reference]]
+    swapped = [[reference, {**sensor[0], "lead": -0.3e-6}], [reference, {**sensor[1], "lead": -0.3e-6}]]
+    model = model_from(direct, swapped, 2.01e-12)
+    assert (model.lead1, model.lead2, model.opening_lead) == pytest.approx((0.1e-6, 0.2e-6, -0.3e-6))
+    # the slope of Tx / Tref against Cx / Cref
+    assert direct_gain(direct, 2.01e-12) == pytest.approx(osc.slope() * 2.01e-12 / osc.period(2.01e-12, "reference"))
+    assert model.gain() == pytest.approx(direct_gain(direct, 2.01e-12))
+
+
+# ---- parameter file
+
+NOISE = Noise(charger_white=2.3e-25, charger_flicker=9.3e-23, detector_white=5.3e-14, detector_flicker=1.5e-9,
+              detector_bandwidth=2.3e6, temperature=300.15)
+
+
+def test_parameters_survive_the_file(tmp_path):
+    model = plain_model(1e-7, 2e-7, -3e-8)
+    write_parameters(tmp_path / "p.json", model, NOISE, NOISE, {"corner": "typ"})
+    again, noise1, noise2 = read_parameters(tmp_path / "p.json")
+    assert again == model
+    assert noise1 == NOISE and noise2 == NOISE
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_parameters(tmp_path / "none.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "p.json"
+    path.write_text('{"cref": 2e-12, "osc1": {')
+    with pytest.raises(ValueError):
+        read_parameters(path)
+    path.write_text("[1, 2]")
+    with pytest.raises(ValueError):
+        read_parameters(path)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("osc1", "current", None), ("osc2", "delay", float("nan")), ("noise1", "charger_white", "loud"),
+    ("noise2", "temperature", float("inf")), (None, "opening_lead", None), (None, "cref", True),
+])
+def test_missing_or_broken_parameter_fails(tmp_path, section, key, value):
+    path = tmp_path / "p.json"
+    write_parameters(path, plain_model(), NOISE, NOISE)
+    data = json.loads(path.read_text())
+    block = data[section] if section else data
+    if value is None:
+        del block[key]
+    else:
+        block[key] = value
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        read_parameters(path)
