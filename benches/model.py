@@ -3,12 +3,12 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 import model_blocks as blocks
-from grucap_model import FAST_M, FINE_M, endpoint_inl, jitter_parts, reading_noise, window_jitter, write_parameters
+from grucap_model import (FAST_M, FINE_M, averaged_variance, endpoint_inl, jitter_parts, reading_noise, window_jitter,
+                          write_parameters)
 from simulate import LANES
 
 SWEEP = np.linspace(1.0e-12, 6.8e-12, 24)
@@ -105,18 +105,21 @@ def main():
 
     # jitter: an estimate from .noise, since ngspice has no periodic noise analysis and its
     # devices are silent in transient
-    print("note: jitter is an estimate from .noise of the oscillator leaf (charger with the bias, detector at "
-          "its trip point) and kT/C of the reset; both chargers are taken as independent")
-    print(f"charger_white_pa_rthz = {np.sqrt(noise.charger_white) * 1e12:.6g}")
-    print(f"charger_flicker_at_1khz_pa_rthz = {np.sqrt(noise.charger_flicker / 1e3) * 1e12:.6g}")
-    print(f"detector_white_nv_rthz = {np.sqrt(noise.detector_white) * 1e9:.6g}")
-    print(f"detector_flicker_at_1khz_nv_rthz = {np.sqrt(noise.detector_flicker / 1e3) * 1e9:.6g}")
-    print(f"detector_bandwidth_mhz = {noise.detector_bandwidth * 1e-6:.6g}")
-    band = noise.charger_white * (1e5 - 1e2) + noise.charger_flicker * np.log(1e5 / 1e2)
-    print(f"charger_sigma_ppm = {np.sqrt(band) / model.osc1.current * 1e6:.6g}")
+    print("note: jitter is an estimate from .noise of the oscillator leaf (charger with the bias, detector next to "
+          "its trip) and kT/C of the reset; both chargers are taken as independent, which overstates the noise, "
+          "since the bias that they share moves both periods alike and largely cancels in the ratio")
+    spectra = {"charger": (noise.charger_freq, noise.charger_psd, 1e12, "pa"),
+               "detector": (noise.detector_freq, noise.detector_psd, 1e9, "nv")}
+    for name, (freq, psd, scale, unit) in spectra.items():
+        for at in (1e2, 1e3, 1e5):
+            density = np.sqrt(np.exp(np.interp(np.log(at), np.log(freq), np.log(psd))))
+            print(f"{name}_{unit}_rthz_at_{at:.0f}hz = {density * scale:.6g}")
+    band = averaged_variance(noise.charger_freq, noise.charger_psd, 1e-5)
+    print(f"charger_sigma_10us_ppm = {np.sqrt(band) / leaf['held'] * 1e6:.6g}")
     load = NOISE_CX + model.cpad
-    for name, value in jitter_parts(model.osc1, noise, load).items():
-        print(f"jitter_{name}_ns = {value * 1e9:.6g}")
+    for periods, label in ((1, "period"), (FINE_M, "window")):
+        for name, value in jitter_parts(model.osc1, noise, load, "sensor", periods).items():
+            print(f"jitter_{label}_{name}_ns = {value * 1e9:.6g}")
     period = model.osc1.period(load)
     print(f"jitter_period_ppm = {window_jitter(model.osc1, noise, load, 'sensor', 1) / period * 1e6:.6g}")
     print(f"jitter_window_ppm = {window_jitter(model.osc1, noise, load, 'sensor', FINE_M) / (FINE_M * period) * 1e6:.6g}")

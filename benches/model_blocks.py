@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, check_trips, cref_corner, read_wrdata, rising_edges
-from grucap_model import Model, Noise, Oscillator, noise_bandwidth, split_spectrum
+from grucap_model import Model, Noise, Oscillator
 from simulate import ROOT, deck, edge_stop, run
 
 RELEASE = 20e-6
@@ -180,7 +180,10 @@ def model_from(direct, swapped, cref_value):
 # ---- trip level, charge current and noise, on the leaf
 
 def leaf_run(name, vdd):
-    """Static trip level and VR, the charge current with T held, and both noise spectra split into white and flicker.
+    """Static trip level and VR, the charge current with T held, and both noise spectra.
+
+    The detector's noise is taken just below its trip, where its output is at a tenth of VDDA,
+    and is kept as its output noise over its low-frequency gain.
 
     The extraction adds capacitance only, so the leaf's operating point and low-frequency noise
     are those of the drawn core.
@@ -189,9 +192,11 @@ def leaf_run(name, vdd):
             .replace("{charger}", f"{name}.charger").replace("{sweep_top}", f"{0.75 * vdd:.4g}")
             .replace("{hold_share}", f"{HOLD_SHARE:g}"))
     text = block_deck(f"grucap model: oscillator leaf at {vdd:g} V", body, {}, vdd)
-    values = run(name, text, ["vtrip_v", "vr_v", "vhold_v", "tx_op_v", "i_op_na", "i_held_na"])
-    if abs(values["tx_op_v"] - vdd / 2) > 0.1 * vdd:
-        raise RuntimeError(f"{name}: the detector output sits at {values['tx_op_v']:.3g} V, away from its switching point")
+    values = run(name, text, ["vtrip_v", "vr_v", "vnoise_v", "vhold_v", "tx_op_v", "i_op_na", "i_held_na"])
+    # the operating point of .noise must be on the detector's low branch, with gain
+    if not 0.02 * vdd < values["tx_op_v"] < 0.3 * vdd:
+        raise RuntimeError(f"{name}: the detector output sits at {values['tx_op_v']:.3g} V at the noise point, "
+                           "off the low branch below its trip")
     held, at_op = values["i_held_na"], values["i_op_na"]
     # .noise linearises at the operating point, which must be the running bias and not a stalled one
     if held <= 0 or abs(at_op / held - 1) > 0.01:
@@ -199,13 +204,13 @@ def leaf_run(name, vdd):
                            "operating point of .noise")
 
     freq, (input_density, output_density) = read_spectrum(folder() / f"{name}.detector", 2)
-    detector_white, detector_flicker = split_spectrum(freq, input_density ** 2)
-    bandwidth = noise_bandwidth(freq, (output_density / input_density) ** 2)
-    freq, (density,) = read_spectrum(folder() / f"{name}.charger", 1)
+    # the output noise over the low-frequency gain: the input noise that the detector passes
+    gain = output_density[0] / input_density[0]
+    detector = (tuple(freq), tuple((output_density / gain) ** 2))
+    charger_freq, (density,) = read_spectrum(folder() / f"{name}.charger", 1)
     # the CCVS gives 1 V per uA
-    charger_white, charger_flicker = split_spectrum(freq, (density * 1e-6) ** 2)
-    noise = Noise(charger_white=charger_white, charger_flicker=charger_flicker, detector_white=detector_white,
-                  detector_flicker=detector_flicker, detector_bandwidth=bandwidth, temperature=temperature_k())
+    noise = Noise(charger_freq=tuple(charger_freq), charger_psd=tuple((density * 1e-6) ** 2),
+                  detector_freq=detector[0], detector_psd=detector[1], temperature=temperature_k())
     return {"offset": values["vtrip_v"] - values["vr_v"], "trip": values["vtrip_v"], "held": held * 1e-9,
             "noise": noise}
 

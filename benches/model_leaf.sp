@@ -1,4 +1,4 @@
-* grucap_osc on its own bias: static trip level, detector noise at the trip point, charger noise with T held
+* grucap_osc on its own bias: static trip level, detector noise next to it, charger noise with T held
 
 vdda vdda 0 {vdd}
 .csparam vdd={vdd}
@@ -24,12 +24,20 @@ set half = $&half
 dc vtd 0.1 {sweep_top} 0.5m
 meas dc vtrip when v(xoscd.tx)=$half rise=1
 meas dc vr find v(xoscd.vr) when v(xoscd.tx)=$half rise=1
+* At slow the cross-coupled loads make the detector a latch with a few mV of hysteresis and no
+* balanced point, so its noise is taken on the low branch just below the trip, where TX is at
+* a tenth of VDDA and the pair still has gain.
+let tenth = vdd / 10
+set tenth = $&tenth
+meas dc vnoise when v(xoscd.tx)=$tenth rise=1
 let vtrip_v = vtrip
 let vr_v = vr
 echo "vtrip_v = $&vtrip_v"
 echo "vr_v = $&vr_v"
+let vnoise_v = vnoise
+echo "vnoise_v = $&vnoise_v"
 
-alter vtd dc = $&vtrip_v
+alter vtd dc = $&vnoise_v
 let vhold_v = vtrip_v * {hold_share}
 alter vhold dc = $&vhold_v
 echo "vhold_v = $&vhold_v"

@@ -59,11 +59,11 @@ class Oscillator:
 
 @dataclass(frozen=True)
 class Noise:
-    charger_white: float      # A^2/Hz
-    charger_flicker: float    # A^2, the K of K/f
-    detector_white: float     # V^2/Hz, input-referred
-    detector_flicker: float   # V^2, the K of K/f
-    detector_bandwidth: float  # Hz, noise bandwidth of the detector
+    """Noise densities from .noise on rising frequency grids, white and flicker together."""
+    charger_freq: tuple       # Hz
+    charger_psd: tuple        # A^2/Hz, output current of the charger with T held
+    detector_freq: tuple      # Hz
+    detector_psd: tuple       # V^2/Hz, the detector's output noise over its low-frequency gain squared
     temperature: float        # K, for the kT/C of the reset
 
 
@@ -164,57 +164,108 @@ def endpoint_inl(caps, codes):
 
 # ---- jitter
 
-def flicker_share(window, floor=FLICKER_FLOOR_HZ):
-    """Integral of sinc^2(pi f window) / f from floor upwards: the K/f noise left in a window average."""
-    if window <= 0 or floor <= 0:
-        raise ValueError("window and floor must be positive")
-    top = 1e4 / window
-    freq = np.geomspace(floor, max(top, 10 * floor), 20001)
-    x = np.pi * freq * window
-    weight = (np.sin(x) / x) ** 2
-    body = np.trapezoid(weight, np.log(freq))
-    # tail above top, where sinc^2 averages to 1 / (2 x^2)
-    tail = 1.0 / (4 * np.pi ** 2 * window ** 2 * freq[-1] ** 2)
-    return float(body + tail)
+def _fine_grid(freq, psd, low, high, points=20001):
+    """psd interpolated log-log onto a fine grid from low to high, held flat past the last point."""
+    grid = np.geomspace(low, high, points)
+    density = np.exp(np.interp(np.log(grid), np.log(freq), np.log(psd)))
+    return grid, density
 
 
-def window_jitter(osc, noise, load, path, periods):
+def averaged_variance(freq, psd, window, floor=FLICKER_FLOOR_HZ):
+    """Variance of a noise averaged over a window: the integral of psd sinc^2(pi f window) from floor up.
+
+    Noise well below 1 / window passes whole, so flicker hardly averages. Above 10 / window the
+    sinc^2 is replaced by its mean, 1 / (2 (pi f window)^2).
+    """
+    freq, psd = _spectrum(freq, psd)
+    if window <= 0:
+        raise ValueError("the window must be positive")
+    corner = max(10 / window, 10 * floor)
+    grid, density = _fine_grid(freq, psd, floor, corner)
+    x = np.pi * grid * window
+    body = np.trapezoid(density * (np.sin(x) / x) ** 2, grid)
+    if freq[-1] > corner:
+        grid, density = _fine_grid(freq, psd, corner, freq[-1], 2001)
+        body += np.trapezoid(density / (2 * (np.pi * grid * window) ** 2), grid)
+    return float(body)
+
+
+def sampled_variance(freq, psd, period, count, floor=FLICKER_FLOOR_HZ):
+    """Variance of the sum of count samples of a noise, one a period, as the trips take the detector's noise.
+
+    Noise below half the trip rate moves the samples of a window alike; above it the samples are
+    taken as independent, each with that part's power.
+    """
+    freq, psd = _spectrum(freq, psd)
+    nyquist = 0.5 / period
+    total = 0.0
+    if nyquist > floor:
+        grid, density = _fine_grid(freq, psd, floor, nyquist)
+        x = np.pi * grid * count * period
+        total += count ** 2 * float(np.trapezoid(density * (np.sin(x) / x) ** 2, grid))
+    if freq[-1] > nyquist:
+        grid, density = _fine_grid(freq, psd, max(nyquist, floor), freq[-1])
+        total += count * float(np.trapezoid(density, grid))
+    return total
+
+
+def _spectrum(freq, psd):
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freq.ndim != 1 or freq.shape != psd.shape or freq.size < 2:
+        raise ValueError("a spectrum needs frequencies and densities of one length, at least 2")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(psd))):
+        raise ValueError("the spectrum holds a value that is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("the frequencies must be positive and rising")
+    if np.any(psd <= 0):
+        raise ValueError("the spectrum is not positive everywhere")
+    return freq, psd
+
+
+def window_jitter(osc, noise, load, path, periods, floor=FLICKER_FLOOR_HZ):
     """Rms error of the time taken by `periods` whole periods (one period when periods = 1).
 
-    White terms are independent from ramp to ramp and add as periods; flicker shifts every ramp of
-    the window alike, so its error grows as periods itself.
+    The charger's current noise acts through its average over the window. The detector's noise
+    and the reset's kT/C shift each trip, and each trip starts the next ramp, so the errors of a
+    window's trips add up.
     """
     ramp = osc.ramp(load, path)
-    window = periods * osc.period(load, path)
+    period = osc.period(load, path)
     node = load + osc.parasitic(path)
-    per_ramp = (noise.charger_white * ramp / (2 * osc.current ** 2)
-                + (ramp / osc.trip) ** 2 * noise.detector_white * noise.detector_bandwidth
-                + (ramp / osc.trip) ** 2 * BOLTZMANN * noise.temperature / node)
-    drift = ((noise.charger_flicker / osc.current ** 2 + noise.detector_flicker / osc.trip ** 2)
-             * flicker_share(window))
-    return math.sqrt(periods * per_ramp + (periods * ramp) ** 2 * drift)
+    charger = (periods * ramp / osc.current) ** 2 * averaged_variance(noise.charger_freq, noise.charger_psd,
+                                                                      periods * period, floor)
+    detector = (ramp / osc.trip) ** 2 * sampled_variance(noise.detector_freq, noise.detector_psd, period, periods,
+                                                         floor)
+    reset = periods * (ramp / osc.trip) ** 2 * BOLTZMANN * noise.temperature / node
+    return math.sqrt(charger + detector + reset)
 
 
-def jitter_parts(osc, noise, load, path="sensor"):
-    """Rms of one period from each source, in seconds."""
+def jitter_parts(osc, noise, load, path="sensor", periods=1, floor=FLICKER_FLOOR_HZ):
+    """Rms error of `periods` periods from each source alone, in seconds."""
+    quiet_charger = Noise(noise.charger_freq, tuple(1e-60 for _ in noise.charger_freq), noise.detector_freq,
+                          noise.detector_psd, noise.temperature)
+    quiet_detector = Noise(noise.charger_freq, noise.charger_psd, noise.detector_freq,
+                           tuple(1e-60 for _ in noise.detector_freq), noise.temperature)
     ramp = osc.ramp(load, path)
     node = load + osc.parasitic(path)
-    period = osc.period(load, path)
+    reset = math.sqrt(periods * BOLTZMANN * noise.temperature / node) * ramp / osc.trip
+    both = window_jitter(osc, noise, load, path, periods, floor) ** 2
     return {
-        "charger_white": math.sqrt(noise.charger_white * ramp / 2) / osc.current,
-        "charger_flicker": ramp * math.sqrt(noise.charger_flicker * flicker_share(period)) / osc.current,
-        "detector_white": ramp / osc.trip * math.sqrt(noise.detector_white * noise.detector_bandwidth),
-        "detector_flicker": ramp / osc.trip * math.sqrt(noise.detector_flicker * flicker_share(period)),
-        "reset_ktc": ramp / osc.trip * math.sqrt(BOLTZMANN * noise.temperature / node),
+        "charger": math.sqrt(max(both - window_jitter(osc, quiet_charger, load, path, periods, floor) ** 2, 0.0)),
+        "detector": math.sqrt(max(both - window_jitter(osc, quiet_detector, load, path, periods, floor) ** 2, 0.0)),
+        "reset_ktc": reset,
     }
 
 
-def reading_noise(model, noise1, noise2, cx, m):
+def reading_noise(model, noise1, noise2, cx, m, floor=FLICKER_FLOOR_HZ):
     """Rms of the capacitance reading, without quantization, in the direct state (Cx above Cref).
 
     OSC1 times a window of m periods and OSC2 counts about n periods inside it, so the ratio takes
     the relative error of both. The model turns a ratio error into a capacitance through the
-    slope of Tx against Cx.
+    slope of Tx against Cx. The two oscillators' errors are taken as independent. The part that
+    comes from the bias that they share moves both periods alike and largely cancels in the
+    ratio, so the figure overstates the noise.
     """
     load = cx + model.cpad
     tx = model.osc1.period(load)
@@ -222,46 +273,10 @@ def reading_noise(model, noise1, noise2, cx, m):
     if tx < tref:
         raise ValueError("the reading noise is worked out for the direct state only")
     counted = m * tx / tref
-    error1 = window_jitter(model.osc1, noise1, load, "sensor", m) / (m * tx)
-    error2 = window_jitter(model.osc2, noise2, model.cref, "reference", counted) / (counted * tref)
+    error1 = window_jitter(model.osc1, noise1, load, "sensor", m, floor) / (m * tx)
+    error2 = window_jitter(model.osc2, noise2, model.cref, "reference", counted, floor) / (counted * tref)
     ratio = tx / tref
     return math.hypot(error1, error2) * ratio * tref / model.osc1.slope()
-
-
-# ---- spectra
-
-def split_spectrum(freq, psd, low=FLICKER_FLOOR_HZ, high=1e5):
-    """White level and flicker K of a noise density psd = white + K / f, fitted from low to high."""
-    freq = np.asarray(freq, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    if freq.shape != psd.shape or freq.ndim != 1:
-        raise ValueError("freq and psd must be flat and of one length")
-    if not np.all(np.isfinite(psd)) or not np.all(np.isfinite(freq)):
-        raise ValueError("the spectrum holds a value that is not finite")
-    band = (freq >= low) & (freq <= high)
-    if np.count_nonzero(band) < 4:
-        raise ValueError(f"fewer than 4 points of the spectrum between {low:g} and {high:g} Hz")
-    if np.any(psd[band] <= 0):
-        raise ValueError("the spectrum is not positive in the fitted band")
-    # relative least squares, so that both ends of the band weigh alike
-    rows = np.column_stack([1 / psd[band], 1 / (freq[band] * psd[band])])
-    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones(np.count_nonzero(band)), rcond=None)
-    if white <= 0:
-        raise ValueError(f"the fitted white noise is not positive: {white:g}")
-    return float(white), float(max(flicker, 0.0))
-
-
-def noise_bandwidth(freq, gain_squared):
-    """Equivalent noise bandwidth of a low-pass from its squared gain on a rising frequency grid."""
-    freq = np.asarray(freq, dtype=float)
-    gain_squared = np.asarray(gain_squared, dtype=float)
-    if freq.shape != gain_squared.shape or freq.size < 4 or np.any(np.diff(freq) <= 0):
-        raise ValueError("the gain needs a rising frequency grid of at least 4 points")
-    if not np.all(np.isfinite(gain_squared)) or gain_squared[0] <= 0:
-        raise ValueError("the gain is not positive and finite")
-    if gain_squared[-1] > 0.01 * gain_squared[0]:
-        raise ValueError("the gain has not rolled off by the top of the grid")
-    return float(np.trapezoid(gain_squared, freq) / gain_squared[0])
 
 
 # ---- parameter file
@@ -287,14 +302,24 @@ def _section(data, key, names, where):
     block = data.get(key)
     if not isinstance(block, dict):
         raise ValueError(f"{where}: no {key} section")
-    return {name: _finite(f"{where}: {key}.{name}", block.get(name)) for name in names}
+    values = {}
+    for name in names:
+        value = block.get(name)
+        if isinstance(value, list):
+            values[name] = tuple(_finite(f"{where}: {key}.{name}", item) for item in value)
+            if len(values[name]) < 2:
+                raise ValueError(f"{where}: {key}.{name} holds fewer than 2 values")
+        else:
+            values[name] = _finite(f"{where}: {key}.{name}", value)
+    return values
 
 
 def write_parameters(path, model, noise1, noise2, extra=None):
     data = {name: getattr(model, name) for name in MODEL_KEYS}
     for index, (osc, noise) in enumerate(((model.osc1, noise1), (model.osc2, noise2)), 1):
         data[f"osc{index}"] = {name: getattr(osc, name) for name in OSCILLATOR_KEYS}
-        data[f"noise{index}"] = {name: getattr(noise, name) for name in NOISE_KEYS}
+        data[f"noise{index}"] = {name: (list(value) if isinstance(value, tuple) else value)
+                                 for name, value in ((name, getattr(noise, name)) for name in NOISE_KEYS)}
     if extra:
         data["blocks"] = extra
     Path(path).write_text(json.dumps(data, indent=2) + "\n")
@@ -313,6 +338,12 @@ def read_parameters(path):
     top = {name: _finite(f"{path}: {name}", data.get(name)) for name in MODEL_KEYS}
     oscillators = [Oscillator(**_section(data, f"osc{index}", OSCILLATOR_KEYS, path)) for index in (1, 2)]
     noises = [Noise(**_section(data, f"noise{index}", NOISE_KEYS, path)) for index in (1, 2)]
+    for index, noise in enumerate(noises, 1):
+        for kind in ("charger", "detector"):
+            try:
+                _spectrum(getattr(noise, f"{kind}_freq"), getattr(noise, f"{kind}_psd"))
+            except ValueError as error:
+                raise ValueError(f"{path}: noise{index} {kind}: {error}") from None
     for index, osc in enumerate(oscillators, 1):
         if osc.current <= 0 or osc.trip <= 0 or osc.delay < 0 or osc.pulse <= 0:
             raise ValueError(f"{path}: osc{index} needs a positive current, trip level and pulse")

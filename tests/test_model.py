@@ -13,15 +13,13 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
-from grucap_model import (BOLTZMANN, Model, Noise, Oscillator, edges_before, endpoint_inl, flicker_share,  # noqa: E402
-                          noise_bandwidth, read_parameters, reading_noise, split_spectrum, window_jitter,
-                          write_parameters)
+from grucap_model import (BOLTZMANN, Model, Noise, Oscillator, averaged_variance, edges_before,  # noqa: E402
+                          endpoint_inl, jitter_parts, read_parameters, reading_noise, sampled_variance,
+                          window_jitter, write_parameters)
 from model_blocks import direct_gain, fit_oscillator, model_from  # noqa: E402
 
 # 100 nA into 0.5 V is 5 us per pF
 PLAIN = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=0.0, pulse=0.2e-6)
-QUIET = Noise(charger_white=0.0, charger_flicker=0.0, detector_white=0.0, detector_flicker=0.0,
-              detector_bandwidth=1e6, temperature=0.0)
 
 
 def plain_model(lead1=0.0, lead2=0.0, opening_lead=0.0):
@@ -116,79 +114,131 @@ def test_endpoint_inl_of_a_bent_line():
 
 # ---- noise
 
+# white from 1 mHz to 1 GHz; the tests pass a floor of 1 mHz, far below every window rate
+GRID = np.geomspace(1e-3, 1e9, 1201)
+FLOOR = 1e-3
+
+
+def flat(level):
+    return tuple(GRID), tuple(np.full(GRID.size, level))
+
+
+def noise_of(charger=1e-60, detector=1e-60, temperature=0.0):
+    """A spectrum pair: each a number for a flat density, or a (freq, psd) pair."""
+    charger = flat(charger) if np.isscalar(charger) else charger
+    detector = flat(detector) if np.isscalar(detector) else detector
+    return Noise(charger_freq=charger[0], charger_psd=charger[1], detector_freq=detector[0],
+                 detector_psd=detector[1], temperature=temperature)
+
+
+def band(level, low, high):
+    """level from low to high and nearly nothing elsewhere."""
+    psd = np.where((GRID >= low) & (GRID <= high), level, level * 1e-12)
+    return tuple(GRID), tuple(psd)
+
+
 def test_white_charger_jitter_by_hand():
-    noise = Noise(**{**QUIET.__dict__, "charger_white": 1e-26})
+    noise = noise_of(charger=1e-26)
     # ramp of 10 us at 2 pF: sqrt(1e-26 A^2/Hz 10 us / 2) / 100 nA = 2.236 ns
-    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1) == pytest.approx(2.2361e-9, rel=1e-4)
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1, FLOOR) == pytest.approx(2.2361e-9, rel=2e-3)
     # independent from ramp to ramp, so 64 periods give 8 times one
-    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 64) == pytest.approx(8 * 2.2361e-9, rel=1e-4)
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 64, FLOOR) == pytest.approx(8 * 2.2361e-9, rel=2e-3)
+
+
+def test_floor_leaves_out_the_drift():
+    noise = noise_of(charger=1e-26)
+    # a floor of 1 kHz takes about 1000 Hz of the 50 kHz noise bandwidth of a 10 us window
+    ratio = (window_jitter(PLAIN, noise, 2e-12, "sensor", 1, 1e3) / window_jitter(PLAIN, noise, 2e-12, "sensor", 1,
+                                                                                   FLOOR)) ** 2
+    assert ratio == pytest.approx(0.98, abs=2e-3)
 
 
 def test_reset_ktc_jitter_by_hand():
-    noise = Noise(**{**QUIET.__dict__, "temperature": 300.0})
+    noise = noise_of(temperature=300.0)
     # sqrt(kT / 2 pF) = 45.5 uV, over 0.5 V in 10 us
     expected = math.sqrt(BOLTZMANN * 300.0 / 2e-12) * 10e-6 / 0.5
     assert expected == pytest.approx(0.910e-9, rel=1e-3)
-    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1) == pytest.approx(expected, rel=1e-9)
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1, FLOOR) == pytest.approx(expected, rel=1e-6)
 
 
-def test_detector_white_jitter_by_hand():
-    noise = Noise(**{**QUIET.__dict__, "detector_white": 1e-14, "detector_bandwidth": 1e6})
-    # 100 uV rms over 0.5 V in 10 us is 2 ns
-    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1) == pytest.approx(2e-9, rel=1e-9)
+def test_fast_detector_noise_adds_trip_by_trip():
+    # 1e-14 V^2/Hz from 100 kHz to 1.1 MHz, all above the trips' Nyquist rate of 50 kHz: 100 uV
+    # rms at each trip, over 0.5 V in 10 us is 2 ns, and 64 trips add as 8
+    noise = noise_of(detector=band(1e-14, 1e5, 1.1e6))
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1, FLOOR) == pytest.approx(2e-9, rel=0.02)
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 64, FLOOR) == pytest.approx(16e-9, rel=0.02)
+
+
+def test_slow_detector_noise_moves_every_trip_alike():
+    # 1e-12 V^2/Hz from 1 Hz to 11 Hz, far below the window rate: 3.16 uV rms that shifts all
+    # 64 trips of a window together, so the window takes 64 times one trip's error
+    noise = noise_of(detector=band(1e-12, 1.0, 11.0))
+    one = math.sqrt(1e-11) * 10e-6 / 0.5
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 1, FLOOR) == pytest.approx(one, rel=0.03)
+    assert window_jitter(PLAIN, noise, 2e-12, "sensor", 64, FLOOR) == pytest.approx(64 * one, rel=0.03)
 
 
 def test_flicker_does_not_average_in_a_window():
-    noise = Noise(**{**QUIET.__dict__, "charger_flicker": 1e-22})
+    freq = np.geomspace(1e-1, 1e9, 1001)
+    noise = noise_of(charger=(tuple(freq), tuple(1e-22 / freq)))
     one = window_jitter(PLAIN, noise, 2e-12, "sensor", 1)
     window = window_jitter(PLAIN, noise, 2e-12, "sensor", 64)
-    share = math.sqrt(flicker_share(64 * 10e-6) / flicker_share(10e-6))
-    assert window == pytest.approx(64 * one * share, rel=1e-9)
-    # far more than the sqrt(64) of white noise
-    assert window > 30 * one
+    # far more than the sqrt(64) of white noise, and less than the 64 of a constant error
+    assert 30 * one < window < 64 * one
 
 
-def test_flicker_share_far_above_the_window_rate():
-    # floor x window = 100: sinc^2 averages to 1 / (2 x^2), which leaves 1 / (4 pi^2 window^2 floor^2)
-    assert flicker_share(1.0, floor=100.0) == pytest.approx(1 / (4 * math.pi ** 2 * 1e4), rel=0.02)
-    assert flicker_share(1e-3) > flicker_share(1e-2)
+def test_averaged_flicker_far_above_the_window_rate():
+    # floor x window = 100: sinc^2 averages to 1 / (2 x^2), which leaves K / (4 pi^2 window^2 floor^2)
+    freq = np.geomspace(1.0, 1e7, 701)
+    assert averaged_variance(freq, 1e-22 / freq, 1.0, 100.0) == pytest.approx(1e-22 / (4 * math.pi ** 2 * 1e4),
+                                                                             rel=0.02)
+    # a longer window averages more of it away
+    assert averaged_variance(freq, 1e-22 / freq, 1e-3) > averaged_variance(freq, 1e-22 / freq, 1e-2)
+
+
+def test_sampled_variance_of_white_noise():
+    # white to 1 GHz sampled at 10 us: each sample holds nearly all of it, 1e-18 x 1e9
+    freq, psd = flat(1e-18)
+    assert sampled_variance(freq, psd, 10e-6, 1, FLOOR) == pytest.approx(1e-9, rel=1e-3)
+    assert sampled_variance(freq, psd, 10e-6, 4, FLOOR) == pytest.approx(4e-9, rel=1e-3)
+
+
+def test_broken_spectrum_fails():
+    freq = np.geomspace(10, 1e7, 121)
+    for psd in (np.zeros_like(freq), np.full_like(freq, np.nan), -np.ones_like(freq)):
+        with pytest.raises(ValueError):
+            averaged_variance(freq, psd, 1e-5)
+    with pytest.raises(ValueError):
+        averaged_variance(freq[::-1], np.ones_like(freq), 1e-5)
+    with pytest.raises(ValueError):
+        sampled_variance(freq[:1], np.ones(1), 1e-5, 4)
+    with pytest.raises(ValueError):
+        averaged_variance(freq, np.ones(120), 1e-5)
 
 
 def test_reading_noise_by_hand():
-    noise = Noise(**{**QUIET.__dict__, "charger_white": 1e-26})
+    noise = noise_of(charger=1e-26)
     model = plain_model()
     # Cx = 4 pF: Tx = 20 us over 64 periods, Tref = 10 us over 128 periods
     error1 = math.sqrt(64 * 1e-26 * 20e-6 / 2) / 100e-9 / (64 * 20e-6)
     error2 = math.sqrt(128 * 1e-26 * 10e-6 / 2) / 100e-9 / (128 * 10e-6)
     expected = math.hypot(error1, error2) * 2.0 * 10e-6 / 5e6
-    assert reading_noise(model, noise, noise, 4e-12, 64) == pytest.approx(expected, rel=1e-9)
+    assert reading_noise(model, noise, noise, 4e-12, 64, FLOOR) == pytest.approx(expected, rel=2e-3)
+    # twice the charger's noise density is sqrt(2) in the reading, not 2
+    louder = noise_of(charger=2e-26)
+    assert reading_noise(model, louder, louder, 4e-12, 64, FLOOR) == pytest.approx(math.sqrt(2) * expected, rel=2e-3)
     with pytest.raises(ValueError):
         reading_noise(model, noise, noise, 1e-12, 64)
 
 
-def test_split_spectrum_recovers_white_and_flicker():
-    freq = np.geomspace(10, 1e7, 121)
-    white, flicker = split_spectrum(freq, 4e-26 + 2e-22 / freq)
-    assert white == pytest.approx(4e-26, rel=1e-6)
-    assert flicker == pytest.approx(2e-22, rel=1e-6)
-
-
-def test_split_spectrum_refuses_a_silent_or_broken_spectrum():
-    freq = np.geomspace(10, 1e7, 121)
-    with pytest.raises(ValueError):
-        split_spectrum(freq, np.zeros_like(freq))
-    with pytest.raises(ValueError):
-        split_spectrum(freq, np.full_like(freq, np.nan))
-    with pytest.raises(ValueError):
-        split_spectrum(freq[:3], np.ones(3))
-
-
-def test_noise_bandwidth_of_one_pole():
-    freq = np.geomspace(1, 1e10, 4001)
-    bandwidth = noise_bandwidth(freq, 1 / (1 + (freq / 1e6) ** 2))
-    assert bandwidth == pytest.approx(math.pi / 2 * 1e6, rel=1e-3)
-    with pytest.raises(ValueError):
-        noise_bandwidth(freq[:2000], 1 / (1 + (freq[:2000] / 1e6) ** 2))
+def test_jitter_parts_split_the_sources():
+    noise = noise_of(charger=1e-26, detector=band(1e-14, 1e5, 1.1e6), temperature=300.0)
+    parts = jitter_parts(PLAIN, noise, 2e-12, "sensor", 1, FLOOR)
+    assert parts["charger"] == pytest.approx(2.2361e-9, rel=0.01)
+    assert parts["detector"] == pytest.approx(2e-9, rel=0.02)
+    assert parts["reset_ktc"] == pytest.approx(0.910e-9, rel=1e-3)
+    total = window_jitter(PLAIN, noise, 2e-12, "sensor", 1, FLOOR)
+    assert math.sqrt(sum(value ** 2 for value in parts.values())) == pytest.approx(total, rel=1e-6)
 
 
 # ---- fit
@@ -234,8 +284,8 @@ def test_model_from_runs_takes_each_lead_from_its_pass():
 
 # ---- parameter file
 
-NOISE = Noise(charger_white=2.3e-25, charger_flicker=9.3e-23, detector_white=5.3e-14, detector_flicker=1.5e-9,
-              detector_bandwidth=2.3e6, temperature=300.15)
+NOISE = Noise(charger_freq=(10.0, 1e3, 1e5), charger_psd=(2.3e-23, 3.1e-25, 2.3e-25), detector_freq=(10.0, 1e6, 1e9),
+              detector_psd=(5.3e-12, 5.3e-14, 1e-20), temperature=300.15)
 
 
 def test_parameters_survive_the_file(tmp_path):
@@ -262,7 +312,9 @@ def test_garbled_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("section, key, value", [
-    ("osc1", "current", None), ("osc2", "delay", float("nan")), ("noise1", "charger_white", "loud"),
+    ("osc1", "current", None), ("osc2", "delay", float("nan")), ("noise1", "charger_psd", "loud"),
+    ("noise2", "detector_freq", [10.0]), ("noise1", "detector_psd", [1e-12, float("nan"), 1e-14]),
+    ("noise2", "charger_psd", [1e-24, -1e-25, 1e-25]),
     ("noise2", "temperature", float("inf")), (None, "opening_lead", None), (None, "cref", True),
 ])
 def test_missing_or_broken_parameter_fails(tmp_path, section, key, value):

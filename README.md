@@ -139,9 +139,8 @@ detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA 
 
 The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron, standby,
 shorted, one) run through `signoff sim` and `make crossings`. The note Crossings of the ranges in doc/ records the
-block benches at the crossings of the ranges. The rows of the Python model (noise_fine,
-inl_fine, model_agreement) and of the OpenROAD flow are not built yet and stand in
-signoff/pending, as do the datasheet and the model fault.
+block benches at the crossings of the ranges. The rows of the OpenROAD flow are not built yet
+and stand in signoff/pending, as do the datasheet and the model fault.
 
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
@@ -162,8 +161,10 @@ make check                    # the test command: pytest, then signoff run on ev
 Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `make rtl` (the
 d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make corners` (the
 transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
-seeds). `make layout` draws the core in Magic into build/layout. `make model` and
-`make datasheet` stop with an error, because those parts are not built yet.
+seeds). `make layout` draws the core in Magic into build/layout. `make model CORNER=slow`
+runs the model bench at one corner (typ unless given) and prints the model's fast and fine
+transfer, INL and noise with the paths of its plots. `make datasheet` stops with an error,
+because the datasheet is not written yet.
 
 ## Layout of the repository
 
