@@ -146,9 +146,8 @@ detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA 
 
 The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron, standby,
 shorted, one) run through `signoff sim` and `make crossings`. The note Crossings of the ranges in doc/ records the
-block benches at the crossings of the ranges. The rows of the Python model (noise_fine,
-inl_fine, model_agreement) are not built yet and stand in signoff/pending, as does the model
-fault.
+block benches at the crossings of the ranges. The model fault is not built yet and stands in
+signoff/pending.
 
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
@@ -232,8 +231,9 @@ Other targets: `make netlist` (leaf netlists from xschem into build/netlist), `m
 d_cosim image of the logic), `make logic` (the logic testbench in Icarus), `make flow` (the
 OpenROAD flow of the logic and its figures), `make corners` (the
 transistor benches at every corner) and `make mc SEEDS=30` (the trim procedure over mismatch
-seeds). `make layout` draws the core in Magic into build/layout. `make model` stops with an
-error, because the model is not built yet.
+seeds). `make layout` draws the core in Magic into build/layout. `make model CORNER=slow`
+runs the model bench at one corner (typ unless given) and prints the model's fast and fine
+transfer, INL and noise with the paths of its plots.
 
 `make datasheet` writes doc/datasheet.md and its plots. It reads the sign-off run in
 build/signoff/grucap, or the run folders given as `RUN="DIR ..."`, keeps every figure that it
