@@ -105,17 +105,20 @@ def main():
 
     # jitter: an estimate from .noise, since ngspice has no periodic noise analysis and its
     # devices are silent in transient
-    print("note: jitter is an estimate from .noise of the oscillator leaf (charger with the bias, detector next to "
-          "its trip) and kT/C of the reset; both chargers are taken as independent, which overstates the noise, "
-          "since the bias that they share moves both periods alike and largely cancels in the ratio")
+    print("note: jitter is an estimate from .noise of the oscillator leaf (the charger with T held on a bias "
+          "that a second charger shares, the detector next to its trip) and kT/C of the reset; each oscillator's "
+          "own noise is independent of the other's, and the bias noise that both share cancels in the ratio but "
+          "for the difference of their ramp shares")
     spectra = {"charger": (noise.charger_freq, noise.charger_psd, 1e12, "pa"),
+               "charger_shared": (noise.charger_freq, noise.charger_shared_psd, 1e12, "pa"),
                "detector": (noise.detector_freq, noise.detector_psd, 1e9, "nv")}
     for name, (freq, psd, scale, unit) in spectra.items():
         for at in (1e2, 1e3, 1e5):
             density = np.sqrt(np.exp(np.interp(np.log(at), np.log(freq), np.log(psd))))
             print(f"{name}_{unit}_rthz_at_{at:.0f}hz = {density * scale:.6g}")
-    band = averaged_variance(noise.charger_freq, noise.charger_psd, 1e-5)
-    print(f"charger_sigma_10us_ppm = {np.sqrt(band) / leaf['held'] * 1e6:.6g}")
+    for kind in ("charger", "charger_shared"):
+        band = averaged_variance(noise.charger_freq, getattr(noise, f"{kind}_psd"), 1e-5)
+        print(f"{kind}_sigma_10us_ppm = {np.sqrt(band) / leaf['held'] * 1e6:.6g}")
     load = NOISE_CX + model.cpad
     for periods, label in ((1, "period"), (FINE_M, "window")):
         for name, value in jitter_parts(model.osc1, noise, load, "sensor", periods).items():

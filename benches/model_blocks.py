@@ -189,10 +189,12 @@ def leaf_run(name, vdd):
     are those of the drawn core.
     """
     body = ((ROOT / "benches/model_leaf.sp").read_text().replace("{detector}", f"{name}.detector")
-            .replace("{charger}", f"{name}.charger").replace("{sweep_top}", f"{0.75 * vdd:.4g}")
+            .replace("{charger}", f"{name}.charger").replace("{charger_diff}", f"{name}.charger_diff")
+            .replace("{sweep_top}", f"{0.75 * vdd:.4g}")
             .replace("{hold_share}", f"{HOLD_SHARE:g}"))
     text = block_deck(f"grucap model: oscillator leaf at {vdd:g} V", body, {}, vdd)
-    values = run(name, text, ["vtrip_v", "vr_v", "vnoise_v", "vhold_v", "tx_op_v", "i_op_na", "i_held_na"])
+    values = run(name, text, ["vtrip_v", "vr_v", "vnoise_v", "vhold_v", "tx_op_v", "i_op_na", "i_held_na",
+                              "i_held2_na"])
     # the operating point of .noise must be on the detector's low branch, with gain
     if not 0.02 * vdd < values["tx_op_v"] < 0.3 * vdd:
         raise RuntimeError(f"{name}: the detector output sits at {values['tx_op_v']:.3g} V at the noise point, "
@@ -203,13 +205,23 @@ def leaf_run(name, vdd):
         raise RuntimeError(f"{name}: the charger gives {held:.4g} nA in transient but {at_op:.4g} nA at the "
                            "operating point of .noise")
 
+    if abs(values["i_held2_na"] / held - 1) > 0.01:
+        raise RuntimeError(f"{name}: the two chargers on one bias give {held:.4g} and {values['i_held2_na']:.4g} nA")
+
     freq, (input_density, output_density) = read_spectrum(folder() / f"{name}.detector", 2)
     # the output noise over the low-frequency gain: the input noise that the detector passes
     gain = output_density[0] / input_density[0]
     detector = (tuple(freq), tuple((output_density / gain) ** 2))
     charger_freq, (density,) = read_spectrum(folder() / f"{name}.charger", 1)
-    # the CCVS gives 1 V per uA
-    noise = Noise(charger_freq=tuple(charger_freq), charger_psd=tuple((density * 1e-6) ** 2),
+    diff_freq, (diff_density,) = read_spectrum(folder() / f"{name}.charger_diff", 1)
+    if not np.array_equal(diff_freq, charger_freq):
+        raise RuntimeError(f"{name}: the two charger spectra do not share one frequency grid")
+    # the CCVS gives 1 V per uA; the difference of two chargers holds the own noise twice, and
+    # the rest of one charger's noise is the bias's, shared by both
+    single = (density * 1e-6) ** 2
+    own = (diff_density * 1e-6) ** 2 / 2
+    shared = np.maximum(single - own, 1e-6 * single)
+    noise = Noise(charger_freq=tuple(charger_freq), charger_psd=tuple(own), charger_shared_psd=tuple(shared),
                   detector_freq=detector[0], detector_psd=detector[1], temperature=temperature_k())
     return {"offset": values["vtrip_v"] - values["vr_v"], "trip": values["vtrip_v"], "held": held * 1e-9,
             "noise": noise}

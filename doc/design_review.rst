@@ -31,8 +31,11 @@ First review
      - blocks ratio_gain_spread_pct
      - The part of C0 that does not follow the MIM corner is at most 60 fF and drifts by at
        most 10 fF. The reset pulse is short or timed by a MIM ramp.
-     - ratio_gain rows and the goal ratio_gain_spread_pct
-     - misses: 1.6 % between 1.2 and 0.9 V at typ; slow and fast not measured
+     - ratio_gain rows and the goal ratio_gain_spread_pct; C0 of each oscillator printed
+       at each corner by the model bench
+     - misses: 1.6 % between 1.2 and 0.9 V at typ; slow and fast not measured. C0 on the
+       sensor path is 171 and 174 fF at typ, 229 and 226 fF at slow and 164 and 160 fF at
+       fast (model, extracted layout)
    * - Two-sided quantization. With OSC2 free-running, its phase at the opening makes the
        count floor or floor + 1, and an endpoint fit of perfect circuits gives up to 1.8 LSB.
      - degrades inl_fast, model_agreement
@@ -40,8 +43,9 @@ First review
        held in reset for exactly the OSC1 pulse that opens the window, so both ramps start
        as that pulse ends, and the up-counter is preset to 1.
      - logic bench cases with exact counts, an OSC2 edge 1 ns either side of the close;
-       inl_fast
-     - logic bench passes; inl_fast 0.12 LSB at typ and 0.62 LSB at fast
+       inl_fast; model_agreement, whose model counts edges as the logic does
+     - logic bench passes; inl_fast 0.12 LSB at typ and 0.62 LSB at fast; model_agreement
+       0 LSB at typ, slow and fast (model_check, extracted layout)
    * - Trim range. At 0.3% per LSB the range is only 3 sigma of the untrimmed budget.
      - degrades mismatch_trimmed
      - 0.40 to 0.45% per LSB, a range of 6 to 6.75% and a residual of at most 0.23%.
@@ -254,3 +258,57 @@ analog macro. The state column names the run behind each figure.
      - one bench
      - 4.7 pF at typ reads code 38, ratio 2.375, 4.78 pF for Cx + Cpad with C0's gain error
        stated (one, typ, schematic)
+
+Review of the model, the logic flow and the datasheet
+-----------------------------------------------------
+
+Read from the model, model_check, flow and logic_path runs of `signoff sim` at each corner
+and from the block runs' waveforms and spectra.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 20 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - The kit's Liberty ends at 1.08 V while the IP runs down to 0.9 V, so the flow's slack
+       says nothing about the logic below 1.08 V.
+     - could hide a logic failure at low supply
+     - The worst domain path of the routed logic (from the flow's STA) is simulated on the
+       kit's cell netlists at each corner, slow being ss, 0.9 V, 0 C, against the 100 ns
+       half period of the fastest clock; the flow bench checks that this path is still the
+       worst one.
+     - logic_path bench at typ, slow and fast; logic_path_current row of the flow bench
+     - 2.92 ns at slow, a margin of 97.08 ns (logic_path, kit cell netlists)
+   * - A model that takes the two oscillators' noise as independent counts the bias noise,
+       which at typ is most of a charger's noise at 100 Hz, in full; yet both chargers share
+       the bias, so it moves both periods alike and largely cancels in the ratio.
+     - overstates noise_fine; a fault of the bias alone would seem worse than it is
+     - The leaf runs a second charger on the same bias. The noise of the difference of the two
+       currents holds each charger's own noise twice; the rest of one charger's noise is the
+       bias's, which the model cancels in the ratio except for the difference of the two
+       oscillators' ramp shares of their periods.
+     - model bench, noise_fine, the own and shared charger densities that it prints; model
+       tests of the shared noise worked by hand
+     - noise_fine 0.96 fF at typ with both taken as independent, 0.69 fF with the bias
+       noise shared (model, extracted layout and leaf schematic)
+   * - A resistor model that is silent in .noise would leave the bias noise out of the
+       charger's spectrum.
+     - understates noise_fine
+     - The model bench runs the bias resistor alone and stops unless its .noise gives
+       between 0.8 and 1.25 times 4kTR.
+     - model bench, rhigh_noise_ratio
+     - 1.0002 at typ (model)
+   * - At slow the detector's cross-coupled loads leave a few mV of hysteresis and no
+       balanced point, so .noise at the trip level linearises a latch.
+     - voids the detector's noise
+     - The detector's noise is taken on its low branch just below the trip, where its output
+       is at a tenth of VDDA and the pair still has gain, and kept as its output noise over
+       its low-frequency gain; the bench stops if the operating point is off that branch or
+       the charger's operating point differs from its running current by over 1%.
+     - model bench, tx_op_v and the charger current checks in every leaf run
+     - runs at typ, slow and fast (model)
+

@@ -9,7 +9,7 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 
 import json
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -61,7 +61,8 @@ class Oscillator:
 class Noise:
     """Noise densities from .noise on rising frequency grids, white and flicker together."""
     charger_freq: tuple       # Hz
-    charger_psd: tuple        # A^2/Hz, output current of the charger with T held
+    charger_psd: tuple        # A^2/Hz, the charger's own current noise with T held
+    charger_shared_psd: tuple  # A^2/Hz, the part of it from the bias that both chargers share
     detector_freq: tuple      # Hz
     detector_psd: tuple       # V^2/Hz, the detector's output noise over its low-frequency gain squared
     temperature: float        # K, for the kT/C of the reset
@@ -242,11 +243,9 @@ def window_jitter(osc, noise, load, path, periods, floor=FLICKER_FLOOR_HZ):
 
 
 def jitter_parts(osc, noise, load, path="sensor", periods=1, floor=FLICKER_FLOOR_HZ):
-    """Rms error of `periods` periods from each source alone, in seconds."""
-    quiet_charger = Noise(noise.charger_freq, tuple(1e-60 for _ in noise.charger_freq), noise.detector_freq,
-                          noise.detector_psd, noise.temperature)
-    quiet_detector = Noise(noise.charger_freq, noise.charger_psd, noise.detector_freq,
-                           tuple(1e-60 for _ in noise.detector_freq), noise.temperature)
+    """Rms error of `periods` periods from each source of the oscillator's own, in seconds."""
+    quiet_charger = replace(noise, charger_psd=tuple(1e-60 for _ in noise.charger_freq))
+    quiet_detector = replace(noise, detector_psd=tuple(1e-60 for _ in noise.detector_freq))
     ramp = osc.ramp(load, path)
     node = load + osc.parasitic(path)
     reset = math.sqrt(periods * BOLTZMANN * noise.temperature / node) * ramp / osc.trip
@@ -262,10 +261,11 @@ def reading_noise(model, noise1, noise2, cx, m, floor=FLICKER_FLOOR_HZ):
     """Rms of the capacitance reading, without quantization, in the direct state (Cx above Cref).
 
     OSC1 times a window of m periods and OSC2 counts about n periods inside it, so the ratio takes
-    the relative error of both. The model turns a ratio error into a capacitance through the
-    slope of Tx against Cx. The two oscillators' errors are taken as independent. The part that
-    comes from the bias that they share moves both periods alike and largely cancels in the
-    ratio, so the figure overstates the noise.
+    the relative error of both, which are independent for each oscillator's own noise. The bias
+    noise that both chargers share scales both ramps alike over the same window and cancels in
+    the ratio, except for the difference of the two oscillators' ramp shares of their periods
+    (the delays do not scale with it). The model turns a ratio error into a capacitance through
+    the slope of Tx against Cx.
     """
     load = cx + model.cpad
     tx = model.osc1.period(load)
@@ -275,8 +275,11 @@ def reading_noise(model, noise1, noise2, cx, m, floor=FLICKER_FLOOR_HZ):
     counted = m * tx / tref
     error1 = window_jitter(model.osc1, noise1, load, "sensor", m, floor) / (m * tx)
     error2 = window_jitter(model.osc2, noise2, model.cref, "reference", counted, floor) / (counted * tref)
+    shares = model.osc1.ramp(load) / tx - model.osc2.ramp(model.cref, "reference") / tref
+    shared = abs(shares) * math.sqrt(averaged_variance(noise1.charger_freq, noise1.charger_shared_psd, m * tx,
+                                                       floor)) / model.osc1.current
     ratio = tx / tref
-    return math.hypot(error1, error2) * ratio * tref / model.osc1.slope()
+    return math.sqrt(error1 ** 2 + error2 ** 2 + shared ** 2) * ratio * tref / model.osc1.slope()
 
 
 # ---- parameter file
@@ -339,9 +342,9 @@ def read_parameters(path):
     oscillators = [Oscillator(**_section(data, f"osc{index}", OSCILLATOR_KEYS, path)) for index in (1, 2)]
     noises = [Noise(**_section(data, f"noise{index}", NOISE_KEYS, path)) for index in (1, 2)]
     for index, noise in enumerate(noises, 1):
-        for kind in ("charger", "detector"):
+        for kind, freq in (("charger", "charger"), ("charger_shared", "charger"), ("detector", "detector")):
             try:
-                _spectrum(getattr(noise, f"{kind}_freq"), getattr(noise, f"{kind}_psd"))
+                _spectrum(getattr(noise, f"{freq}_freq"), getattr(noise, f"{kind}_psd"))
             except ValueError as error:
                 raise ValueError(f"{path}: noise{index} {kind}: {error}") from None
     for index, osc in enumerate(oscillators, 1):

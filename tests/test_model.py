@@ -123,11 +123,12 @@ def flat(level):
     return tuple(GRID), tuple(np.full(GRID.size, level))
 
 
-def noise_of(charger=1e-60, detector=1e-60, temperature=0.0):
-    """A spectrum pair: each a number for a flat density, or a (freq, psd) pair."""
+def noise_of(charger=1e-60, detector=1e-60, temperature=0.0, shared=1e-60):
+    """The spectra: each a number for a flat density, or a (freq, psd) pair; shared is flat."""
     charger = flat(charger) if np.isscalar(charger) else charger
     detector = flat(detector) if np.isscalar(detector) else detector
-    return Noise(charger_freq=charger[0], charger_psd=charger[1], detector_freq=detector[0],
+    return Noise(charger_freq=charger[0], charger_psd=charger[1],
+                 charger_shared_psd=tuple(np.full(len(charger[0]), shared)), detector_freq=detector[0],
                  detector_psd=detector[1], temperature=temperature)
 
 
@@ -231,6 +232,30 @@ def test_reading_noise_by_hand():
         reading_noise(model, noise, noise, 1e-12, 64)
 
 
+def test_shared_bias_noise_cancels_without_delay():
+    # with no delay both ramps fill their periods, so the bias noise moves both alike
+    quiet = noise_of(charger=1e-26)
+    loud = noise_of(charger=1e-26, shared=1e-20)
+    model = plain_model()
+    assert reading_noise(model, loud, loud, 4e-12, 64, FLOOR) == pytest.approx(
+        reading_noise(model, quiet, quiet, 4e-12, 64, FLOOR), rel=1e-9)
+
+
+def test_shared_bias_noise_by_hand():
+    # td = 1 us: Tx = 21 us with a ramp share of 20/21, Tref = 11 us with 10/11; the shared noise
+    # of 1e-24 A^2/Hz averaged over 64 Tx leaves the difference of the shares in the ratio
+    osc = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=1e-6, pulse=0.2e-6)
+    model = Model(osc, osc, cref=2e-12, cpad=0.0, lead1=0.0, lead2=0.0, opening_lead=0.0)
+    window = 64 * 21e-6
+    relative = (20 / 21 - 10 / 11) * math.sqrt(1e-24 / (2 * window)) / 100e-9
+    expected = relative * 21e-6 / 5e6
+    noise = noise_of(shared=1e-24)
+    assert reading_noise(model, noise, noise, 4e-12, 64, FLOOR) == pytest.approx(expected, rel=0.01)
+    # the own noise of the same density is far larger: it does not cancel
+    own = noise_of(charger=1e-24)
+    assert reading_noise(model, own, own, 4e-12, 64, FLOOR) > 10 * expected
+
+
 def test_jitter_parts_split_the_sources():
     noise = noise_of(charger=1e-26, detector=band(1e-14, 1e5, 1.1e6), temperature=300.0)
     parts = jitter_parts(PLAIN, noise, 2e-12, "sensor", 1, FLOOR)
@@ -284,7 +309,8 @@ def test_model_from_runs_takes_each_lead_from_its_pass():
 
 # ---- parameter file
 
-NOISE = Noise(charger_freq=(10.0, 1e3, 1e5), charger_psd=(2.3e-23, 3.1e-25, 2.3e-25), detector_freq=(10.0, 1e6, 1e9),
+NOISE = Noise(charger_freq=(10.0, 1e3, 1e5), charger_psd=(2.3e-23, 3.1e-25, 2.3e-25),
+              charger_shared_psd=(9.1e-23, 4.0e-25, 1.1e-25), detector_freq=(10.0, 1e6, 1e9),
               detector_psd=(5.3e-12, 5.3e-14, 1e-20), temperature=300.15)
 
 
@@ -314,7 +340,8 @@ def test_garbled_file_fails(tmp_path):
 @pytest.mark.parametrize("section, key, value", [
     ("osc1", "current", None), ("osc2", "delay", float("nan")), ("noise1", "charger_psd", "loud"),
     ("noise2", "detector_freq", [10.0]), ("noise1", "detector_psd", [1e-12, float("nan"), 1e-14]),
-    ("noise2", "charger_psd", [1e-24, -1e-25, 1e-25]),
+    ("noise2", "charger_psd", [1e-24, -1e-25, 1e-25]), ("noise1", "charger_shared_psd", [1e-24, 1e-25]),
+    ("noise2", "charger_shared_psd", None),
     ("noise2", "temperature", float("inf")), (None, "opening_lead", None), (None, "cref", True),
 ])
 def test_missing_or_broken_parameter_fails(tmp_path, section, key, value):

@@ -96,6 +96,9 @@ schematic).
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.213 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
+| noise_fine, fine mode at 4.7 pF, rms without quantization (estimate) | 8 fF | 0.96 | 1.87 | 0.97 | model, extracted layout and leaf schematic |
+| inl_fine, fine-mode INL over 24 loads (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
+| model_agreement, model against four fast conversions | 1 LSB | 0 | 0 | 0 | model_check, extracted layout |
 | flow_setup, worst setup slack of slow_1p08V_125C and fast_1p32V_m40C | 0 ns | 97.77 | | | flow |
 | flow_hold, worst hold slack of both | 0 ns | 0.182 | | | flow |
 | flow_drc, violations after detailed routing | 0 | 0 | | | flow |
@@ -152,6 +155,64 @@ signoff/pending.
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
 core_schematic=spice/grucap_core.spice BENCH`, or `make typ CORE=schematic`.
+
+## Model
+
+model/grucap_model.py follows the architecture's equations. Each oscillator's period is
+T = (C + Cp) VT / I + td, with its own charge current I, trip level VT, parasitic Cp on the
+sensor and on the Cref path, and delay td (the detector's delay and the reset pulse), so that
+it adds C0 = Cp + I td / VT to its load. The logic's edge counts come out exactly: in the
+direct state OSC2's edges strictly before OSC1's M-th edge (a floor), in the swapped state the
+preset of 1 and OSC2's edges before OSC1's M-th period ends (N a ceiling, so the code M*M/N
+also lies below the exact one), with the lead of each oscillator's first edge from its start.
+
+The command bench `model` takes its parameters from block runs at the corner that it runs at,
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and reads nothing that another bench wrote:
+
+- the oscillator leaf on its own bias (schematic): the static trip level and VR, the charge
+  current with T held, and .noise of the detector next to its trip and of the charger, with a
+  second charger on the same bias, so that the noise of the difference of the two currents
+  gives each charger's own noise and the rest is the bias's, which both share;
+- the rhigh resistor alone, whose .noise must give 4kTR, or the bias noise would be silent;
+- the macro with the extracted core held in the direct and the swapped state at 1.0 and 2.2 pF
+  for four edges of each oscillator, each edge checked at its trip level, and the direct state
+  at the other end of the supply range.
+
+From the edges it fits VT / I from the slope of the period against the load, td as the period
+less the ramp to the trip level, Cp from what is left, and the leads. It prints the codes of
+24 loads from 1 to 6.8 pF in fast and fine mode, the endpoint INL of both with and without
+quantization, the parameters of both oscillators, the ratio gain at both supply ends, and
+noise_fine_ff. The jitter is an estimate, since ngspice has no periodic noise analysis and its
+devices are silent in transient: the charger's current noise (white and flicker, the whole
+spectrum) is averaged over the window, the detector's input noise is sampled at each trip
+(alike for every trip of a window below half the trip rate, independent above it), and the
+reset leaves kT/C on T. Noise below 100 Hz is left out as drift. Each oscillator's own noise
+is independent of the other's. The bias noise, which at typ is most of a charger's noise at
+100 Hz, moves both ramps alike over the same window and cancels in the ratio, except for the
+difference of the two oscillators' ramp shares of their periods, since the delays do not
+scale with it.
+
+The command bench `model_check` runs convert's four fast conversions (1.0, 2.2, 4.7 and
+6.8 pF) and the model from its own block runs at the same corner, and prints the largest code
+difference.
+
+| Figure | Limit | typ | slow | fast | Bench, source |
+| --- | --- | --- | --- | --- | --- |
+| noise_fine, rms at 4.7 pF in fine mode without quantization (estimate) | 8 fF | 0.96 | 1.87 | 0.97 | model, extracted layout and leaf schematic |
+| inl_fine, endpoint INL of 24 fine conversions (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
+| fast-mode INL of the same 24 loads | reported | 0.77 | 0.69 | 0.79 | model, extracted layout |
+| INL without quantization, fine mode | reported | 0.096 | 0.083 | 0.068 | model, extracted layout |
+| model_agreement, largest code difference at four loads | 1 LSB | 0 | 0 | 0 | model_check, extracted layout |
+| C0 of OSC1 and OSC2 on the sensor path | reported | 171, 174 fF | 229, 226 fF | 164, 160 fF | model, extracted layout |
+| gain mismatch of the two oscillators (VT / I) | reported | -0.02 % | -0.34 % | -0.18 % | model, extracted layout |
+| rms of a 64-period window at 4.7 pF | reported | 136 ppm | 261 ppm | 140 ppm | model, extracted layout and leaf schematic |
+
+At typ the 64-period window at 4.7 pF takes 157 ns rms from the charger, 127 ns from the
+detector and 10 ns from the reset; at slow the detector's 390 ns leads. The INL with
+quantization is that of the floor and the ceiling of the counts; without them it stays under
+0.1 LSB. These figures come from `signoff sim signoff/grucap.toml model model_check` at each
+corner on the tree of this commit; `make model CORNER=slow` prints the transfer, INL and
+noise at one corner with the paths of its two plots.
 
 ## Logic flow
 
