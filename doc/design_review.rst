@@ -294,7 +294,8 @@ and from the block runs' waveforms and spectra.
      - model bench, noise_fine, the own and shared charger densities that it prints; model
        tests of the shared noise worked by hand
      - noise_fine 0.96 fF at typ with both taken as independent, 0.69 fF with the bias
-       noise shared (model, extracted layout and leaf schematic)
+       noise shared; 1.71 fF at slow and 0.71 fF at fast (model, extracted layout and leaf
+       schematic)
    * - A resistor model that is silent in .noise would leave the bias noise out of the
        charger's spectrum.
      - understates noise_fine

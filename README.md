@@ -96,7 +96,7 @@ schematic).
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.213 % | | | trim, extracted layout |
 | bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
-| noise_fine, fine mode at 4.7 pF, rms without quantization (estimate) | 8 fF | 0.96 | 1.87 | 0.97 | model, extracted layout and leaf schematic |
+| noise_fine, fine mode at 4.7 pF, rms without quantization (estimate) | 8 fF | 0.69 | 1.71 | 0.71 | model, extracted layout and leaf schematic |
 | inl_fine, fine-mode INL over 24 loads (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
 | model_agreement, model against four fast conversions | 1 LSB | 0 | 0 | 0 | model_check, extracted layout |
 | flow_setup, worst setup slack of slow_1p08V_125C and fast_1p32V_m40C | 0 ns | 97.77 | | | flow |
@@ -149,8 +149,7 @@ detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA 
 
 The block benches that no row uses (osc_block, osc_trip, osc_coupling, swap_ron, standby,
 shorted, one) run through `signoff sim` and `make crossings`. The note Crossings of the ranges in doc/ records the
-block benches at the crossings of the ranges. The model fault is not built yet and stands in
-signoff/pending.
+block benches at the crossings of the ranges.
 
 The same benches run on the core's SPICE level and its leaves' schematics, with the
 estimated wire loads, through `signoff sim signoff/grucap.toml --schematic -D
@@ -198,21 +197,36 @@ difference.
 
 | Figure | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| noise_fine, rms at 4.7 pF in fine mode without quantization (estimate) | 8 fF | 0.96 | 1.87 | 0.97 | model, extracted layout and leaf schematic |
+| noise_fine, rms at 4.7 pF in fine mode without quantization (estimate) | 8 fF | 0.69 | 1.71 | 0.71 | model, extracted layout and leaf schematic |
 | inl_fine, endpoint INL of 24 fine conversions (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
 | fast-mode INL of the same 24 loads | reported | 0.77 | 0.69 | 0.79 | model, extracted layout |
 | INL without quantization, fine mode | reported | 0.096 | 0.083 | 0.068 | model, extracted layout |
 | model_agreement, largest code difference at four loads | 1 LSB | 0 | 0 | 0 | model_check, extracted layout |
 | C0 of OSC1 and OSC2 on the sensor path | reported | 171, 174 fF | 229, 226 fF | 164, 160 fF | model, extracted layout |
 | gain mismatch of the two oscillators (VT / I) | reported | -0.02 % | -0.34 % | -0.18 % | model, extracted layout |
-| rms of a 64-period window at 4.7 pF | reported | 136 ppm | 261 ppm | 140 ppm | model, extracted layout and leaf schematic |
+| rms of a 64-period window of OSC1 at 4.7 pF, own noise | reported | 100 ppm | 239 ppm | 104 ppm | model, extracted layout and leaf schematic |
 
-At typ the 64-period window at 4.7 pF takes 157 ns rms from the charger, 127 ns from the
-detector and 10 ns from the reset; at slow the detector's 390 ns leads. The INL with
+At typ the 64-period window at 4.7 pF takes 76 ns rms from the charger's own noise, 127 ns
+from the detector and 10 ns from the reset; at slow the detector's 389 ns leads. The charger's
+own noise is 0.50 pA/rtHz at 100 Hz at typ, against 0.91 pA/rtHz that the bias adds to both
+chargers alike. Taking both chargers as independent would have given 0.96 fF at typ. The INL with
 quantization is that of the floor and the ceiling of the counts; without them it stays under
 0.1 LSB. These figures come from `signoff sim signoff/grucap.toml model model_check` at each
 corner on the tree of this commit; `make model CORNER=slow` prints the transfer, INL and
 noise at one corner with the paths of its two plots.
+
+The planted fault pulse_sink (tests/faults/osc_pulse_sink.patch) draws the pulse timer's sink
+MNM of both oscillators with 12 um fingers where they have 4 um, in the layout and the
+schematic alike. The reset pulse falls from 171 ns to 41 ns at typ, and the 6.8 pF sensor keeps
+about 16 mV, 3% of the trip level, after it, so its period shortens where the model, fitted at
+1.0 and 2.2 pF, does not foresee it: model_check reads 2 LSB (the model 52 and 37 at 6.8 and
+4.7 pF, the transistors 50 and 36; `signoff sim` of model_check at typ on a patched copy);
+`signoff run` plants it in a copy and needs model_agreement to fail there. noise_fine has no
+planted fault. A screening run outside the benches (the model bench's leaf deck at typ with
+each device of grucap_osc in turn ten times wider, narrower, longer or shorter, doubled, or at
+the kit's default length of 0.13 um, its noise put through the model's equations with the typ
+fit) gave at most 3.9 fF, for the charger at 0.13 um, so no single sizing slip of the
+oscillator that it tried takes that row past its 8 fF.
 
 ## Logic flow
 
