@@ -233,7 +233,9 @@ core is shown below (drawn layout, from the core's Magic script).
 
 This figure is an estimate. ngspice has no periodic noise analysis and its devices make no
 noise in a transient run, so the model estimates the jitter of each oscillator from .noise of
-its charger and trip detector.
+its charger and trip detector and the kT/C of its reset. The noise of the bias, which both
+chargers share, cancels in the ratio except for the difference of the two oscillators' ramp
+shares of their periods; noise below 100 Hz is taken as drift and left out.
 
 ## Logic
 
