@@ -216,15 +216,31 @@ def leaf_run(name, vdd):
     diff_freq, (diff_density,) = read_spectrum(folder() / f"{name}.charger_diff", 1)
     if not np.array_equal(diff_freq, charger_freq):
         raise RuntimeError(f"{name}: the two charger spectra do not share one frequency grid")
-    # the CCVS gives 1 V per uA; the difference of two chargers holds the own noise twice, and
-    # the rest of one charger's noise is the bias's, shared by both
-    single = (density * 1e-6) ** 2
-    own = (diff_density * 1e-6) ** 2 / 2
-    shared = np.maximum(single - own, 1e-6 * single)
+    own, shared = split_charger(density, diff_density)
     noise = Noise(charger_freq=tuple(charger_freq), charger_psd=tuple(own), charger_shared_psd=tuple(shared),
                   detector_freq=detector[0], detector_psd=detector[1], temperature=temperature_k())
     return {"offset": values["vtrip_v"] - values["vr_v"], "trip": values["vtrip_v"], "held": held * 1e-9,
             "noise": noise}
+
+
+def split_charger(single, difference):
+    """Own and shared current noise (A^2/Hz) of a charger from .noise through a CCVS of 1 V per uA.
+
+    single is one charger's output density and difference that of the difference of two
+    chargers on one bias (both in V/rtHz). The difference holds each charger's own noise twice
+    and none of the bias's; the rest of one charger's noise is the bias's.
+    """
+    single = np.asarray(single, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if single.shape != difference.shape or single.ndim != 1 or single.size < 2:
+        raise ValueError("the two charger spectra must be flat and of one length")
+    if not (np.all(np.isfinite(single)) and np.all(np.isfinite(difference))):
+        raise ValueError("a charger spectrum holds a value that is not finite")
+    if np.any(single <= 0) or np.any(difference <= 0):
+        raise ValueError("a charger spectrum is not positive everywhere")
+    one = (single * 1e-6) ** 2
+    own = (difference * 1e-6) ** 2 / 2
+    return own, np.maximum(one - own, 1e-6 * one)
 
 
 def read_spectrum(path, count):

@@ -16,7 +16,7 @@ import pytest  # noqa: E402
 from grucap_model import (BOLTZMANN, Model, Noise, Oscillator, averaged_variance, edges_before,  # noqa: E402
                           endpoint_inl, jitter_parts, read_parameters, reading_noise, sampled_variance,
                           window_jitter, write_parameters)
-from model_blocks import direct_gain, fit_oscillator, model_from  # noqa: E402
+from model_blocks import direct_gain, fit_oscillator, model_from, split_charger  # noqa: E402
 
 # 100 nA into 0.5 V is 5 us per pF
 PLAIN = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=0.0, pulse=0.2e-6)
@@ -356,3 +356,26 @@ def test_missing_or_broken_parameter_fails(tmp_path, section, key, value):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         read_parameters(path)
+
+
+# ---- own and shared charger noise
+
+def test_split_charger_by_hand():
+    # one charger at 1 V/rtHz through 1 V per uA is 1e-12 A^2/Hz; the difference of two at
+    # sqrt(0.5) V/rtHz holds 0.25e-12 A^2/Hz of each one's own noise, so the bias gives 0.75e-12
+    own, shared = split_charger([1.0, 2.0], [math.sqrt(0.5), math.sqrt(2.0)])
+    assert own == pytest.approx([0.25e-12, 1.0e-12])
+    assert shared == pytest.approx([0.75e-12, 3.0e-12])
+    # swapped inputs do not give the same split
+    own, shared = split_charger([math.sqrt(0.5), math.sqrt(2.0)], [1.0, 2.0])
+    assert own == pytest.approx([0.5e-12, 2.0e-12])
+    assert np.all(shared < 1e-17)
+
+
+@pytest.mark.parametrize("single, difference", [
+    ([1.0, 2.0], [1.0]), ([1.0, float("nan")], [1.0, 1.0]), ([1.0, 2.0], [0.0, 1.0]), ([[1.0, 2.0]], [[1.0, 2.0]]),
+])
+def test_split_charger_refuses_a_broken_spectrum(single, difference):
+    with pytest.raises(ValueError):
+        split_charger(single, difference)
+
