@@ -235,7 +235,9 @@ core is shown below (drawn layout, from the core's Magic script).
 
 This figure is an estimate. ngspice has no periodic noise analysis and its devices make no
 noise in a transient run, so the model estimates the jitter of each oscillator from .noise of
-its charger and trip detector.
+its charger and trip detector and the kT/C of its reset. The noise of the bias, which both
+chargers share, cancels in the ratio except for the difference of the two oscillators' ramp
+shares of their periods; noise below 100 Hz is taken as drift and left out.
 
 ## Logic
 
@@ -248,9 +250,16 @@ its charger and trip detector.
 | Violations after detailed routing | not in this run | | 0 | flow, not in this run |
 | Failures of the routed netlist in simulation | not in this run | | | flow, not in this run |
 
-The kit's Liberty stops at 1.08 V, so the flow does not time the logic at 0.9 V. A run that
-holds a transistor-level bench of the logic at 0.9 V lists its figures under Other figures at
-the end.
+The kit's Liberty stops at 1.08 V, so the flow's slack does not cover the logic between 0.9
+and 1.08 V. The logic_path bench covers it: the routed logic's worst path inside one clock
+domain, as the flow's static timing finds it, simulated on the kit's transistor-level cell
+netlists at each corner (slow is ss, 0.9 V, 0 C) against its 100 ns half period. The flow
+bench checks that this path is still the worst one of the routed netlist.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Delay of the worst domain path | kit cell netlists, 0.9 to 1.32 V | not in this run | not in this run | not in this run | ns | | logic_path, not in this run |
+| Its margin against the half period | 100 ns | not in this run | not in this run | not in this run | ns | at least 0 | logic_path, not in this run |
 
 ## Trim
 

@@ -248,9 +248,16 @@ shares of their periods; noise below 100 Hz is taken as drift and left out.
 | Violations after detailed routing | {{value flow.route_violations}} | | 0 | {{from flow.route_violations}} |
 | Failures of the routed netlist in simulation | {{value flow.gate_failures}} | | | {{from flow.gate_failures}} |
 
-The kit's Liberty stops at 1.08 V, so the flow does not time the logic at 0.9 V. A run that
-holds a transistor-level bench of the logic at 0.9 V lists its figures under Other figures at
-the end.
+The kit's Liberty stops at 1.08 V, so the flow's slack does not cover the logic between 0.9
+and 1.08 V. The logic_path bench covers it: the routed logic's worst path inside one clock
+domain, as the flow's static timing finds it, simulated on the kit's transistor-level cell
+netlists at each corner (slow is ss, 0.9 V, 0 C) against its 100 ns half period. The flow
+bench checks that this path is still the worst one of the routed netlist.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Delay of the worst domain path | kit cell netlists, 0.9 to 1.32 V | {{row logic_path.delay_ns}} | ns | | {{from logic_path.delay_ns}} |
+| Its margin against the half period | 100 ns | {{row logic_path.margin_ns}} | ns | at least 0 | {{from logic_path.margin_ns}} |
 
 ## Trim
 
