@@ -137,15 +137,32 @@ def project_path(path):
 
 # ---- sign-off run folders
 
-def read_limits(path=LIMITS):
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RunError(f"can't read the limits file {path}: {error}") from None
+def read_limits(path=LIMITS, others=None):
+    """The corners of the limits file and the figure of every row, its own and those of others.
+
+    others are the other sign-off files whose [[spec]] rows a run may hold (the drawn core's
+    limits, the project's own rows in the configurations); by default every signoff/*.toml
+    beside the limits file.
+    """
+    def load(file):
+        try:
+            return tomllib.loads(Path(file).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RunError(f"can't read the limits file {file}: {error}") from None
+
+    limits = load(path)
     corners = [corner["name"] for corner in limits.get("corner", [])]
     figures = {row["name"]: row.get("figure", "") for row in limits.get("spec", [])}
     if not corners or not figures:
         raise RunError(f"{path} holds no corners or no rows")
+    if others is None:
+        others = sorted(file for file in Path(path).parent.glob("*.toml") if file.resolve() != Path(path).resolve())
+    for file in others:
+        for row in load(file).get("spec", []):
+            figure = row.get("figure", "")
+            if figures.get(row["name"], figure) != figure:
+                raise RunError(f"{file}: row {row['name']} has another figure than in {path}")
+            figures[row["name"]] = figure
     return corners, figures
 
 
@@ -197,7 +214,8 @@ def log_values(path, names):
 
 
 def printout(folder):
-    for name in ("run.log", "command.log"):
+    # a command bench's printout is command.log; its own tools may leave a run.log beside it
+    for name in ("command.log", "run.log"):
         if (folder / name).is_file():
             return folder / name
     raise RunError(f"{folder}: no run.log or command.log")
@@ -211,6 +229,25 @@ def source_of(bench, folder):
         raise RunError(f"{folder}: no cells.spice, so whether its figures come from the extracted core is unknown")
     core = "extracted core" if EXTRACTED.search(cells.read_text(errors="replace")) else "schematic"
     return f"model on {core} parameters" if bench in MODEL_BENCHES else core
+
+
+STATISTIC = re.compile(r"^(?P<point>.+), (?P<kind>sigma|mean|sigma/mean) of (?P<count>\d+) samples$")
+
+
+def check_statistic(table, row, where, value, statistic, printed, bench, name):
+    """A row over mismatch samples must be that statistic of the figure its bench printed at each sample."""
+    point, kind, count = statistic["point"], statistic["kind"], int(statistic["count"])
+    samples = [values.get(name) for (place, at), values in printed.items()
+               if place == bench and re.fullmatch(re.escape(point) + r" sample \d+", at)]
+    if len(samples) != count or any(sample is None for sample in samples):
+        raise RunError(f"{table}: row {row} at {where}, but bench {bench} printed {name} at "
+                       f"{sum(sample is not None for sample in samples)} samples")
+    numbers = [float(sample) for sample in samples]
+    mean = sum(numbers) / count
+    sigma = math.sqrt(sum((number - mean) ** 2 for number in numbers) / (count - 1)) if count > 1 else 0.0
+    expected = {"mean": mean, "sigma": sigma, "sigma/mean": sigma / mean if mean else math.inf}[kind]
+    if not math.isclose(expected, float(value), rel_tol=1e-6):
+        raise RunError(f"{table}: row {row} at {where} is {value}, but the {kind} of the samples is {expected:.6g}")
 
 
 def decode_folder(name, corners):
@@ -242,6 +279,12 @@ def where_of(folder, places, corners):
 
 
 def commit_of(folder, report):
+    # a run made in another checkout (a clean clone in CI) names that checkout's commit
+    top = git("rev-parse", "--show-toplevel", where=folder)
+    if top is not None and Path(top.decode().strip()).resolve() != ROOT.resolve():
+        head = git("rev-parse", "--short=10", "HEAD", where=folder)
+        if head is not None:
+            return f"{head.decode().strip()} of the checkout that ran it"
     head = git("rev-parse", "--short=10", "HEAD")
     if head is None:
         return "unknown (no git checkout)"
@@ -258,9 +301,9 @@ def commit_of(folder, report):
     return f"{head}, which holds the run's inputs"
 
 
-def git(*args):
+def git(*args, where=ROOT):
     try:
-        done = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True)
+        done = subprocess.run(["git", "-C", str(where), *args], capture_output=True)
     except OSError:
         return None
     return done.stdout if done.returncode == 0 else None
@@ -303,7 +346,10 @@ def read_run(folder, number, wanted, limits):
     for row, where, value in rows:
         bench, _, name = row_figures[row].partition(".")
         name = name.lower()
-        if (spec / bench).is_dir():
+        statistic = STATISTIC.match(where)
+        if (spec / bench).is_dir() and statistic:
+            check_statistic(table, row, where, value, statistic, printed, bench, name)
+        elif (spec / bench).is_dir():
             if (bench, where) not in printed:
                 raise RunError(f"{table}: row {row} at {where}, where bench {bench} has no printout")
             logged = printed[(bench, where)].get(name)

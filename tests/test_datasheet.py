@@ -297,3 +297,90 @@ def test_point_folders_decode(folder, where):
 def test_point_folders_that_do_not_decode(folder):
     with pytest.raises(datasheet.RunError):
         datasheet.decode_folder(folder, ["typ", "slow", "fast"])
+
+
+# ---- rows of the other sign-off files
+
+def test_limits_take_the_project_rows_and_the_core_rows():
+    corners, figures = datasheet.read_limits()
+    assert corners[0] == "typ"
+    assert figures["logic_path_margin"] == "logic_path.margin_ns"
+    assert figures["inl_core"].startswith("core.")
+    assert figures["noise_fine"] == "model.noise_fine_ff"
+
+
+def test_limits_refuse_a_row_with_two_figures(tmp_path):
+    main = tmp_path / "main.limits.toml"
+    main.write_text('[[corner]]\nname = "typ"\n[[spec]]\nname = "a"\nfigure = "x.one"\n')
+    other = tmp_path / "other.toml"
+    other.write_text('[[spec]]\nname = "a"\nfigure = "x.two"\n')
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_limits(main, [other])
+    other.write_text('[[spec]]\nname = "b"\nfigure = "y.three"\n')
+    assert datasheet.read_limits(main, [other])[1] == {"a": "x.one", "b": "y.three"}
+
+
+def test_limits_fail_on_a_missing_or_garbled_file(tmp_path):
+    main = tmp_path / "main.limits.toml"
+    main.write_text('[[corner]]\nname = "typ"\n[[spec]]\nname = "a"\nfigure = "x.one"\n')
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_limits(main, [tmp_path / "none.toml"])
+    (tmp_path / "bad.toml").write_text("[[spec]\n")
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_limits(main, [tmp_path / "bad.toml"])
+
+
+# ---- rows over mismatch samples, and which printout a point folder holds
+
+def sample_printouts(values):
+    return {("trim", f"typ sample {index}"): {"m_pct": str(value)} for index, value in enumerate(values, 1)}
+
+
+def test_statistic_of_the_samples_by_hand():
+    printed = sample_printouts([1.0, 2.0, 4.0])
+    # mean 7/3, sample sigma sqrt(((1-7/3)^2 + (2-7/3)^2 + (4-7/3)^2) / 2) = 1.5275
+    for kind, value in (("sigma", 1.527525), ("mean", 2.333333), ("sigma/mean", 0.654654)):
+        where = f"typ, {kind} of 3 samples"
+        match = datasheet.STATISTIC.match(where)
+        datasheet.check_statistic("t", "m", where, str(value), match, printed, "trim", "m_pct")
+    # the population sigma (1.2472) and a sigma twice as large are refused
+    for value in ("1.247219", "3.05505"):
+        where = "typ, sigma of 3 samples"
+        with pytest.raises(datasheet.RunError):
+            datasheet.check_statistic("t", "m", where, value, datasheet.STATISTIC.match(where), printed, "trim",
+                                      "m_pct")
+
+
+def test_statistic_needs_every_sample():
+    printed = sample_printouts([1.0, 2.0])
+    where = "typ, sigma of 3 samples"
+    with pytest.raises(datasheet.RunError):
+        datasheet.check_statistic("t", "m", where, "0.7", datasheet.STATISTIC.match(where), printed, "trim", "m_pct")
+    printed[("trim", "typ sample 3")] = {}
+    with pytest.raises(datasheet.RunError):
+        datasheet.check_statistic("t", "m", where, "0.7", datasheet.STATISTIC.match(where), printed, "trim", "m_pct")
+
+
+def test_printout_of_a_command_bench_beside_its_tools_log(tmp_path):
+    (tmp_path / "run.log").write_text("tool log\n")
+    (tmp_path / "command.log").write_text("a = 1\n")
+    assert datasheet.printout(tmp_path).name == "command.log"
+    (tmp_path / "command.log").unlink()
+    assert datasheet.printout(tmp_path).name == "run.log"
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(datasheet.RunError):
+        datasheet.printout(tmp_path)
+
+
+def test_a_run_of_another_checkout_names_its_commit(tmp_path):
+    import subprocess
+    run = lambda *args: subprocess.run(["git", "-C", str(tmp_path), *args], check=True, capture_output=True)
+    run("init", "-q")
+    (tmp_path / "a.txt").write_text("a\n")
+    run("add", "a.txt")
+    run("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "a")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short=10", "HEAD"], capture_output=True,
+                          text=True).stdout.strip()
+    folder = tmp_path / "build/run"
+    folder.mkdir(parents=True)
+    assert datasheet.commit_of(folder, None) == f"{head} of the checkout that ran it"

@@ -96,3 +96,14 @@ CI on a clean clone (the time that .ci/run prints, 8 cores): 1746 s at commit 80
 brought these changes, and 1374 s at commit 3474dea. With the larger pulse timer it took 1834 s at commit a0dfdfd,
 1729 s at commit 42cb36b and 1588 s at commit f797b43, so the first of these was the spread
 between runs rather than a lasting growth.
+
+The model, model_check and the pulse_sink fault took CI to 3215 s at commit d234ed1, over the
+40-minute aim. The rows took 2313 s and the faults 888 s, one after the other (signoff plants
+the faults after the rows). Cause: model_check runs convert's four conversions again at every
+corner, since no bench reads another's results, and pulse_sink runs model_check once more at
+every corner; their conversions are the longest runs (the 1.0 pF one, with the most edges,
+took 9 to 10 minutes at typ). The rows were CPU-bound for most of the run (a load of 8 to 16
+on 8 cores until model_check ended), while the faults ran at a load of 3 to 5, two corners of
+pulse_sink at a time. Not fixed yet: the conversions need fewer time points per edge, or the
+fault stage more lanes; noise_fine, the cheap model row, has no planted fault that reaches it
+(see the README's model section).

@@ -69,8 +69,11 @@ reset pulses discharge Cx fully.
 The whole-IP benches run the core as Magic extracts it from layout/grucap_core.tcl, with the
 bias and the test-pin buffers on their schematics and the logic in d_cosim through kit standard
 cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
-70 C, bcs). Each figure names the bench and its source. The extracted figures come from
-`signoff run signoff/grucap.toml` on the core as it now stands. The schematic figures come from
+70 C, bcs). Each figure names the bench and its source. The extracted figures, the model's,
+the flow's (logic area and power included) and logic_path's come from `.ci/run` on a clean
+clone at commit d234ed1, whose `signoff run signoff/grucap.toml` ended SIGNOFF OPEN with only
+the ratio gain spread failing, and whose `signoff run signoff/grucap_core.toml` ended SIGNOFF
+PASS; the datasheet's record holds that run. The schematic figures come from
 `signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with every
 leaf on its schematic with estimated wire loads; the oscillator then had a 15 fF timer cap
 where it now has 58 fF (the crossings of the ranges give the present oscillator on its
@@ -94,7 +97,7 @@ schematic).
 | ratio gain at 0.9 V and 1.32 V | reported | 0.8954, 0.9059 | 0.9186 (1.32 V) | 0.8768 (0.9 V) | ratio_gain, extracted layout |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.02 % | | | trim, extracted layout |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.213 % | | | trim, extracted layout |
-| bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.7 | startup, schematic |
+| bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.6 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
 | noise_fine, fine mode at 4.7 pF, rms without quantization (estimate) | 8 fF | 0.69 | 1.71 | 0.71 | model, extracted layout and leaf schematic |
 | inl_fine, fine-mode INL over 24 loads (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
@@ -211,9 +214,9 @@ from the detector and 10 ns from the reset; at slow the detector's 389 ns leads.
 own noise is 0.50 pA/rtHz at 100 Hz at typ, against 0.91 pA/rtHz that the bias adds to both
 chargers alike. Taking both chargers as independent would have given 0.96 fF at typ. The INL with
 quantization is that of the floor and the ceiling of the counts; without them it stays under
-0.1 LSB. These figures come from `signoff sim signoff/grucap.toml model model_check` at each
-corner on the tree of this commit; `make model CORNER=slow` prints the transfer, INL and
-noise at one corner with the paths of its two plots.
+0.1 LSB. These figures come from model and model_check at each corner in the CI run named under
+Results; `make model CORNER=slow` prints the transfer, INL and noise at one corner with the
+paths of its two plots.
 
 The planted fault pulse_sink (tests/faults/osc_pulse_sink.patch) draws the pulse timer's sink
 MNM of both oscillators with 12 um fingers where they have 4 um, in the layout and the
@@ -327,6 +330,7 @@ figures belong until it is regenerated after a whole `signoff run signoff/grucap
 | rtl/ | grucap_ctrl and its d_cosim wrapper |
 | flow/ | the ORFS configuration, SDC and flow script of grucap_ctrl |
 | layout/ | the Magic script that draws grucap_core |
+| model/ | the Python model of the two oscillators and their edge counts |
 | tb/ | the logic testbench and its reference model |
 | benches/ | ngspice decks and the scripts that run or read them |
 | grucap_measure/ | the measurements that the benches' scripts compute |

@@ -113,17 +113,21 @@ and the model gives C0 of each oscillator.
 
 | Cx (pF) | Code typ | Code slow | Code fast | Time typ (us) | Time slow (us) | Time fast (us) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1.0 | not in this run | not in this run | not in this run | not in this run | not in this run | not in this run |
-| 2.2 | not in this run | not in this run | not in this run | not in this run | not in this run | not in this run |
-| 4.7 | not in this run | not in this run | not in this run | not in this run | not in this run | not in this run |
-| 6.8 | not in this run | not in this run | not in this run | not in this run | not in this run | not in this run |
+| 1.0 | 10.24 | 9.481 | 11.13 | 337 | 410 | 193 |
+| 2.2 | 18 | 17 | 20 | 226 | 273 | 144 |
+| 4.7 | 36 | 33 | 40 | 442 | 506 | 267 |
+| 6.8 | 51 | 47 | 56 | 623 | 714 | 376 |
 
 The codes and conversion times above are fast-mode conversions on transistors, from
-convert, not in this run. An ideal converter with C0 = 0 would give 39.4 LSB at 4.7 pF.
+convert at typ, slow and fast, extracted core, run 1. An ideal converter with C0 = 0 would give 39.4 LSB at 4.7 pF.
 
-*Fast-mode transfer and INL: not in this run.*
+![Fast-mode transfer and INL](datasheet_fast.png)
 
-*Fine-mode transfer and INL: not in this run.*
+*Fast-mode transfer and INL: conversions on transistors from convert at typ, slow and fast, extracted core, run 1, and the model's fast-mode codes from model at typ, slow and fast, model on extracted core parameters, run 1.*
+
+![Fine-mode transfer and INL](datasheet_fine.png)
+
+*Fine-mode transfer and INL: the model's fine-mode codes from model at typ, slow and fast, model on extracted core parameters, run 1.*
 
 ## Timing
 
@@ -150,19 +154,19 @@ Cx and corner, and the plot below gives the periods.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Bias start-up after EN rises, supply settled | 6.61 (fast) | 9.28 | 12.1 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 2 |
-| Bias start-up after a 10 us supply ramp, EN tied high | 5.6 (fast) | 8.33 | 13.7 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 2 |
-| Bias start-up after a 1 ms supply ramp, EN tied high | 0 (typ) | 0 | 15.7 (slow) | us | startup at typ, slow and fast (ramp=0.001), schematic, run 2 |
+| Bias start-up after EN rises, supply settled | 6.61 (fast) | 9.28 | 12.1 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
+| Bias start-up after a 10 us supply ramp, EN tied high | 5.6 (fast) | 8.33 | 13.7 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
+| Bias start-up after a 1 ms supply ramp, EN tied high | 0 (typ) | 0 | 15.7 (slow) | us | startup at typ, slow and fast (ramp=0.001), schematic, run 1 |
 | START high time | 1 | | | us | logic testbench, RTL in Icarus |
 | DONE or RST_N rising to START rising | 0.5 | | | ns | logic testbench, RTL in Icarus |
-| Fast conversion at 6.8 pF, START falling to DONE | not in this run | not in this run | not in this run | us | convert, not in this run |
+| Fast conversion at 6.8 pF, START falling to DONE | 376 (fast) | 623 | 714 (slow) | us | convert at typ, slow and fast, extracted core, run 1 |
 
 The start-up times run from the supply at 90 % (or from the last EN edge) until the reference
 current stays within 2 % of its settled value.
 
 ![Periods against Cx](datasheet_period.png)
 
-*Periods of the Cx-loaded oscillator (Tx) and of the Cref-loaded one (Tref) in the direct state, from ratio_gain at typ, extracted core, run 1. Slow and fast are not in this run.*
+*Periods of the Cx-loaded oscillator (Tx) and of the Cref-loaded one (Tref) in the direct state, from ratio_gain at typ, slow and fast, extracted core, run 1.*
 
 ## Electrical characteristics
 
@@ -171,44 +175,44 @@ specification column gives the specification's limit where it sets one.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| INL, endpoint fit, with quantization | fast mode, Cx = 1.0, 2.2, 4.7, 6.8 pF | not in this run | not in this run | not in this run | LSB | at most 1.5 | convert, not in this run |
-| Code error against M (Cx + Cpad) / Cref | fast mode, Cx = 4.7 pF | not in this run | not in this run | not in this run | LSB | at most 4 | convert, not in this run |
-| Ratio gain, slope of Tx / Tref against Cx / Cref | 2.2 to 6.8 pF, the corner's supply | 0.9042 (typ) | 0.9042 | 0.9042 (typ) | | within 1 % of typ | ratio_gain at typ, extracted core, run 1 |
-| Ratio gain | 2.2 to 6.8 pF, 0.9 V | 0.8954 (typ) | 0.8954 | 0.8954 (typ) | | within 1 % of typ | ratio_gain at typ (vdd=0.9), extracted core, run 1 |
-| Ratio gain | 2.2 to 6.8 pF, 1.32 V | 0.9059 (typ) | 0.9059 | 0.9059 (typ) | | within 1 % of typ | ratio_gain at typ (vdd=1.32), extracted core, run 1 |
-| Cref at the corner | from the kit's MIM corner | 2.011 (typ) | 2.011 | 2.011 (typ) | pF | | ratio_gain at typ, extracted core, run 1 |
-| Reference period Tref | direct state | 10.1 (typ) | 10.1 | 10.1 (typ) | us | | ratio_gain at typ, extracted core, run 1 |
-| Sensor period Tx | Cx = 6.8 pF | 32.7 (typ) | 32.7 | 32.7 (typ) | us | | ratio_gain at typ, extracted core, run 1 |
-| Offset capacitance C0 of OSC1 | | not in this run | not in this run | not in this run | fF | | model, not in this run |
-| Offset capacitance C0 of OSC2 | | not in this run | not in this run | not in this run | fF | | model, not in this run |
-| INL, endpoint fit | fast mode, 1 to 6.8 pF | not in this run | not in this run | not in this run | LSB | | model, not in this run |
-| INL, endpoint fit | fine mode, 1 to 6.8 pF | not in this run | not in this run | not in this run | LSB | at most 1.5 (stretch) | model, not in this run |
-| Model code against transistors | fast mode, the four Cx of convert | not in this run | not in this run | not in this run | LSB | within 1 | model_check, not in this run |
-| Bias reference current | | 59.4 (slow) | 95.2 | 175 (fast) | nA | | startup at typ, slow and fast (ramp=1e-05), schematic, run 2 |
+| INL, endpoint fit, with quantization | fast mode, Cx = 1.0, 2.2, 4.7, 6.8 pF | 0.414 (fast) | 0.673 | 0.673 (typ) | LSB | at most 1.5 | convert at typ, slow and fast, extracted core, run 1 |
+| Code error against M (Cx + Cpad) / Cref | fast mode, Cx = 4.7 pF | 2.86 (slow) | 3.41 | 3.73 (fast) | LSB | at most 4 | convert at typ, slow and fast, extracted core, run 1 |
+| Ratio gain, slope of Tx / Tref against Cx / Cref | 2.2 to 6.8 pF, the corner's supply | 0.8913 (fast) | 0.9042 | 0.9042 (typ) | | within 1 % of typ | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Ratio gain | 2.2 to 6.8 pF, 0.9 V | 0.8768 (fast) | 0.8954 | 0.8954 (typ) | | within 1 % of typ | ratio_gain at typ and fast (vdd=0.9), extracted core, run 1 |
+| Ratio gain | 2.2 to 6.8 pF, 1.32 V | 0.9059 (typ) | 0.9059 | 0.9186 (slow) | | within 1 % of typ | ratio_gain at typ and slow (vdd=1.32), extracted core, run 1 |
+| Cref at the corner | from the kit's MIM corner | 1.812 (fast) | 2.011 | 2.209 (slow) | pF | | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Reference period Tref | direct state | 5.58 (fast) | 10.1 | 12.5 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Sensor period Tx | Cx = 6.8 pF | 19.8 (fast) | 32.7 | 37.2 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Offset capacitance C0 of OSC1 | | 164 (fast) | 171 | 229 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| Offset capacitance C0 of OSC2 | | 160 (fast) | 174 | 226 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| INL, endpoint fit | fast mode, 1 to 6.8 pF | 0.688 (slow) | 0.772 | 0.786 (fast) | LSB | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| INL, endpoint fit | fine mode, 1 to 6.8 pF | 0.657 (typ) | 0.657 | 0.865 (slow) | LSB | at most 1.5 (stretch) | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| Model code against transistors | fast mode, the four Cx of convert | 0 (typ) | 0 | 0 (typ) | LSB | within 1 | model_check at typ, slow and fast, model on extracted core parameters, run 1 |
+| Bias reference current | | 59.4 (slow) | 95.2 | 175 (fast) | nA | | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
 
 The ratio gain spread is the largest departure of a ratio gain from the one at typ and 1.2 V,
-over every corner and supply of the runs. It is 0.971 % (at typ vdd=0.9) against the
-specification's goal of 1 % (ratio_gain at typ, typ vdd=0.9 and typ vdd=1.32, extracted core, run 1).
+over every corner and supply of the runs. It is 3.04 % (at fast vdd=0.9) against the
+specification's goal of 1 % (ratio_gain at typ, typ vdd=0.9, typ vdd=1.32, slow, slow vdd=1.32, fast and fast vdd=0.9, extracted core, run 1).
 
 ### Oscillator mismatch and trim
 
 | Parameter | Value | Unit | Specification | Source |
 | --- | --- | --- | --- | --- |
-| Period mismatch at mid-scale trim, sigma | not in this run | % | reported | trim, not in this run |
-| Period mismatch after trim, worst sample | not in this run | % | at most 0.3 | trim, not in this run |
-| Trim step measured on the part, mean | not in this run | % per LSB | | trim, not in this run |
-| Mismatch samples | not in this run | | 30 | |
+| Period mismatch at mid-scale trim, sigma | 1.02 | % | reported | trim, 30 samples at typ, extracted core, run 1 |
+| Period mismatch after trim, worst sample | 0.213 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
+| Trim step measured on the part, mean | 0.425 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
+| Mismatch samples | 30 | | 30 | |
 
 ## Power
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Analog supply power, START to DONE | fast mode, Cx = 4.7 pF | not in this run | not in this run | not in this run | uW | at most 8 at typ, 4 as a stretch | convert, not in this run |
-| Analog supply power, START to DONE | fast mode, Cx = 1.0 pF | not in this run | not in this run | not in this run | uW | | convert, not in this run |
-| Analog supply power, START to DONE | fast mode, Cx = 6.8 pF | not in this run | not in this run | not in this run | uW | | convert, not in this run |
-| VDDA current, EN high, no conversion | | not in this run | not in this run | not in this run | nA | | standby, not in this run |
-| VDDA current, EN low | | not in this run | not in this run | not in this run | nA | | standby, not in this run |
-| Logic power of the routed netlist | | | not in this run | | uW | reported | flow, not in this run |
+| Analog supply power, START to DONE | fast mode, Cx = 4.7 pF | 1.15 (slow) | 2.62 | 5.36 (fast) | uW | at most 8 at typ, 4 as a stretch | convert at typ, slow and fast, extracted core, run 1 |
+| Analog supply power, START to DONE | fast mode, Cx = 1.0 pF | 1.17 (slow) | 2.71 | 5.63 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
+| Analog supply power, START to DONE | fast mode, Cx = 6.8 pF | 1.15 (slow) | 2.62 | 5.34 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
+| VDDA current, EN high, no conversion | | 1085 (slow) | 1870 | 3336 (fast) | nA | | standby at typ, slow and fast, extracted core, run 3 |
+| VDDA current, EN low | | 1.07 (slow) | 19.2 | 366 (fast) | nA | | standby at typ, slow and fast, extracted core, run 3 |
+| Logic power of the routed netlist | | | 0.322 | | uW | reported | flow at typ, flow, run 1 |
 
 The analog power is the VDDA power averaged from START falling to DONE with TEST_EN low. With EN
 high and no conversion most of the VDDA current flows in the two detector tails, which run
@@ -219,8 +223,8 @@ corner they take milliseconds to settle again once let go.
 
 | Block | Area | Unit | Source |
 | --- | --- | --- | --- |
-| grucap_core (oscillators, trim legs, swap matrix, Cref array) | not in this run | um² | grucap_core, not in this run |
-| grucap_ctrl, standard cells | not in this run | um² | flow, not in this run |
+| grucap_core (oscillators, trim legs, swap matrix, Cref array) | 29649 | um² | grucap_core at the bounding box of grucap_core, drawn layout, run 1 |
+| grucap_ctrl, standard cells | 5186 | um² | flow at typ, flow, run 1 |
 
 The bias and the two test-pin buffers are not drawn yet, so their area is not given. The drawn
 core is shown below (drawn layout, from the core's Magic script).
@@ -231,7 +235,7 @@ core is shown below (drawn layout, from the core's Magic script).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Capacitance noise, rms, without quantization (estimate) | fine mode, Cx = 4.7 pF | not in this run | not in this run | not in this run | fF | at most 8 | model, not in this run |
+| Capacitance noise, rms, without quantization (estimate) | fine mode, Cx = 4.7 pF | 0.688 (typ) | 0.688 | 1.71 (slow) | fF | at most 8 | model at typ, slow and fast, model on extracted core parameters, run 1 |
 
 This figure is an estimate. ngspice has no periodic noise analysis and its devices make no
 noise in a transient run, so the model estimates the jitter of each oscillator from .noise of
@@ -243,12 +247,12 @@ shares of their periods; noise below 100 Hz is taken as drift and left out.
 
 | Parameter | Value | Unit | Specification | Source |
 | --- | --- | --- | --- | --- |
-| Failed checks of the logic testbench | 0 | | 0 | logic at typ, RTL in Icarus, run 3 |
-| Unknown outputs after reset | 0 | | 0 | logic at typ, RTL in Icarus, run 3 |
-| Worst setup slack, slow and fast Liberty, 5 % derate | not in this run | ns | at least 0 | flow, not in this run |
-| Worst hold slack, slow and fast Liberty, 5 % derate | not in this run | ns | at least 0 | flow, not in this run |
-| Violations after detailed routing | not in this run | | 0 | flow, not in this run |
-| Failures of the routed netlist in simulation | not in this run | | | flow, not in this run |
+| Failed checks of the logic testbench | 0 | | 0 | logic at typ, RTL in Icarus, run 1 |
+| Unknown outputs after reset | 0 | | 0 | logic at typ, RTL in Icarus, run 1 |
+| Worst setup slack, slow and fast Liberty, 5 % derate | 97.8 | ns | at least 0 | flow at typ, flow, run 1 |
+| Worst hold slack, slow and fast Liberty, 5 % derate | 0.182 | ns | at least 0 | flow at typ, flow, run 1 |
+| Violations after detailed routing | 0 | | 0 | flow at typ, flow, run 1 |
+| Failures of the routed netlist in simulation | 0 | | | flow at typ, flow, run 1 |
 
 The kit's Liberty stops at 1.08 V, so the flow's slack does not cover the logic between 0.9
 and 1.08 V. The logic_path bench covers it: the routed logic's worst path inside one clock
@@ -258,8 +262,8 @@ bench checks that this path is still the worst one of the routed netlist.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Delay of the worst domain path | kit cell netlists, 0.9 to 1.32 V | not in this run | not in this run | not in this run | ns | | logic_path, not in this run |
-| Its margin against the half period | 100 ns | not in this run | not in this run | not in this run | ns | at least 0 | logic_path, not in this run |
+| Delay of the worst domain path | kit cell netlists, 0.9 to 1.32 V | 0.652 (fast) | 0.966 | 2.92 (slow) | ns | | logic_path at typ, slow and fast, schematic, run 1 |
+| Its margin against the half period | 100 ns | 97.1 (slow) | 99 | 99.3 (fast) | ns | at least 0 | logic_path at typ, slow and fast, schematic, run 1 |
 
 ## Trim
 
@@ -295,8 +299,13 @@ TEST_EN is high has been simulated.
 
 ### Worked example
 
-The trim bench is not in the runs behind this datasheet, so its worked example waits for a
-run that holds it.
+The trim bench printed the following for typ sample 1 (run 1, extracted core). At mid-scale it measured
+T1 = 10.034 us and T2 = 10.187 us, a mismatch e of
+-1.52 %. Divided by 0.437 % per LSB and rounded, this gives the
+first pick of TRIM1 = 6, TRIM2 = 9. The bench then measured a step of 0.394 %
+per LSB on this part and kept TRIM1 = 6 and
+TRIM2 = 10, which leave a mismatch of
+0.0613 %.
 
 ## Known limitations
 
@@ -321,9 +330,9 @@ run that holds it.
 
 | Run | Folder | Written | Commit | Verdict | Benches |
 | --- | --- | --- | --- | --- | --- |
-| 1 | build/sim/ratio_gain_typ | 2026-12-24 15:44 UTC | 5fffc88ed9 when read (the folder holds no report.json) | signoff sim (no verdict) | ratio_gain |
-| 2 | build/sim/startup | 2026-12-24 15:49 UTC | 5fffc88ed9 when read (the folder holds no report.json) | signoff sim (no verdict) | startup |
-| 3 | build/sim/logic | 2026-12-24 15:49 UTC | 5fffc88ed9 when read (the folder holds no report.json) | signoff sim (no verdict) | logic |
+| 1 | /work/ciclone/build/signoff/grucap | 2026-12-24 18:01 UTC | d234ed135e of the checkout that ran it | SIGNOFF OPEN | convert flow grucap_core logic logic_path model model_check ratio_gain startup trim |
+| 2 | /work/ciclone/build/signoff/grucap_core | 2026-12-24 17:33 UTC | d234ed135e of the checkout that ran it | SIGNOFF PASS | core |
+| 3 | build/standby | 2026-12-24 18:20 UTC | 4634dd1f6f when read (the folder holds no report.json) | signoff sim (no verdict) | standby |
 
 The commit is that of the checkout that read the run. Where the run folder holds the sign-off
 report, the commit is checked against the run's inputs.
@@ -340,4 +349,92 @@ with `make datasheet RUN="build/signoff/grucap DIR"`, each bench from one folder
 
 ### Other figures
 
-No other bench is in the runs.
+| Bench | Figure | Where | Value | Source | Run |
+| --- | --- | --- | --- | --- | --- |
+| core | code_1p0 | typ | 10.27 | extracted core | 2 |
+| core | code_2p2 | typ | 18.88 | extracted core | 2 |
+| core | code_4p7 | typ | 36.88 | extracted core | 2 |
+| core | code_6p8 | typ | 51.98 | extracted core | 2 |
+| core | cx1p0_osc1_trip_edges | typ | 6 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | typ | 0.5281 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | typ | 0.5256 | extracted core | 2 |
+| core | cx1p0_osc2_trip_edges | typ | 9 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | typ | 0.5319 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | typ | 0.5286 | extracted core | 2 |
+| core | cx2p2_osc1_trip_edges | typ | 6 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | typ | 0.5271 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | typ | 0.5249 | extracted core | 2 |
+| core | cx2p2_osc2_trip_edges | typ | 7 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | typ | 0.5281 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
+| core | cx4p7_osc1_trip_edges | typ | 6 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | typ | 0.5241 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | typ | 0.5231 | extracted core | 2 |
+| core | cx4p7_osc2_trip_edges | typ | 13 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | typ | 0.528 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
+| core | cx6p8_osc1_trip_edges | typ | 6 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | typ | 0.5229 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | typ | 0.5226 | extracted core | 2 |
+| core | cx6p8_osc2_trip_edges | typ | 19 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | typ | 0.5281 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
+| core | inl_lsb | typ | 0.02056 | extracted core | 2 |
+| core | code_1p0 | slow | 9.657 | extracted core | 2 |
+| core | code_2p2 | slow | 17.45 | extracted core | 2 |
+| core | code_4p7 | slow | 33.88 | extracted core | 2 |
+| core | code_6p8 | slow | 47.75 | extracted core | 2 |
+| core | cx1p0_osc1_trip_edges | slow | 6 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | slow | 0.3746 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | slow | 0.3731 | extracted core | 2 |
+| core | cx1p0_osc2_trip_edges | slow | 9 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | slow | 0.3788 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | slow | 0.3763 | extracted core | 2 |
+| core | cx2p2_osc1_trip_edges | slow | 6 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | slow | 0.375 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | slow | 0.3726 | extracted core | 2 |
+| core | cx2p2_osc2_trip_edges | slow | 6 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | slow | 0.3741 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | slow | 0.3728 | extracted core | 2 |
+| core | cx4p7_osc1_trip_edges | slow | 6 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | slow | 0.3749 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | slow | 0.3713 | extracted core | 2 |
+| core | cx4p7_osc2_trip_edges | slow | 12 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | slow | 0.3761 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | slow | 0.3725 | extracted core | 2 |
+| core | cx6p8_osc1_trip_edges | slow | 6 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | slow | 0.3742 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | slow | 0.3696 | extracted core | 2 |
+| core | cx6p8_osc2_trip_edges | slow | 17 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | slow | 0.3774 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | slow | 0.3727 | extracted core | 2 |
+| core | inl_lsb | slow | 0.08616 | extracted core | 2 |
+| core | code_1p0 | fast | 11.15 | extracted core | 2 |
+| core | code_2p2 | fast | 20.56 | extracted core | 2 |
+| core | code_4p7 | fast | 40.24 | extracted core | 2 |
+| core | code_6p8 | fast | 56.75 | extracted core | 2 |
+| core | cx1p0_osc1_trip_edges | fast | 6 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | fast | 0.5805 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | fast | 0.5804 | extracted core | 2 |
+| core | cx1p0_osc2_trip_edges | fast | 8 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | fast | 0.585 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | fast | 0.5848 | extracted core | 2 |
+| core | cx2p2_osc1_trip_edges | fast | 6 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | fast | 0.5783 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | fast | 0.5783 | extracted core | 2 |
+| core | cx2p2_osc2_trip_edges | fast | 7 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | fast | 0.5805 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | fast | 0.5802 | extracted core | 2 |
+| core | cx4p7_osc1_trip_edges | fast | 6 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | fast | 0.5741 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | fast | 0.5738 | extracted core | 2 |
+| core | cx4p7_osc2_trip_edges | fast | 15 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | fast | 0.5805 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | fast | 0.5803 | extracted core | 2 |
+| core | cx6p8_osc1_trip_edges | fast | 6 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | fast | 0.5725 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | fast | 0.5724 | extracted core | 2 |
+| core | cx6p8_osc2_trip_edges | fast | 21 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | fast | 0.5806 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | fast | 0.5803 | extracted core | 2 |
+| core | inl_lsb | fast | 0.02706 | extracted core | 2 |
