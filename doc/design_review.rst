@@ -250,7 +250,7 @@ analog macro. The state column names the run behind each figure.
        pulse timer it took 1834 s at commit a0dfdfd, with the three convert runs at 814 to
        839 s each, and then 1729 s at commit 42cb36b and 1588 s at commit f797b43, under the
        aim. With the model, model_check and the pulse_sink fault it took 3215 s at commit
-       d234ed1 (rows 2313 s, faults 888 s), over the aim of 40 minutes: model_check repeats
+       d234ed1 (rows 2313 s, faults 888 s) and 3128 s at commit cfa5cc0, over the aim of 40 minutes: model_check repeats
        convert's conversions at every corner and the fault runs it again (failure note on CI
        time)
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's

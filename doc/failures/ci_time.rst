@@ -97,8 +97,8 @@ brought these changes, and 1374 s at commit 3474dea. With the larger pulse timer
 1729 s at commit 42cb36b and 1588 s at commit f797b43, so the first of these was the spread
 between runs rather than a lasting growth.
 
-The model, model_check and the pulse_sink fault took CI to 3215 s at commit d234ed1, over the
-40-minute aim. The rows took 2313 s and the faults 888 s, one after the other (signoff plants
+The model, model_check and the pulse_sink fault took CI to 3215 s at commit d234ed1 and
+3128 s at commit cfa5cc0, over the 40-minute aim. The rows took 2313 s and the faults 888 s, one after the other (signoff plants
 the faults after the rows). Cause: model_check runs convert's four conversions again at every
 corner, since no bench reads another's results, and pulse_sink runs model_check once more at
 every corner; their conversions are the longest runs (the 1.0 pF one, with the most edges,
