@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import model_blocks as blocks
-from grucap_model import (FAST_M, FINE_M, averaged_variance, endpoint_inl, jitter_parts, reading_noise, window_jitter,
-                          write_parameters)
+from grucap_model import (FAST_M, FINE_M, averaged_variance, endpoint_inl, endpoint_line, jitter_parts, reading_noise,
+                          window_jitter, write_parameters)
 from simulate import LANES
 
 SWEEP = np.linspace(1.0e-12, 6.8e-12, 24)
@@ -31,38 +31,33 @@ def plots(rows, model, folder):
     import matplotlib.pyplot as plt
 
     caps = np.array([row[0] for row in rows]) * 1e12
-    paths = []
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for index, (label, m) in enumerate((("fast, M = 16", FAST_M), ("fine, M = 64", FINE_M))):
-        codes = np.array([row[1 + index].code for row in rows])
-        exact = np.array([model.exact_code(cx, m) for cx in caps * 1e-12])
-        axes.step(caps, codes / m, where="mid", label=f"{label}, quantized")
-        axes.plot(caps, exact / m, ":", label=f"{label}, exact")
-    axes.set_xlabel("Cx (pF)")
-    axes.set_ylabel("Cx / Cref reading (N/M or M/N)")
-    axes.set_title("grucap transfer, model")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    paths.append(folder / "model_transfer.png")
-    figure.tight_layout()
-    figure.savefig(paths[-1], dpi=120)
-    plt.close(figure)
+    modes = (("fast", FAST_M), ("fine", FINE_M))
+
+    def save(figure, axes, ylabel, title, name):
+        axes.set_xlabel("Cx (pF)")
+        axes.set_ylabel(ylabel)
+        axes.set_title(title)
+        axes.grid(True, alpha=0.3)
+        axes.legend()
+        figure.tight_layout()
+        figure.savefig(folder / name, dpi=120)
+        plt.close(figure)
+        return folder / name
 
     figure, axes = plt.subplots(figsize=(6, 4))
-    for index, (label, m) in enumerate((("fast", FAST_M), ("fine", FINE_M))):
+    for index, (label, m) in enumerate(modes):
         codes = np.array([row[1 + index].code for row in rows])
-        line = codes[0] + (codes[-1] - codes[0]) * (caps - caps[0]) / (caps[-1] - caps[0])
-        axes.plot(caps, codes - line, "o-", label=f"{label} (M = {m})")
-    axes.set_xlabel("Cx (pF)")
-    axes.set_ylabel("code - endpoint line (LSB)")
-    axes.set_title("grucap INL with quantization, model")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    paths.append(folder / "model_inl.png")
-    figure.tight_layout()
-    figure.savefig(paths[-1], dpi=120)
-    plt.close(figure)
-    return paths
+        exact = np.array([model.exact_code(cx, m) for cx in caps * 1e-12])
+        axes.step(caps, codes / m, where="mid", label=f"{label}, M = {m}, quantized")
+        axes.plot(caps, exact / m, ":", label=f"{label}, M = {m}, exact")
+    transfer = save(figure, axes, "Cx / Cref reading (N/M or M/N)", "grucap transfer, model", "model_transfer.png")
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for index, (label, m) in enumerate(modes):
+        codes = np.array([row[1 + index].code for row in rows])
+        axes.plot(caps, codes - endpoint_line(caps, codes), "o-", label=f"{label} (M = {m})")
+    inl = save(figure, axes, "code - endpoint line (LSB)", "grucap INL with quantization, model", "model_inl.png")
+    return [transfer, inl]
 
 
 def main():

@@ -119,7 +119,7 @@ def periods_run(name, cx, swap, vdd, offsets):
 
 
 def edge_record(time, node, output, trip, level, start, ramp_start, name):
-    """Period, ramp, pulse and lead of one oscillator from its output and timing node, from start on."""
+    """Period, ramp, pulse and advance of one oscillator from its output and timing node, from start on."""
     rises = rising_edges(time, output, level)
     falls = rising_edges(time, -output, -level)
     rises = rises[rises > start][:EDGES]
@@ -134,7 +134,7 @@ def edge_record(time, node, output, trip, level, start, ramp_start, name):
     period = (rises[-1] - rises[1]) / (EDGES - 2)
     return {
         "period": float(period),
-        "lead": float(period - (rises[0] - start)),
+        "advance": float(period - (rises[0] - start)),
         "pulse": float(np.mean(falls - rises[:-1])),
         "ramp": float(np.mean(crosses[1:] - falls)),
         "first_ramp": float(crosses[0] - ramp_start),
@@ -172,9 +172,9 @@ def model_from(direct, swapped, cref_value):
     osc1 = fit_oscillator([pair[0] for pair in direct + swapped], cref_value)
     osc2 = fit_oscillator([pair[1] for pair in direct + swapped], cref_value)
     return Model(osc1, osc2, cref=cref_value, cpad=CPAD_NOMINAL,
-                 lead1=float(np.mean([pair[0]["lead"] for pair in direct])),
-                 lead2=float(np.mean([pair[1]["lead"] for pair in direct])),
-                 opening_lead=float(np.mean([pair[1]["lead"] for pair in swapped])))
+                 advance1=float(np.mean([pair[0]["advance"] for pair in direct])),
+                 advance2=float(np.mean([pair[1]["advance"] for pair in direct])),
+                 opening_advance=float(np.mean([pair[1]["advance"] for pair in swapped])))
 
 
 # ---- trip level, charge current and noise, on the leaf
@@ -285,9 +285,9 @@ def print_oscillators(model):
         print(f"pulse_us_{index} = {osc.pulse * 1e6:.6g}")
         print(f"c0_ff_{index} = {osc.offset() * 1e15:.6g}")
         print(f"c0_ref_ff_{index} = {osc.offset('reference') * 1e15:.6g}")
-    print(f"lead_us_1 = {model.lead1 * 1e6:.6g}")
-    print(f"lead_us_2 = {model.lead2 * 1e6:.6g}")
-    print(f"opening_lead_us = {model.opening_lead * 1e6:.6g}")
+    print(f"advance_us_1 = {model.advance1 * 1e6:.6g}")
+    print(f"advance_us_2 = {model.advance2 * 1e6:.6g}")
+    print(f"opening_advance_us = {model.opening_advance * 1e6:.6g}")
     print(f"tref_us = {model.osc2.period(model.cref, 'reference') * 1e6:.6g}")
     print(f"tref_swapped_us = {model.osc1.period(model.cref, 'reference') * 1e6:.6g}")
     print(f"gain_mismatch_pct = {model.gain_mismatch() * 100:.6g}")

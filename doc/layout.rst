@@ -147,7 +147,7 @@ oscillator edge comes at its trip level.
    * - inl_core at typ, slow and fast (at most 1.5 LSB)
      - 0.021, 0.086 and 0.027 LSB
      - core bench, extracted layout
-   * - planted fault cref_via (CREF lead without its TopVia1)
+   * - planted fault cref_via (CREF wire without its TopVia1)
      - caught by LVS
      - drawn layout
 

@@ -89,25 +89,25 @@ class Conversion:
 class Model:
     """Both oscillators, the loads, and where the first edge of each pass falls.
 
-    A lead is how much earlier than one whole period after its start an oscillator's first edge
+    An advance is how much earlier than one whole period after its start an oscillator's first edge
     comes. In the direct pass both start from a long reset together. In the swapped pass OSC2 is
-    held for the one OSC1 pulse that opens the window, and its lead runs from that OSC1 edge.
+    held for the one OSC1 pulse that opens the window, and its advance runs from that OSC1 edge.
     """
     osc1: Oscillator
     osc2: Oscillator
     cref: float
     cpad: float
-    lead1: float
-    lead2: float
-    opening_lead: float
+    advance1: float
+    advance2: float
+    opening_advance: float
 
     # direct state: OSC1 on the sensor, OSC2 on Cref, both released together at 0
     def direct_count(self, cx, m):
         load = cx + self.cpad
         period1 = self.osc1.period(load)
         period2 = self.osc2.period(self.cref, "reference")
-        close = period1 - self.lead1 + (m - 1) * period1
-        first2 = period2 - self.lead2
+        close = period1 - self.advance1 + (m - 1) * period1
+        first2 = period2 - self.advance2
         # OSC2 edges strictly before the M-th OSC1 edge
         return edges_before(close - first2, period2)
 
@@ -115,7 +115,7 @@ class Model:
     def swapped_count(self, cx, m):
         period2 = self.osc2.period(cx + self.cpad)
         close = m * self.osc1.period(self.cref, "reference")
-        first2 = period2 - self.opening_lead
+        first2 = period2 - self.opening_advance
         # the up-counter is preset to 1 by the first edge
         return 1 + edges_before(close - first2, period2)
 
@@ -156,11 +156,15 @@ def edges_before(span, period):
     return int(math.ceil(span / period))
 
 
-def endpoint_inl(caps, codes):
+def endpoint_line(caps, codes):
+    """The straight line through the first and the last code."""
     caps = np.asarray(caps, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    line = codes[0] + (codes[-1] - codes[0]) * (caps - caps[0]) / (caps[-1] - caps[0])
-    return float(np.max(np.abs(codes - line)))
+    return codes[0] + (codes[-1] - codes[0]) * (caps - caps[0]) / (caps[-1] - caps[0])
+
+
+def endpoint_inl(caps, codes):
+    return float(np.max(np.abs(np.asarray(codes, dtype=float) - endpoint_line(caps, codes))))
 
 
 # ---- jitter
@@ -286,7 +290,7 @@ def reading_noise(model, noise1, noise2, cx, m, floor=FLICKER_FLOOR_HZ):
 
 OSCILLATOR_KEYS = [field.name for field in fields(Oscillator)]
 NOISE_KEYS = [field.name for field in fields(Noise)]
-MODEL_KEYS = ["cref", "cpad", "lead1", "lead2", "opening_lead"]
+MODEL_KEYS = ["cref", "cpad", "advance1", "advance2", "opening_advance"]
 
 
 def _finite(where, value):

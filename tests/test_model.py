@@ -22,8 +22,8 @@ from model_blocks import direct_gain, fit_oscillator, model_from, split_charger 
 PLAIN = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=0.0, pulse=0.2e-6)
 
 
-def plain_model(lead1=0.0, lead2=0.0, opening_lead=0.0):
-    return Model(PLAIN, PLAIN, cref=2e-12, cpad=0.0, lead1=lead1, lead2=lead2, opening_lead=opening_lead)
+def plain_model(advance1=0.0, advance2=0.0, opening_advance=0.0):
+    return Model(PLAIN, PLAIN, cref=2e-12, cpad=0.0, advance1=advance1, advance2=advance2, opening_advance=opening_advance)
 
 
 # ---- period equation
@@ -74,11 +74,11 @@ def test_direct_edge_on_the_close_is_not_counted():
     assert plain_model().direct_count(3.0e-12, 16) == 23
 
 
-def test_direct_leads_move_the_count_their_way():
+def test_direct_advances_move_the_count_their_way():
     # OSC2 8 us early: its edges at 2, 12 ... 242 us, before the close at 248 us
-    assert plain_model(lead2=8e-6).direct_count(3.1e-12, 16) == 25
+    assert plain_model(advance2=8e-6).direct_count(3.1e-12, 16) == 25
     # OSC1 8 us early: the close at 240 us, OSC2 edges at 10 ... 230 us
-    assert plain_model(lead1=8e-6).direct_count(3.1e-12, 16) == 23
+    assert plain_model(advance1=8e-6).direct_count(3.1e-12, 16) == 23
 
 
 def test_swapped_count_by_hand():
@@ -93,9 +93,9 @@ def test_swapped_count_by_hand():
     assert model.exact_code(1.3e-12, 16) == pytest.approx(10.4)
 
 
-def test_swapped_opening_lead_adds_an_edge():
+def test_swapped_opening_advance_adds_an_edge():
     # OSC2's first edge 4 us early, at 2.5 us: edges at 2.5 ... 158.5 us are 25
-    assert plain_model(opening_lead=4e-6).swapped_count(1.3e-12, 16) == 26
+    assert plain_model(opening_advance=4e-6).swapped_count(1.3e-12, 16) == 26
 
 
 def test_quantization_is_one_sided():
@@ -245,7 +245,7 @@ def test_shared_bias_noise_by_hand():
     # td = 1 us: Tx = 21 us with a ramp share of 20/21, Tref = 11 us with 10/11; the shared noise
     # of 1e-24 A^2/Hz averaged over 64 Tx leaves the difference of the shares in the ratio
     osc = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=1e-6, pulse=0.2e-6)
-    model = Model(osc, osc, cref=2e-12, cpad=0.0, lead1=0.0, lead2=0.0, opening_lead=0.0)
+    model = Model(osc, osc, cref=2e-12, cpad=0.0, advance1=0.0, advance2=0.0, opening_advance=0.0)
     window = 64 * 21e-6
     relative = (20 / 21 - 10 / 11) * math.sqrt(1e-24 / (2 * window)) / 100e-9
     expected = relative * 21e-6 / 5e6
@@ -272,10 +272,10 @@ def records_of(osc, loads, cref, path_loads):
     records = []
     for load in loads:
         records.append({"path": "sensor", "load": load, "period": osc.period(load), "ramp": osc.ramp(load),
-                        "trip": osc.trip, "pulse": osc.pulse, "lead": 0.1e-6})
+                        "trip": osc.trip, "pulse": osc.pulse, "advance": 0.1e-6})
     for _ in range(path_loads):
         records.append({"path": "reference", "load": cref, "period": osc.period(cref, "reference"),
-                        "ramp": osc.ramp(cref, "reference"), "trip": osc.trip, "pulse": osc.pulse, "lead": 0.2e-6})
+                        "ramp": osc.ramp(cref, "reference"), "trip": osc.trip, "pulse": osc.pulse, "advance": 0.2e-6})
     return records
 
 
@@ -294,14 +294,14 @@ def test_fit_needs_two_loads_and_a_reference():
         fit_oscillator(records_of(osc, [1e-12, 2e-12], 2e-12, 0), 2e-12)
 
 
-def test_model_from_runs_takes_each_lead_from_its_pass():
+def test_model_from_runs_takes_each_advance_from_its_pass():
     osc = Oscillator(current=110e-9, trip=0.51, cp_sensor=60e-15, cp_reference=45e-15, delay=0.35e-6, pulse=0.17e-6)
     sensor = records_of(osc, [1.25e-12, 2.45e-12], 2.01e-12, 0)
     reference = records_of(osc, [], 2.01e-12, 1)[0]
     direct = [[sensor[0], reference], [sensor[1], reference]]
-    swapped = [[reference, {**sensor[0], "lead": -0.3e-6}], [reference, {**sensor[1], "lead": -0.3e-6}]]
+    swapped = [[reference, {**sensor[0], "advance": -0.3e-6}], [reference, {**sensor[1], "advance": -0.3e-6}]]
     model = model_from(direct, swapped, 2.01e-12)
-    assert (model.lead1, model.lead2, model.opening_lead) == pytest.approx((0.1e-6, 0.2e-6, -0.3e-6))
+    assert (model.advance1, model.advance2, model.opening_advance) == pytest.approx((0.1e-6, 0.2e-6, -0.3e-6))
     # the slope of Tx / Tref against Cx / Cref
     assert direct_gain(direct, 2.01e-12) == pytest.approx(osc.slope() * 2.01e-12 / osc.period(2.01e-12, "reference"))
     assert model.gain() == pytest.approx(direct_gain(direct, 2.01e-12))
@@ -342,7 +342,7 @@ def test_garbled_file_fails(tmp_path):
     ("noise2", "detector_freq", [10.0]), ("noise1", "detector_psd", [1e-12, float("nan"), 1e-14]),
     ("noise2", "charger_psd", [1e-24, -1e-25, 1e-25]), ("noise1", "charger_shared_psd", [1e-24, 1e-25]),
     ("noise2", "charger_shared_psd", None),
-    ("noise2", "temperature", float("inf")), (None, "opening_lead", None), (None, "cref", True),
+    ("noise2", "temperature", float("inf")), (None, "opening_advance", None), (None, "cref", True),
 ])
 def test_missing_or_broken_parameter_fails(tmp_path, section, key, value):
     path = tmp_path / "p.json"

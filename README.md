@@ -161,12 +161,13 @@ core_schematic=spice/grucap_core.spice BENCH`, or `make typ CORE=schematic`.
 ## Model
 
 model/grucap_model.py follows the architecture's equations. Each oscillator's period is
-T = (C + Cp) VT / I + td, with its own charge current I, trip level VT, parasitic Cp on the
-sensor and on the Cref path, and delay td (the detector's delay and the reset pulse), so that
-it adds C0 = Cp + I td / VT to its load. The logic's edge counts come out exactly: in the
-direct state OSC2's edges strictly before OSC1's M-th edge (a floor), in the swapped state the
-preset of 1 and OSC2's edges before OSC1's M-th period ends (N a ceiling, so the code M*M/N
-also lies below the exact one), with the lead of each oscillator's first edge from its start.
+T = (C + Cp) VT / I + td, with its own charge current I, trip level VT, parasitic Cp on the sensor and
+on the Cref path, and delay td (the detector's delay and the reset pulse), so that it adds
+C0 = Cp + I td / VT to its load. The logic's edge counts come out exactly: in the direct state
+OSC2's edges strictly before OSC1's M-th edge (a floor), in the swapped state the preset of 1
+and OSC2's edges before OSC1's M-th period ends (N a ceiling, so the code M*M/N also lies below
+the exact one), with the advance of each oscillator's first edge on one whole period from its
+start.
 
 The command bench `model` takes its parameters from block runs at the corner that it runs at,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and reads nothing that another bench wrote:
@@ -181,7 +182,7 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and reads nothing that another ben
   at the other end of the supply range.
 
 From the edges it fits VT / I from the slope of the period against the load, td as the period
-less the ramp to the trip level, Cp from what is left, and the leads. It prints the codes of
+less the ramp to the trip level, Cp from what is left, and the advances. It prints the codes of
 24 loads from 1 to 6.8 pF in fast and fine mode, the endpoint INL of both with and without
 quantization, the parameters of both oscillators, the ratio gain at both supply ends, and
 noise_fine_ff. The jitter is an estimate, since ngspice has no periodic noise analysis and its
@@ -210,7 +211,7 @@ difference.
 | rms of a 64-period window of OSC1 at 4.7 pF, own noise | reported | 100 ppm | 239 ppm | 104 ppm | model, extracted layout and leaf schematic |
 
 At typ the 64-period window at 4.7 pF takes 76 ns rms from the charger's own noise, 127 ns
-from the detector and 10 ns from the reset; at slow the detector's 389 ns leads. The charger's
+from the detector and 10 ns from the reset; at slow the detector's 389 ns is the largest. The charger's
 own noise is 0.50 pA/rtHz at 100 Hz at typ, against 0.91 pA/rtHz that the bias adds to both
 chargers alike. Taking both chargers as independent would have given 0.96 fF at typ. The INL with
 quantization is that of the floor and the ceiling of the counts; without them it stays under
