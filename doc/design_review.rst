@@ -239,7 +239,7 @@ analog macro. The state column names the run behind each figure.
        time points, and the runs were fixed in time for the slowest corner. Now every run
        of ratio_gain, core and trim ends at the edges that its figures need (edge counters
        in the deck), trim holds CX at VSS and measures each state in its own run over four
-       cycles, and every simulation uses trap with chgtol=1e-16, which gives the same
+       cycles, and every simulation uses trap with chgtol=1e-16 (now 1e-15), which gives the same
        periods in about half the time points.
      - the CI run, whose log ends with its time; the failure note on CI time
      - trim ran 66 simulations for 30 seeds where it ran 90 (trim, schematic run of the

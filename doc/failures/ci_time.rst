@@ -104,6 +104,28 @@ corner, since no bench reads another's results, and pulse_sink runs model_check 
 every corner; their conversions are the longest runs (the 1.0 pF one, with the most edges,
 took 9 to 10 minutes at typ). The rows were CPU-bound for most of the run (a load of 8 to 16
 on 8 cores until model_check ended), while the faults ran at a load of 3 to 5, two corners of
-pulse_sink at a time. Not fixed yet: the conversions need fewer time points per edge, or the
-fault stage more lanes; noise_fine, the cheap model row, has no planted fault that reaches it
-(see the README's model section).
+pulse_sink at a time. noise_fine, the cheap model row, has no planted fault that reaches it
+(see the README's model section), so the conversions had to get cheaper.
+
+Nearly all of a conversion's run time is device evaluation: in convert's 2.2 pF deck at typ
+(extracted layout, run alone with `rusage all`), the matrix load took 199 of the 236 s, over
+89054 Newton iterations at 26658 time points. The iterations follow the charge tolerance.
+Each line below is that deck with one option added, four to six runs side by side:
+
+========================================  ======  ==========  =======  =================
+Options added to the sign-off header      Points  Iterations  Seconds  Conversion's end
+========================================  ======  ==========  =======  =================
+none (chgtol=1e-16)                       26658   89054       237      274.4524 us
+chgtol=1e-15                              17530   69010       168-188  +0.0003%
+chgtol=1e-14                              9875    62970       158      +0.0065%
+itl4=50, or trtol=3                       26658   89054       223-232  same
+vntol=1e-5                                26719   88232       218      -0.0003%
+abstol=1e-13                              26481   86497       238      -0.0001%
+reltol=3e-4                               stalled at the pad diode
+========================================  ======  ==========  =======  =================
+
+Every simulation now runs with chgtol=1e-15, which takes 23% fewer iterations. chgtol=1e-14
+saves only another 9% and moves the conversion's end 20 times as far. With 1e-15 the
+ratio gain at typ came to 0.90417, 0.89543 and 0.905861 at 1.2, 0.9 and 1.32 V against
+0.904215, 0.895433 and 0.905921 with 1e-16, and the trim of seed 1 to 0.0608% trimmed and
+-1.5195% untrimmed against 0.0613% and -1.5161% (signoff sim at typ, extracted layout).

@@ -37,4 +37,6 @@ Later, to shorten CI, the method became trap and chgtol 1e-16, with abstol and r
 above: the same periods within 0.003% in about half the time points (see the note on CI time).
 The oscillator then had no starved node left. convert, ratio_gain and core ran at typ, slow
 and fast with them, and trim over 30 seeds at typ, with no stall (signoff sim, extracted
-layout). The start-up bench keeps gear, which its deck sets.
+layout). The start-up bench keeps gear, which its deck sets. The charge tolerance was later eased to 1e-15 for
+the same reason (see the note on CI time); the stall handling of the benches, a second run
+with gear, stays in place and says so in the bench's figures.
