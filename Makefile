@@ -88,15 +88,15 @@ datasheet:
 	$(PYTHON) doc/datasheet.py $(RUN)
 
 # the test command of CI; the configurations run side by side and their logs follow in turn
-# A bench runs two ngspice at a time, so the whole IP takes half as many jobs as there are
-# cores and the drawn core a quarter, which keeps the load near the core count; convert runs
-# four at a time and lifts the load above it while it runs.
+# The whole IP takes as many jobs as there are cores and the drawn core a quarter. The rows
+# keep every core busy either way; what the larger count buys is in the planted faults, which
+# signoff runs after the rows with a share of it, two jobs each from eight.
 check: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	  for config in $$configs; do \
-	    case $$config in *_core.toml) jobs=$$(( $(JOBS) / 4 ));; *) jobs=$$(( $(JOBS) / 2 ));; esac; \
+	    case $$config in *_core.toml) jobs=$$(( $(JOBS) / 4 ));; *) jobs=$(JOBS);; esac; \
 	    [ $$jobs -ge 1 ] || jobs=1; \
 	    signoff run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & \
 	  done; wait; \

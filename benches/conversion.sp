@@ -6,6 +6,7 @@ vddd vddd 0 pwl(0 0 1u {vdd})
 
 * pins, each through a source resistance with real edges
 * A conversion that RST_N ends comes first, and START follows RST_N by the least gap of 1 us.
+* With tabort past the run's end and starts = 1, the first conversion is the one measured.
 ven en_s 0 pwl(0 0 8u 0 8.01u {vdd})
 vrst rst_s 0 pwl(0 0 9u 0 9.01u {vdd} {tabort} {vdd} {tabort+10n} 0 {tabort+0.5u} 0 {tabort+0.51u} {vdd})
 vstart start_s 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd} {tstart+2u} {vdd} {tstart+2.01u} 0
@@ -37,6 +38,7 @@ ctp2 tp2 0 5p
 
 * supply for the control script
 .csparam vdd={vdd}
+.csparam starts={starts}
 
 * the run stops 1 us after DONE; the result is read at the DONE edge
 rdone done done_late 10k
@@ -53,7 +55,12 @@ tran 20n 6m 0 200n uic
 wrdata {trips} v(xip.xmacro.xcore.t1) v(xip.osc1) v(xip.xmacro.xcore.t2) v(xip.osc2)
 * a conversion starts as START falls
 meas tran tdone when v(done)=0.5 rise=1
-meas tran tbegin when v(start)=0.4 fall=2
+* the second fall of START after an abort, else the first
+if starts > 1.5
+  meas tran tbegin when v(start)=0.4 fall=2
+else
+  meas tran tbegin when v(start)=0.4 fall=1
+end
 meas tran n find v(nval) at=$&tdone
 meas tran m find v(mval) at=$&tdone
 meas tran swapped find v(swapped) at=$&tdone

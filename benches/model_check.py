@@ -1,4 +1,8 @@
-"""The model against the transistors: convert's four fast conversions and the model fitted to its own block runs."""
+"""The model against the transistors: convert's four fast conversions and the model fitted to its own block runs.
+
+The conversions are convert's without the aborted one that comes first there, which the model
+has no part in, so each ends some 26 us of simulated time sooner.
+"""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,17 +12,18 @@ from convert import SENSORS, convert
 from grucap_measure import reading
 from grucap_model import FAST_M
 
-LANES = 4
+# the four conversions and the five block runs at once, so that the longest conversion, which
+# sets the bench's time, starts at once and the block runs fill the cores beside it
+LANES = 9
 
 
 def main():
     vdd, cref = blocks.corner_vdd(), blocks.cref()
 
-    # Four lanes as convert takes. The two short conversions leave their lanes to the block runs,
-    # which are queued behind them so that the longest runs start first.
+    # The period runs wait for the leaf run, which is short.
     with ThreadPoolExecutor(LANES) as pool:
         leaf = pool.submit(blocks.leaf_run, "leaf", vdd)
-        conversions = {index: pool.submit(convert, index) for index in (3, 0, 2, 1)}
+        conversions = {index: pool.submit(convert, index, abort=False) for index in (3, 0, 2, 1)}
 
         def period(task):
             offsets = (leaf.result()["offset"],) * 2

@@ -9,7 +9,7 @@ from simulate import ROOT, deck, run
 
 def main():
     cx, mode = os.environ.get("SIGNOFF_CX", "4.7p"), os.environ.get("SIGNOFF_MODE", "0")
-    params = {"cx": cx, "mode": mode, "tstart": "20u", "tabort": "45u"}
+    params = {"cx": cx, "mode": mode, "tstart": "20u", "tabort": "45u", "starts": 2}
     names = ["n", "m", "swapped", "err", "tconv_us"]
     values = run("one", deck(f"grucap one conversion at {cx}", (ROOT / "benches/conversion.sp").read_text(), params), names)
 

@@ -68,7 +68,7 @@ def main():
     if SENSOR not in circuit:
         raise SystemExit(f"the conversion deck no longer holds '{SENSOR}', which this bench replaces")
     circuit = circuit.replace(SENSOR, "xsensor cx vdda 0 sensor_shorted")
-    params = {"mode": 0, "tstart": "20u", "tabort": "45u"}
+    params = {"mode": 0, "tstart": "20u", "tabort": "45u", "starts": 2}
 
     began = time.monotonic()
     text = deck("grucap fast conversion with the sensor shorted", circuit + counter() + CONTROL, params)
