@@ -36,9 +36,12 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-# one conversion at the typical corner
+# one conversion at the typical corner, with its OSC1 edges shown every 30 s
+TYP_SIM := signoff sim $(CONFIG) $(CORE_VARS) one --corner typ --at cx=$(CX) --at mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
+
 typ: netlist rtl layout
-	signoff sim $(CONFIG) $(CORE_VARS) one --corner typ --at cx=$(CX) --at mode=$(if $(filter fine,$(MODE)),1,0) --out build/typ
+	@echo "$(TYP_SIM)"
+	@bash mk/progress.sh 'build/typ/spec/one/*/one.log' 30 & $(TYP_SIM); status=$$?; kill $$! 2>/dev/null; exit $$status
 
 # the transistor benches at every corner
 corners: netlist rtl layout

@@ -76,11 +76,23 @@ if ref_bad
   echo "Error: the reference copy is not settled, so no start-up time is given"
 end
 
-let ia = vpr_a#branch
-let bad_a = abs(ia / iref - 1) gt 0.02
-let tbad_a = vecmax(time * bad_a)
+* settling: where |I/Iref - 1| last falls through 2 %, interpolated between the last sample
+* outside the band and the first one inside, as the steps here are up to 200 ns long
+let dev_a = abs(vpr_a#branch / iref - 1)
+let bad_a = dev_a gt 0.02
 let last_a = length(time) - 1
 let end_bad_a = bad_a[last_a]
+let tin_a = 0
+let crossed_a = (vecmax(bad_a) gt 0) and (end_bad_a eq 0)
+if crossed_a
+  let last_out_a = vecmax(vector(length(time)) * bad_a)
+  let first_in_a = last_out_a + 1
+  let t0 = time[last_out_a]
+  let t1 = time[first_in_a]
+  let d0 = dev_a[last_out_a]
+  let d1 = dev_a[first_in_a]
+  let tin_a = t0 + (t1 - t0) * (d0 - 0.02) / (d0 - d1)
+end
 let v90 = 0.9 * vdd
 meas tran t90 when v(vdd_a)=$&v90 rise=1
 
@@ -89,13 +101,26 @@ alter vsupe $&vdd
 alter @vsup[pwl] = [ 0 0 1 0 ]
 tran 10n 100u 0 200n uic
 
-* settling: last sample outside the 2 % band, counted from VDDA at 90 % or from the last EN edge
-let ie = vpr_e#branch
-let bad_e = abs(ie / tran1.iref - 1) gt 0.02
-let tbad_e = vecmax(time * bad_e)
+* the same for the EN copy
+let dev_e = abs(vpr_e#branch / tran1.iref - 1)
+let bad_e = dev_e gt 0.02
+let last_e = length(time) - 1
+let tin_e = 0
+let crossed_e = (vecmax(bad_e) gt 0) and (bad_e[last_e] eq 0)
+if crossed_e
+  let last_out_e = vecmax(vector(length(time)) * bad_e)
+  let first_in_e = last_out_e + 1
+  let t0 = time[last_out_e]
+  let t1 = time[first_in_e]
+  let d0 = dev_e[last_out_e]
+  let d1 = dev_e[first_in_e]
+  let tin_e = t0 + (t1 - t0) * (d0 - 0.02) / (d0 - d1)
+end
+
+* start-up times, counted from VDDA at 90 % or from the last EN edge
 let ten_last = ten + 35u
-let ts_a = tran1.tbad_a - tran1.t90
-let ts_e = tbad_e - ten_last
+let ts_a = tran1.tin_a - tran1.t90
+let ts_e = tin_e - ten_last
 if ts_a lt 0
   let ts_a = 0
 end
@@ -104,7 +129,6 @@ if ts_e lt 0
 end
 
 * a bias left at leakage never enters the band, so its time is the whole run
-let last_e = length(time) - 1
 if tran1.end_bad_a gt 0
   let ts_a = 1
 end

@@ -27,4 +27,14 @@ module grucap_ctrl_cosim (
         .SWAP     (out[22])
     );
 
+    // A line for the bench's log at each rising OSC1 edge, flushed at once, so that a run
+    // shows how far it has come while ngspice writes to a file. ngspice's batch mode shows
+    // no simulated time of its own.
+    int unsigned osc1_edges = 0;
+    always @(posedge in[5]) begin
+        osc1_edges <= osc1_edges + 1;
+        $display("OSC1 edge %0d at %.3f us", osc1_edges + 1, $realtime / 1000.0);
+        $fflush();
+    end
+
 endmodule

@@ -47,10 +47,12 @@ Fix
   stalls named in the pad diode).
 - The start-up bench had no step limit, so ngspice took its 10 ns print step as the limit
   and a 1 ms supply ramp took about 116 000 points of an idle circuit. It now has the 200 ns
-  limit of the other benches. Its time is the last sample outside the 2% band, so it now reads
-  up to 0.2 us early: 9.28, 15.75 and 6.74 us at typ, slow and fast against 9.47, 15.77 and
-  6.83 us before (signoff sim startup, schematic), and a run takes under a minute instead of
-  six to eight. The planted start-up fault still reads 1e6 us at slow.
+  limit of the other benches. Its time was then the last sample outside the 2% band, so it
+  read up to 0.2 us early: 9.28, 15.75 and 6.74 us at typ, slow and fast against 9.47, 15.77
+  and 6.83 us before (signoff sim startup, schematic), and a run takes under a minute instead
+  of six to eight. The bench now interpolates the crossing between the last sample outside the
+  band and the first one inside: 9.43 us at typ with either supply ramp (signoff sim startup at
+  typ, schematic). The planted start-up fault still reads 1e6 us at slow.
 
 Results
 -------

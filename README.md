@@ -302,7 +302,8 @@ IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD and Yosys with ORFS under `$FLOW_HOME
 ends `SIGNOFF OPEN` still has rows in `signoff/pending`.
 
 ```
-make typ CX=4.7p MODE=fast    # one conversion on transistors at the typical corner
+make typ CX=4.7p MODE=fast    # one conversion on transistors at the typical corner, with its
+                              # last OSC1 edge and simulated time every 30 s while it runs
 make check                    # the test command: pytest, then signoff run on every configuration
 ```
 
