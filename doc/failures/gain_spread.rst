@@ -161,3 +161,54 @@ past the charger and trim rows down to the detector, and CREF from the Cref arra
 matrix, the goal is out of reach. It needs a floorplan that gathers every device on T beside
 the swap matrix and the Cref array, or a guard driven at T's own voltage around T's wiring,
 and it stays open with its best figure.
+
+The detector, on the schematic
+------------------------------
+
+Before the core is drawn again, the oscillator block bench (benches/osc_block.sp, one
+oscillator with its trim leg and the swap matrix, periods at 2.0 and 7.0 pF) gives C0 and its
+parts at the seven points of the gain rows. These runs were made outside the benches, with
+gear and chgtol=1e-17 as the exploration options, each detector written as a SPICE subcircuit
+in place of grucap_osc's; none of them is in the project. The present detector (NMOS pair at
+3/7 VDDA, tail from NB, diode and cross-coupled PMOS loads at a ratio of 0.8, mirrored output)
+gives, in fF:
+
+==============  =====  =====  ========  ==========================
+Point           C0     Pulse  Detector  Rest (wiring and junctions)
+==============  =====  =====  ========  ==========================
+typ, 1.2 V      102.9  29.2   19.2      54.6
+typ, 0.9 V      116.0  35.0   28.2      52.8
+typ, 1.32 V     100.7  27.9   17.3      55.5
+slow, 0.9 V     113.5  35.2   21.0      57.3
+slow, 1.32 V    96.9   26.1   14.1      56.7
+fast, 1.32 V    105.3  28.6   19.7      57.1
+fast, 0.9 V     135.5  35.3   32.9      67.3
+==============  =====  =====  ========  ==========================
+
+C0 spans 38.6 fF on the schematic, against the 10 fF that the architecture allows. The low
+supply is the main term: the pulse lasts about as long at 0.9 V as at 1.2 V (126 against 132
+ns at typ) while the trip level falls by a quarter, so its share of C0 grows by a fifth; the
+detector's share grows by half at typ and by two thirds at fast. A detector that sees a ramp of
+50 mV/us moves its internal nodes by the integral of a current that grows with the overdrive,
+so its delay goes as the square root of the node capacitance and swing over the pair's
+transconductance and the ramp's slope, and its share of C0 as the square root of UT over VDD
+at a fixed ratio of tail to charging current.
+
+Four PMOS-input detectors with their tails mirrored from PB, each at typ first (C0 in fF,
+detector delay at 2 pF):
+
+- a two-stage amplifier, 6u/1u pair with an NMOS mirror load, then an NMOS common-source stage
+  with a PB-mirrored load: 175.5 fF, 300 ns. The pair's gates add some 50 fF to T, the mirror
+  node has no regeneration, and the 6.8 pF sensor keeps 2.5 mV after the pulse.
+- the present topology turned over, 3u/1u pair, diode and cross-coupled NMOS loads at 0.8:
+  111.7 fF, 141 ns at typ, and 163.6 fF at fast and 0.9 V, a wider span than the NMOS pair's.
+- the same with the cross-coupled loads at 1.5, a latch: 106.2 fF, 178 ns. The waveforms show
+  A and B moving for 130 ns and crossing once T is 14 mV past VR, and TX stopping at 0.65 V, where the
+  two output mirrors meet; the reset fires as TX passes the inverter's threshold.
+- the latch with a PB-loaded NMOS on B and an inverter for TX: 119.3 fF, 155 ns, with the
+  pulse longer (185 ns).
+
+None beats the present detector at typ, and the one run at fast and 0.9 V drifts more. The
+low-supply growth of the pulse's share does not depend on the detector. The attempts stay on
+record here; the detector and the pulse timer are still to be designed for a C0 that holds
+within 10 fF over the seven points.
