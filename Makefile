@@ -58,7 +58,7 @@ mc: netlist rtl layout
 # the drawn core, from the Magic script, and its schematic without the estimated wire loads
 CORE_LEAVES := grucap_osc grucap_trim grucap_swap grucap_cref
 
-layout: build/layout/grucap_core.gds build/layout/grucap_core.spice build/layout/grucap_core.sim.spice
+layout: build/layout/grucap_core.gds build/layout/grucap_core.spice
 
 build/layout/grucap_core.spice: spice/grucap_core.spice $(CORE_LEAVES:%=build/netlist/%.spice) | build/layout/grucap_core.gds
 	cat $^ | grep -v -e cparasitic -e "^\.end$$" > $@
@@ -67,12 +67,6 @@ build/layout/grucap_core.gds: layout/grucap_core.tcl
 	@rm -rf build/layout; mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/grucap_core.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-
-# the core's own extraction for simulation, with its parallel units merged
-build/layout/grucap_core.sim.spice: build/layout/grucap_core.gds build/layout/grucap_core.spice layout/extract_core.tcl layout/core_netlist.py layout/merge_parallel.py
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/extract_core.tcl > extract.log 2>&1 < /dev/null
-	@test -s build/layout/grucap_core.ext.spice || { tail -20 build/layout/extract.log; exit 1; }
-	$(PYTHON) layout/core_netlist.py build/layout/grucap_core.ext.spice build/layout/grucap_core.spice $@
 
 # the layout figure of doc/, with KLayout's Python
 layout_figure: layout

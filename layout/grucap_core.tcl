@@ -405,18 +405,6 @@ proc label_port {net} {
     label $net FreeSans 0.1um 0 0 0 c metal3
     port make
 }
-
-# A net that the benches probe, labelled with the name that the flat netlist gives it (the
-# oscillator's timing node T1, its trip level xosc1_vr), so that the core's own extraction
-# keeps that name. The label is no port.
-proc label_net {net text} {
-    global extent track_y
-    set chan [lindex [channels_of $net] 0]
-    set x [lindex $extent($chan,$net) 0]
-    set y $track_y($chan,$net)
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $text FreeSans 0.1um 0 0 0 c metal3
-}
 # Cref array
 set columns 6
 set cap_half [expr {$columns * $cap_pitch / 2.0}]
@@ -703,9 +691,6 @@ trunks
 foreach name {VDDA VSS PB NB OSC1_EN OSC2_EN SWAP TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
               TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 CX OSC1 OSC2} {
     label_port $name
-}
-foreach {name text} {T_1 t1 T_2 t2 VR_1 xosc1_vr VR_2 xosc2_vr} {
-    label_net $name $text
 }
 
 # output

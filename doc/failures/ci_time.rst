@@ -134,26 +134,34 @@ ratio gain at typ came to 0.90417, 0.89543 and 0.905861 at 1.2, 0.9 and 1.32 V a
 
 At commit 0c056e6, with chgtol=1e-15, CI took 3296 s: the rows 2157 s, the faults 1110 s.
 Two causes showed in its logs. First, model_check started 23 minutes into the run, after trim
-and startup, so its conversions ran last and alone; and the pulse_sink fault runs model_check
-again with two corners at a time (signoff gives each planted fault one job from four). Second,
-the trapezoidal rule stalled in the 6.8 pF conversion at typ at 552 us of 622 and in the 1.0
-pF one at slow at 146 us, in convert and in model_check alike, and each ran again with gear
-from the start. Neither itl4=50, nor itl4=200 with itl3=20, nor the ESD diodes with their
-series resistance left out, nor the pad diodes taken as fixed capacitors ran that deck
-through (the last stalled sooner, at 147 us), so the stall is not the pad diode's, which
-ngspice names. Gear alone costs 1.28 times the trapezoidal rule (the 4.7 pF conversion at typ:
-287 against 224 s of CPU, the same N and M), about what the stalls cost, so both stay.
+and startup, so its conversions ran last; and the pulse_sink fault runs model_check again,
+two corners at a time. Second, the trapezoidal rule stalled in the 6.8 pF conversion at typ
+at 552 us of 622 and in the 1.0 pF one at slow at 146 us, in convert and in model_check
+alike, and each ran again with gear from the start. Neither itl4=50, nor itl4=200 with
+itl3=20, nor the ESD diodes with their series resistance left out, nor the pad diodes taken as
+fixed capacitors ran that deck through (the last stalled sooner, at 147 us), so the stall is
+not the pad diode's, which ngspice names. Gear alone costs 1.28 times the trapezoidal rule
+(the 4.7 pF conversion at typ: 287 against 224 s of CPU, the same N and M), about what the
+stalls cost, so both stay.
 
 - model_check converts without convert's aborted conversion first, which the model has no
-  part in, and runs its four conversions and five block runs at once; the whole IP takes as
-  many signoff jobs as there are cores, which gives each planted fault two. CI took 3010 s at
-  commit e27b261 with these.
+  part in, and runs its four conversions and five block runs at once. The whole IP takes as
+  many signoff jobs as there are cores, which gives each planted fault two where it had one.
+  CI took 3010 s at commit e27b261 with these: over the 40 minutes still.
 - The drawn core holds its chargers and trim legs as 1 um units, which Magic extracts as 268
-  transistors. Units that share their four nets and sizes are one device to the circuit, and
-  the core's own extraction (layout/extract_core.tcl, layout/core_netlist.py) merges them into
-  176. The 4.7 pF conversion at typ took 160.9 s of CPU against 203.7 s, run side by side,
-  with the same N, M and power and its end within 0.001% (441.827 against 441.822 us). A first
-  version of the own netlist left out pre_layout=0, which signoff's extraction sets; the kit's
-  models then add their own overlap and fringe estimate on top of the extracted wiring, and
-  the conversion ended at 442.78 us, 0.2% late. The netlist now sets it, and `make typ` reads
-  441.83 us, as with signoff's extraction.
+  transistors. A netlist of the core's own, with the units that share their four nets and
+  sizes merged into 176 transistors (signoff's `extracted` key), took 160.9 s of CPU for the
+  4.7 pF conversion at typ against 203.7 s, with the same N, M and power and its end within
+  0.001%, and CI took 2170 s at commit 9823d13. It had first left out the pre_layout=0 that
+  signoff's extraction sets, so the kit's models added their own overlap and fringe estimate
+  on top of the extracted wiring and the conversion ended 0.2% late. But trim read a larger
+  mismatch on the merged core: sigma 1.35% and 1.43% untrimmed over 30 seeds for two orders
+  of the netlist's lines, which draw different random numbers, and 1.37% with the units
+  merged by their summed width instead of m, against 1.02% and 0.94% on Magic's unmerged
+  netlist in the same two orders (make mc). Why the merged units read more mismatch was not
+  found, and a sign-off netlist that moves a mismatch row by a third is no stand-in for the
+  drawn core, so it was withdrawn.
+
+CI time stays over its 40 minutes: 3010 s at commit e27b261, the best figure with the
+extraction that signoff makes. It stays open with the core's redraw, which changes the
+devices that every whole-IP run evaluates.

@@ -67,10 +67,6 @@ reset pulses discharge Cx fully.
 ## Results
 
 The whole-IP benches run the core as Magic extracts it from layout/grucap_core.tcl, with the
-wiring capacitance and with the parallel units of its chargers and trim legs merged into one
-instance each (`make layout` writes build/layout/grucap_core.sim.spice with
-layout/extract_core.tcl and layout/core_netlist.py; signoff's LVS and pex read that netlist,
-which holds 176 transistors where Magic extracts 268), with the
 bias and the test-pin buffers on their schematics and the logic in d_cosim through kit standard
 cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
 70 C, bcs). Each figure names the bench and its source. The extracted figures, the model's,
