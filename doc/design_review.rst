@@ -252,7 +252,11 @@ analog macro. The state column names the run behind each figure.
        aim. With the model, model_check and the pulse_sink fault it took 3215 s at commit
        d234ed1 (rows 2313 s, faults 888 s) and 3128 s at commit cfa5cc0, over the aim of 40 minutes: model_check repeats
        convert's conversions at every corner and the fault runs it again (failure note on CI
-       time)
+       time). With chgtol=1e-15 it took 3296 s at commit 0c056e6, and with model_check
+       converting without the aborted conversion and the whole IP on as many jobs as cores,
+       3010 s at commit e27b261; still over 40 minutes, and open. A merged netlist of the core
+       took it to 2170 s but moved trim's untrimmed mismatch from about 1.0 to 1.4%, and was
+       withdrawn
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's
        gain error.
      - misleads a user
