@@ -254,7 +254,7 @@ analog macro. The state column names the run behind each figure.
        convert's conversions at every corner and the fault runs it again (failure note on CI
        time). With chgtol=1e-15 it took 3296 s at commit 0c056e6, and with model_check
        converting without the aborted conversion and the whole IP on as many jobs as cores,
-       3010 s at commit e27b261; still over 40 minutes, and open. A merged netlist of the core
+       3010 s at commit e27b261 and 2909 s at commit 3308933; still over 40 minutes, and open. A merged netlist of the core
        took it to 2170 s but moved trim's untrimmed mismatch from about 1.0 to 1.4%, and was
        withdrawn
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's

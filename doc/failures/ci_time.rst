@@ -162,6 +162,6 @@ stalls cost, so both stay.
   found, and a sign-off netlist that moves a mismatch row by a third is no stand-in for the
   drawn core, so it was withdrawn.
 
-CI time stays over its 40 minutes: 3010 s at commit e27b261, the best figure with the
-extraction that signoff makes. It stays open with the core's redraw, which changes the
+CI time stays over its 40 minutes: 3010 s at commit e27b261 and 2909 s at commit 3308933,
+with the merged netlist withdrawn, the best figure with the extraction that signoff makes. It stays open with the core's redraw, which changes the
 devices that every whole-IP run evaluates.

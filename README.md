@@ -73,7 +73,8 @@ cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fas
 the flow's (logic area and power included) and logic_path's come from `.ci/run` on a clean
 clone at commit d234ed1, whose `signoff run signoff/grucap.toml` ended SIGNOFF OPEN with only
 the ratio gain spread failing, and whose `signoff run signoff/grucap_core.toml` ended SIGNOFF
-PASS; the datasheet's record holds that run. The schematic figures come from
+PASS. The datasheet's record holds a later CI run of the same circuits, at commit 3308933,
+where the start-up bench interpolates its band crossing (9.43 us at typ where this run read 9.28). The schematic figures come from
 `signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with every
 leaf on its schematic with estimated wire loads; the oscillator then had a 15 fF timer cap
 where it now has 58 fF (the crossings of the ranges give the present oscillator on its

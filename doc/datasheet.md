@@ -154,9 +154,9 @@ Cx and corner, and the plot below gives the periods.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Bias start-up after EN rises, supply settled | 6.61 (fast) | 9.28 | 12.1 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
-| Bias start-up after a 10 us supply ramp, EN tied high | 5.6 (fast) | 8.33 | 13.7 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
-| Bias start-up after a 1 ms supply ramp, EN tied high | 0 (typ) | 0 | 15.7 (slow) | us | startup at typ, slow and fast (ramp=0.001), schematic, run 1 |
+| Bias start-up after EN rises, supply settled | 6.78 (fast) | 9.43 | 12.3 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
+| Bias start-up after a 10 us supply ramp, EN tied high | 5.76 (fast) | 8.44 | 13.9 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
+| Bias start-up after a 1 ms supply ramp, EN tied high | 0 (typ) | 0 | 15.8 (slow) | us | startup at typ, slow and fast (ramp=0.001), schematic, run 1 |
 | START high time | 1 | | | us | logic testbench, RTL in Icarus |
 | DONE or RST_N rising to START rising | 0.5 | | | ns | logic testbench, RTL in Icarus |
 | Fast conversion at 6.8 pF, START falling to DONE | 376 (fast) | 623 | 714 (slow) | us | convert at typ, slow and fast, extracted core, run 1 |
@@ -183,7 +183,7 @@ specification column gives the specification's limit where it sets one.
 | Cref at the corner | from the kit's MIM corner | 1.812 (fast) | 2.011 | 2.209 (slow) | pF | | ratio_gain at typ, slow and fast, extracted core, run 1 |
 | Reference period Tref | direct state | 5.58 (fast) | 10.1 | 12.5 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
 | Sensor period Tx | Cx = 6.8 pF | 19.8 (fast) | 32.7 | 37.2 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
-| Offset capacitance C0 of OSC1 | | 164 (fast) | 171 | 229 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| Offset capacitance C0 of OSC1 | | 164 (fast) | 171 | 230 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
 | Offset capacitance C0 of OSC2 | | 160 (fast) | 174 | 226 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
 | INL, endpoint fit | fast mode, 1 to 6.8 pF | 0.688 (slow) | 0.772 | 0.786 (fast) | LSB | | model at typ, slow and fast, model on extracted core parameters, run 1 |
 | INL, endpoint fit | fine mode, 1 to 6.8 pF | 0.657 (typ) | 0.657 | 0.865 (slow) | LSB | at most 1.5 (stretch) | model at typ, slow and fast, model on extracted core parameters, run 1 |
@@ -191,7 +191,7 @@ specification column gives the specification's limit where it sets one.
 | Bias reference current | | 59.4 (slow) | 95.2 | 175 (fast) | nA | | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
 
 The ratio gain spread is the largest departure of a ratio gain from the one at typ and 1.2 V,
-over every corner and supply of the runs. It is 3.04 % (at fast vdd=0.9) against the
+over every corner and supply of the runs. It is 3.03 % (at fast vdd=0.9) against the
 specification's goal of 1 % (ratio_gain at typ, typ vdd=0.9, typ vdd=1.32, slow, slow vdd=1.32, fast and fast vdd=0.9, extracted core, run 1).
 
 ### Oscillator mismatch and trim
@@ -199,15 +199,15 @@ specification's goal of 1 % (ratio_gain at typ, typ vdd=0.9, typ vdd=1.32, slow,
 | Parameter | Value | Unit | Specification | Source |
 | --- | --- | --- | --- | --- |
 | Period mismatch at mid-scale trim, sigma | 1.02 | % | reported | trim, 30 samples at typ, extracted core, run 1 |
-| Period mismatch after trim, worst sample | 0.213 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
-| Trim step measured on the part, mean | 0.425 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
+| Period mismatch after trim, worst sample | 0.214 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
+| Trim step measured on the part, mean | 0.428 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
 | Mismatch samples | 30 | | 30 | |
 
 ## Power
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Analog supply power, START to DONE | fast mode, Cx = 4.7 pF | 1.15 (slow) | 2.62 | 5.36 (fast) | uW | at most 8 at typ, 4 as a stretch | convert at typ, slow and fast, extracted core, run 1 |
+| Analog supply power, START to DONE | fast mode, Cx = 4.7 pF | 1.15 (slow) | 2.63 | 5.36 (fast) | uW | at most 8 at typ, 4 as a stretch | convert at typ, slow and fast, extracted core, run 1 |
 | Analog supply power, START to DONE | fast mode, Cx = 1.0 pF | 1.17 (slow) | 2.71 | 5.63 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
 | Analog supply power, START to DONE | fast mode, Cx = 6.8 pF | 1.15 (slow) | 2.62 | 5.34 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
 | VDDA current, EN high, no conversion | | 1085 (slow) | 1870 | 3336 (fast) | nA | | standby at typ, slow and fast, extracted core, run 3 |
@@ -302,10 +302,10 @@ TEST_EN is high has been simulated.
 The trim bench printed the following for typ sample 1 (run 1, extracted core). At mid-scale it measured
 T1 = 10.034 us and T2 = 10.187 us, a mismatch e of
 -1.52 %. Divided by 0.437 % per LSB and rounded, this gives the
-first pick of TRIM1 = 6, TRIM2 = 9. The bench then measured a step of 0.394 %
+first pick of TRIM1 = 6, TRIM2 = 9. The bench then measured a step of 0.395 %
 per LSB on this part and kept TRIM1 = 6 and
 TRIM2 = 10, which leave a mismatch of
-0.0613 %.
+0.0608 %.
 
 ## Known limitations
 
@@ -330,9 +330,9 @@ TRIM2 = 10, which leave a mismatch of
 
 | Run | Folder | Written | Commit | Verdict | Benches |
 | --- | --- | --- | --- | --- | --- |
-| 1 | /work/ciclone/build/signoff/grucap | 2026-12-24 18:01 UTC | d234ed135e of the checkout that ran it | SIGNOFF OPEN | convert flow grucap_core logic logic_path model model_check ratio_gain startup trim |
-| 2 | /work/ciclone/build/signoff/grucap_core | 2026-12-24 17:33 UTC | d234ed135e of the checkout that ran it | SIGNOFF PASS | core |
-| 3 | build/standby | 2026-12-24 18:20 UTC | 4634dd1f6f when read (the folder holds no report.json) | signoff sim (no verdict) | standby |
+| 1 | /work/ciclone8/build/signoff/grucap | 2026-12-25 03:14 UTC | 3308933dc3 of the checkout that ran it | SIGNOFF OPEN | convert flow grucap_core logic logic_path model model_check ratio_gain startup trim |
+| 2 | /work/ciclone8/build/signoff/grucap_core | 2026-12-25 02:50 UTC | 3308933dc3 of the checkout that ran it | SIGNOFF PASS | core |
+| 3 | build/standby | 2026-12-25 02:53 UTC | 40f25eee25 when read (the folder holds no report.json) | signoff sim (no verdict) | standby |
 
 The commit is that of the checkout that read the run. Where the run folder holds the sign-off
 report, the commit is checked against the run's inputs.
@@ -356,85 +356,87 @@ with `make datasheet RUN="build/signoff/grucap DIR"`, each bench from one folder
 | core | code_4p7 | typ | 36.88 | extracted core | 2 |
 | core | code_6p8 | typ | 51.98 | extracted core | 2 |
 | core | cx1p0_osc1_trip_edges | typ | 6 | extracted core | 2 |
-| core | cx1p0_osc1_trip_high | typ | 0.5281 | extracted core | 2 |
-| core | cx1p0_osc1_trip_low | typ | 0.5256 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | typ | 0.5282 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | typ | 0.5252 | extracted core | 2 |
 | core | cx1p0_osc2_trip_edges | typ | 9 | extracted core | 2 |
 | core | cx1p0_osc2_trip_high | typ | 0.5319 | extracted core | 2 |
-| core | cx1p0_osc2_trip_low | typ | 0.5286 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | typ | 0.528 | extracted core | 2 |
+| core | cx2p2_gear_rerun | typ | 1 | extracted core | 2 |
 | core | cx2p2_osc1_trip_edges | typ | 6 | extracted core | 2 |
 | core | cx2p2_osc1_trip_high | typ | 0.5271 | extracted core | 2 |
-| core | cx2p2_osc1_trip_low | typ | 0.5249 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | typ | 0.5248 | extracted core | 2 |
 | core | cx2p2_osc2_trip_edges | typ | 7 | extracted core | 2 |
-| core | cx2p2_osc2_trip_high | typ | 0.5281 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | typ | 0.528 | extracted core | 2 |
 | core | cx2p2_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
 | core | cx4p7_osc1_trip_edges | typ | 6 | extracted core | 2 |
 | core | cx4p7_osc1_trip_high | typ | 0.5241 | extracted core | 2 |
-| core | cx4p7_osc1_trip_low | typ | 0.5231 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | typ | 0.5226 | extracted core | 2 |
 | core | cx4p7_osc2_trip_edges | typ | 13 | extracted core | 2 |
-| core | cx4p7_osc2_trip_high | typ | 0.528 | extracted core | 2 |
-| core | cx4p7_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | typ | 0.5282 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | typ | 0.5253 | extracted core | 2 |
 | core | cx6p8_osc1_trip_edges | typ | 6 | extracted core | 2 |
-| core | cx6p8_osc1_trip_high | typ | 0.5229 | extracted core | 2 |
-| core | cx6p8_osc1_trip_low | typ | 0.5226 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | typ | 0.5227 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | typ | 0.5223 | extracted core | 2 |
 | core | cx6p8_osc2_trip_edges | typ | 19 | extracted core | 2 |
 | core | cx6p8_osc2_trip_high | typ | 0.5281 | extracted core | 2 |
 | core | cx6p8_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
-| core | inl_lsb | typ | 0.02056 | extracted core | 2 |
-| core | code_1p0 | slow | 9.657 | extracted core | 2 |
+| core | inl_lsb | typ | 0.02009 | extracted core | 2 |
+| core | code_1p0 | slow | 9.658 | extracted core | 2 |
 | core | code_2p2 | slow | 17.45 | extracted core | 2 |
 | core | code_4p7 | slow | 33.88 | extracted core | 2 |
 | core | code_6p8 | slow | 47.75 | extracted core | 2 |
 | core | cx1p0_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx1p0_osc1_trip_high | slow | 0.3746 | extracted core | 2 |
-| core | cx1p0_osc1_trip_low | slow | 0.3731 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | slow | 0.3743 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | slow | 0.3716 | extracted core | 2 |
 | core | cx1p0_osc2_trip_edges | slow | 9 | extracted core | 2 |
-| core | cx1p0_osc2_trip_high | slow | 0.3788 | extracted core | 2 |
-| core | cx1p0_osc2_trip_low | slow | 0.3763 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | slow | 0.3782 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | slow | 0.3771 | extracted core | 2 |
 | core | cx2p2_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx2p2_osc1_trip_high | slow | 0.375 | extracted core | 2 |
-| core | cx2p2_osc1_trip_low | slow | 0.3726 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | slow | 0.3744 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | slow | 0.3724 | extracted core | 2 |
 | core | cx2p2_osc2_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx2p2_osc2_trip_high | slow | 0.3741 | extracted core | 2 |
-| core | cx2p2_osc2_trip_low | slow | 0.3728 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | slow | 0.3739 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | slow | 0.3711 | extracted core | 2 |
 | core | cx4p7_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx4p7_osc1_trip_high | slow | 0.3749 | extracted core | 2 |
-| core | cx4p7_osc1_trip_low | slow | 0.3713 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | slow | 0.3729 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | slow | 0.369 | extracted core | 2 |
 | core | cx4p7_osc2_trip_edges | slow | 12 | extracted core | 2 |
-| core | cx4p7_osc2_trip_high | slow | 0.3761 | extracted core | 2 |
-| core | cx4p7_osc2_trip_low | slow | 0.3725 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | slow | 0.3749 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | slow | 0.3715 | extracted core | 2 |
 | core | cx6p8_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx6p8_osc1_trip_high | slow | 0.3742 | extracted core | 2 |
-| core | cx6p8_osc1_trip_low | slow | 0.3696 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | slow | 0.3744 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | slow | 0.3691 | extracted core | 2 |
 | core | cx6p8_osc2_trip_edges | slow | 17 | extracted core | 2 |
-| core | cx6p8_osc2_trip_high | slow | 0.3774 | extracted core | 2 |
-| core | cx6p8_osc2_trip_low | slow | 0.3727 | extracted core | 2 |
-| core | inl_lsb | slow | 0.08616 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | slow | 0.3771 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | slow | 0.3711 | extracted core | 2 |
+| core | inl_lsb | slow | 0.08638 | extracted core | 2 |
 | core | code_1p0 | fast | 11.15 | extracted core | 2 |
 | core | code_2p2 | fast | 20.56 | extracted core | 2 |
 | core | code_4p7 | fast | 40.24 | extracted core | 2 |
 | core | code_6p8 | fast | 56.75 | extracted core | 2 |
 | core | cx1p0_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx1p0_osc1_trip_high | fast | 0.5805 | extracted core | 2 |
-| core | cx1p0_osc1_trip_low | fast | 0.5804 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | fast | 0.5806 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | fast | 0.5802 | extracted core | 2 |
 | core | cx1p0_osc2_trip_edges | fast | 8 | extracted core | 2 |
-| core | cx1p0_osc2_trip_high | fast | 0.585 | extracted core | 2 |
-| core | cx1p0_osc2_trip_low | fast | 0.5848 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | fast | 0.5851 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | fast | 0.5846 | extracted core | 2 |
 | core | cx2p2_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx2p2_osc1_trip_high | fast | 0.5783 | extracted core | 2 |
-| core | cx2p2_osc1_trip_low | fast | 0.5783 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | fast | 0.5784 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | fast | 0.5781 | extracted core | 2 |
 | core | cx2p2_osc2_trip_edges | fast | 7 | extracted core | 2 |
-| core | cx2p2_osc2_trip_high | fast | 0.5805 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | fast | 0.5806 | extracted core | 2 |
 | core | cx2p2_osc2_trip_low | fast | 0.5802 | extracted core | 2 |
+| core | cx4p7_gear_rerun | fast | 1 | extracted core | 2 |
 | core | cx4p7_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx4p7_osc1_trip_high | fast | 0.5741 | extracted core | 2 |
-| core | cx4p7_osc1_trip_low | fast | 0.5738 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | fast | 0.574 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | fast | 0.5739 | extracted core | 2 |
 | core | cx4p7_osc2_trip_edges | fast | 15 | extracted core | 2 |
 | core | cx4p7_osc2_trip_high | fast | 0.5805 | extracted core | 2 |
-| core | cx4p7_osc2_trip_low | fast | 0.5803 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | fast | 0.5804 | extracted core | 2 |
 | core | cx6p8_osc1_trip_edges | fast | 6 | extracted core | 2 |
 | core | cx6p8_osc1_trip_high | fast | 0.5725 | extracted core | 2 |
 | core | cx6p8_osc1_trip_low | fast | 0.5724 | extracted core | 2 |
 | core | cx6p8_osc2_trip_edges | fast | 21 | extracted core | 2 |
 | core | cx6p8_osc2_trip_high | fast | 0.5806 | extracted core | 2 |
-| core | cx6p8_osc2_trip_low | fast | 0.5803 | extracted core | 2 |
-| core | inl_lsb | fast | 0.02706 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | fast | 0.5801 | extracted core | 2 |
+| core | inl_lsb | fast | 0.02717 | extracted core | 2 |
