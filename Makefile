@@ -91,9 +91,8 @@ datasheet:
 	$(PYTHON) doc/datasheet.py $(RUN)
 
 # the test command of CI; the configurations run side by side and their logs follow in turn
-# The whole IP takes as many jobs as there are cores and the drawn core a quarter. The rows
-# keep every core busy either way; what the larger count buys is in the planted faults, which
-# signoff runs after the rows with a share of it, two jobs each from eight.
+# The whole IP takes as many jobs as there are cores and the drawn core a quarter. signoff
+# runs the planted faults after the rows with a share of the count: two jobs each from eight.
 check: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending

@@ -12,8 +12,8 @@ FIGURES = ["tdone", "tbegin", "n", "m", "swapped", "err", "tconv_us", "pa_uw"]
 
 def convert(index, abort=True):
     """One conversion at SENSORS[index]; with abort, a conversion that RST_N ends comes first."""
-    timing = {"tstart": "20u", "tabort": "45u", "starts": 2} if abort else {"tstart": "20u", "tabort": "1", "starts": 1}
-    params = {"cx": SENSORS[index], "mode": 0, **timing}
+    # without the abort, RST_N stays high past the run's end
+    params = {"cx": SENSORS[index], "mode": 0, "tstart": "20u", "tabort": "45u" if abort else "1", "starts": 2 if abort else 1}
     body = (ROOT / "benches/conversion.sp").read_text()
     return run(f"cx{index + 1}", deck(f"grucap convert at {SENSORS[index] * 1e12:g} pF", body, params), FIGURES,
                released=20e-6)
