@@ -6,21 +6,21 @@ vdda vdda 0 {vdd}
 
 * detector copy: T held by a source, which the reset cannot move
 xbiasd vdda 0 vdda pbd nbd grucap_bias
-xoscd vdda 0 pbd nbd vdda td outd grucap_osc
+xoscd vdda 0 pbd nbd vdda cmd td outd grucap_osc
 vtd td 0 dc 0 ac 1
 
 * charger copy with its trim leg at code 8: T held below the trip level, and a CCVS that gives
 * 1 V per uA of charge current for .noise
 xbiasc vdda 0 vdda pbc nbc grucap_bias
-xoscc vdda 0 pbc nbc vdda tc outc grucap_osc
-xtrimc vdda 0 pbc vdda vdda 0 0 0 tc grucap_trim
+xoscc vdda 0 pbc nbc vdda cmc tc outc grucap_osc
+xtrimc vdda 0 pbc vdda vdda 0 0 0 cmc grucap_trim
 vhold tc 0 dc 0.2 ac 1
 hcur cur 0 vhold 1e6
 
 * a second charger on the same bias, as the two oscillators share it: the noise of the
 * difference of the two currents holds each charger's own noise twice and none of the bias's
-xoscc2 vdda 0 pbc nbc vdda tc2 outc2 grucap_osc
-xtrimc2 vdda 0 pbc vdda vdda 0 0 0 tc2 grucap_trim
+xoscc2 vdda 0 pbc nbc vdda cmc2 tc2 outc2 grucap_osc
+xtrimc2 vdda 0 pbc vdda vdda 0 0 0 cmc2 grucap_trim
 vhold2 tc2 0 dc 0.2
 hcur2 cur2 0 vhold2 1e6
 

@@ -28,8 +28,8 @@ xbias vdd_b 0 vdd_b pb nb grucap_bias
 * oscillator under test, released at ten
 ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 ren en_s en 100
-xosc vdd_o 0 pb nb en t out grucap_osc
-xtrim vdd_o 0 pb en vdd_o 0 0 0 t grucap_trim
+xosc vdd_o 0 pb nb en cm t out grucap_osc
+xtrim vdd_o 0 pb en vdd_o 0 0 0 cm grucap_trim
 cout out 0 10f
 
 * load through the swap matrix (T1 to CX): either 2.0 pF at the pad or 0.2 pF of pad, 1k and 6.8 pF
@@ -41,8 +41,8 @@ rsens pad sens 1k
 cx sens 0 1a
 
 * charge current and trim step with T held at 0.2 V, below every trip level
-xoscm vdd_m 0 pb nb vdd_m tm outm grucap_osc
-xtrimm vdd_m 0 pb vdd_m vdd_m 0 0 0 tm grucap_trim
+xoscm vdd_m 0 pb nb vdd_m cmm tm outm grucap_osc
+xtrimm vdd_m 0 pb vdd_m vdd_m 0 0 0 cmm grucap_trim
 vtm tm 0 0.2
 xtrim8 vdd_m 0 pb vdd_m vdd_m 0 0 0 t8 grucap_trim
 vt8 t8 0 0.2
@@ -50,7 +50,7 @@ xtrim9 vdd_m 0 pb vdd_m vdd_m 0 0 vdd_m t9 grucap_trim
 vt9 t9 0 0.2
 
 * static trip level: a copy with T swept slowly
-xoscd vdd_m 0 pb nb vdd_m td outd grucap_osc
+xoscd vdd_m 0 pb nb vdd_m cmd td outd grucap_osc
 vtd td 0 0
 
 .control

@@ -16,15 +16,15 @@ xbias vdd 0 vdd pb nb grucap_bias
 * first oscillator on the reference load
 ven1 en1_s 0 pwl(0 0 10u 0 10.002u {vdd})
 ren1 en1_s en1 100
-xosc1 vdd 0 pb nb en1 t1 out1 grucap_osc
-xtrim1 vdd 0 pb en1 vdd 0 0 0 t1 grucap_trim
+xosc1 vdd 0 pb nb en1 cm1 t1 out1 grucap_osc
+xtrim1 vdd 0 pb en1 vdd 0 0 0 cm1 grucap_trim
 cout1 out1 0 10f
 
 * second oscillator, started at 11 us so that its resets slide along the first one's cycle
 ven2 en2_s 0 pwl(0 0 11u 0 11.002u {vdd})
 ren2 en2_s en2 100
-xosc2 vdd 0 pb nb en2 t2 out2 grucap_osc
-xtrim2 vdd 0 pb en2 vdd 0 0 0 t2 grucap_trim
+xosc2 vdd 0 pb nb en2 cm2 t2 out2 grucap_osc
+xtrim2 vdd 0 pb en2 vdd 0 0 0 cm2 grucap_trim
 cout2 out2 0 10f
 
 * both loads through one swap matrix, as in the core

@@ -15,8 +15,8 @@ xbias vdd 0 vdd pb nb grucap_bias
 
 ven en_s 0 pwl(0 0 10u 0 10.002u {vdd})
 ren en_s en 100
-xosc vdd 0 pb nb en t out grucap_osc
-xtrim vdd 0 pb en vdd 0 0 0 t grucap_trim
+xosc vdd 0 pb nb en cm t out grucap_osc
+xtrim vdd 0 pb en vdd 0 0 0 cm grucap_trim
 cout out 0 10f
 
 * swap matrix (T1 to CX), pad, sensor series and Cx
@@ -28,7 +28,7 @@ rsens pad sens 1k
 cx sens 0 1p
 
 * static trip level from a swept copy
-xoscd vdd 0 pb nb vdd td outd grucap_osc
+xoscd vdd 0 pb nb vdd cmd td outd grucap_osc
 vtd td 0 0
 
 .control

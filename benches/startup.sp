@@ -16,8 +16,8 @@ grucap_bias start-up from a supply ramp and from EN toggling, with one oscillato
 * reference copy, started near the working state, with the same loads as the timed copies
 vref vdd_r 0 {vdd}
 xbr vdd_r 0 vdd_r pb_r nb_r grucap_bias
-xor vdd_r 0 pb_r nb_r 0 t_r out_r grucap_osc
-xtr vdd_r 0 pb_r 0 vdd_r 0 0 0 t_r grucap_trim
+xor vdd_r 0 pb_r nb_r 0 cm_r t_r out_r grucap_osc
+xtr vdd_r 0 pb_r 0 vdd_r 0 0 0 cm_r grucap_trim
 xpr ipr_r pb_r vdd_r vdd_r sg13_lv_pmos w=24u l=10u ng=24 m=1
 vpr_r ipr_r 0 0
 .ic v(pb_r)={vdd-0.3} v(nb_r)=0.15
@@ -28,8 +28,8 @@ rsup vsup_s vdd_a 10
 cdec vdd_a 0 100p
 ren vdd_a en_a 10k
 xba vdd_a 0 en_a pb_a nb_a grucap_bias
-xoa vdd_a 0 pb_a nb_a 0 t_a out_a grucap_osc
-xta vdd_a 0 pb_a 0 vdd_a 0 0 0 t_a grucap_trim
+xoa vdd_a 0 pb_a nb_a 0 cm_a t_a out_a grucap_osc
+xta vdd_a 0 pb_a 0 vdd_a 0 0 0 cm_a grucap_trim
 xpa ipr_a pb_a vdd_a vdd_a sg13_lv_pmos w=24u l=10u ng=24 m=1
 vpr_a ipr_a 0 0
 
@@ -38,8 +38,8 @@ vsupe vdd_e 0 {vdd}
 ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {ten+30u} {vdd} {ten+30u+2n} 0 {ten+35u} 0 {ten+35u+2n} {vdd})
 ren2 en_s en_e 100
 xbe vdd_e 0 en_e pb_e nb_e grucap_bias
-xoe vdd_e 0 pb_e nb_e 0 t_e out_e grucap_osc
-xte vdd_e 0 pb_e 0 vdd_e 0 0 0 t_e grucap_trim
+xoe vdd_e 0 pb_e nb_e 0 cm_e t_e out_e grucap_osc
+xte vdd_e 0 pb_e 0 vdd_e 0 0 0 cm_e grucap_trim
 xpe ipr_e pb_e vdd_e vdd_e sg13_lv_pmos w=24u l=10u ng=24 m=1
 vpr_e ipr_e 0 0
 

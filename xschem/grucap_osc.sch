@@ -13,6 +13,7 @@ C {iopin.sym} -400 -540 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -500 0 0 {name=p3 lab=PB}
 C {ipin.sym} -400 -460 0 0 {name=p4 lab=NB}
 C {ipin.sym} -400 -420 0 0 {name=p5 lab=EN}
+C {iopin.sym} -400 -400 0 0 {name=p8 lab=CM}
 C {iopin.sym} -400 -380 0 0 {name=p6 lab=T}
 C {opin.sym} -400 -340 0 0 {name=p7 lab=OUT}
 T {enable and charger} 0 -560 0 0 0.25 0.25 {}
