@@ -154,8 +154,7 @@ proc mim {name xc yc w} {
 # A row centred on x0 under the channel line ytop. Each entry is {name type w l nf G D S B},
 # or {name mim w top bottom}. Gates and top plates go to the channel above, everything else
 # to the channel below. Returns the line for the next row.
-proc build_row {tag x0 ytop gap devices {mirrored 0}} {
-    global hh track_pitch
+proc widths {devices} {
     set widths {}
     foreach spec $devices {
         lassign $spec name type w l nf
@@ -165,7 +164,18 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
             lappend widths [expr {$nf * ($l + 0.44) + 1.1}]
         }
     }
-    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+    return $widths
+}
+
+proc row_width {devices gap} {
+    set widths [widths $devices]
+    return [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+}
+
+proc build_row {tag x0 ytop gap devices {mirrored 0}} {
+    global hh track_pitch
+    set widths [widths $devices]
+    set total [row_width $devices $gap]
 
     set x [expr {$x0 - $total / 2.0}]
     set tallest 0
@@ -187,6 +197,7 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     }
 
     set gate_count [llength [lsort -unique $gate_nets]]
+    if {"T_1" in $gate_nets || "T_2" in $gate_nets} { incr gate_count }
     set yc [expr {$ytop - $track_pitch * ($gate_count - 1) - 0.6 - $tallest}]
     channel $tag.gate $ytop
     channel $tag.sd [expr {$yc - $tallest - 0.6}]
@@ -196,6 +207,12 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     # supply rather than to the other's timing node (3.7 fF T1 to T2 with an empty track there
     # stretched the other's period by 0.16%).
     global track_next sd_order
+    foreach net {T_1 T_2} {
+        if {$net in $gate_nets} {
+            track $tag.gate $net
+            incr track_next($tag.gate)
+        }
+    }
     set nets [concat {*}[lmap spec $devices {lrange $spec 6 8}]]
     set shield [expr {"T_1" in $nets && "T_2" in $nets && "VDDA" in $nets}]
     if {[info exists sd_order($tag)]} {
@@ -243,12 +260,13 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
         }
     }
     # PMOS at the narrow gap share one well, or their wells would leave notches.
-    global hw
+    global hw well
     if {$gap < 1.6 && [lsearch -index 1 -not $devices pmos] < 0} {
         set first [lindex $devices 0 0]
         set last [lindex $devices end 0]
-        rect nwell [expr {[lindex $centres 0] - $hw($first) - 0.46}] [expr {$yc - $tallest - 0.46}] \
-            [expr {[lindex $centres end] + $hw($last) + 0.46}] [expr {$yc + $tallest + 0.46}]
+        set well($tag) [list [expr {[lindex $centres 0] - $hw($first) - 0.46}] [expr {$yc - $tallest - 0.46}] \
+            [expr {[lindex $centres end] + $hw($last) + 0.46}] [expr {$yc + $tallest + 0.46}]]
+        rect nwell {*}$well($tag)
     }
 
     return [expr {$yc - $tallest - 0.7 - $track_pitch * $track_next($tag.sd)}]
@@ -513,6 +531,163 @@ set y [build_row swap_p $offset $y 1.6 [list \
     [list md2 pmos $switch_p_w 0.13 1 SWAP_B T_2 CX VDDA] \
     [list mi2 pmos 0.6 0.13 1 SWAP SWAP_B VDDA VDDA]]]
 
+# oscillator rows: OSC1 left of the axis and OSC2 mirrored on the right
+# Entries are {name type w l nf G D S B} or {name mim w top bottom}, with OSC1's net names.
+proc side_row {side specs} {
+    global flip
+    set row {}
+    foreach spec $specs {
+        set name [lindex $spec 0]_$side
+        if {[lindex $spec 1] eq "mim"} {
+            lassign $spec - type w top bottom
+            lappend row [list $name mim $w [net $side $top] [net $side $bottom]]
+        } else {
+            lassign $spec - type w l nf gate drain source bulk
+            lappend row [list $name $type $w $l $nf [net $side $gate] [net $side $drain] \
+                [net $side $source] [net $side $bulk]]
+        }
+        if {$side == 2} { set flip($name) 1 }
+    }
+    if {$side == 2} { set row [lreverse $row] }
+    return $row
+}
+
+# One row of each oscillator at the same height, centred at -x0 and x0. With no x0 both rows
+# close up on the axis, a row gap apart.
+proc build_pair {tag y gap specs {x0 ""}} {
+    if {$x0 eq ""} {
+        set x0 [expr {([row_width [side_row 1 $specs] $gap] + $gap) / 2.0}]
+    }
+    set left [build_row ${tag}a -$x0 $y $gap [side_row 1 $specs]]
+    set right [build_row ${tag}b $x0 $y $gap [side_row 2 $specs] 1]
+    # PMOS rows that meet on the axis share their well across it.
+    global well
+    if {[info exists well(${tag}a)] && [info exists well(${tag}b)]} {
+        lassign $well(${tag}a) - y1 x1
+        lassign $well(${tag}b) x2 - - y2
+        if {$x2 - $x1 < 1.0} { rect nwell $x1 $y1 $x2 $y2 }
+    }
+    return [expr {min($left, $right)}]
+}
+
+# timing node cluster: every device on T, with the whole trip detector, right under the swap
+# matrix, so that T's tracks span only the swap rows and the first two rows here. The rows
+# with T come first and the tail with NB last, so that no T track or riser meets a bias track.
+set detector_rows {
+    {
+        {mn2 nmos 2 1.5 1 VR B TS VSS} {mn1 nmos 2 1.5 1 T A TS VSS}
+        {mn8 nmos 0.3 2 1 C C VSS VSS} {mn7 nmos 1.2 1 1 C TX VSS VSS}
+        {mr nmos 2 0.13 2 RST VSS T VSS}
+    }
+    {
+        {mp8 pmos 0.15 2.4 1 B C VDDA VDDA} {mp7 pmos 0.6 1.2 1 A TX VDDA VDDA}
+        {mp6 pmos 0.24 1.2 1 B A VDDA VDDA} {mp5 pmos 0.24 1.2 1 A B VDDA VDDA}
+        {mp4 pmos 0.3 1.2 1 B B VDDA VDDA} {mp3 pmos 0.3 1.2 1 A A VDDA VDDA}
+        {mcc pmos 4 0.5 2 VCP CM T VDDA}
+    }
+    {
+        {mtl1 nmos 4 4 2 NB VSS TS VSS} {mtl2 nmos 4 4 2 NB VSS TS VSS}
+        {mtl3 nmos 4 4 2 NB VSS TS VSS} {mtl4 nmos 4 4 2 NB VSS TS VSS}
+    }
+}
+# logic that shares a detector row, on its outer side
+set detector_neighbours {
+    {}
+    {
+        {mcs pmos 1 0.13 1 ENB CS VDDA VDDA} {mi1p pmos 0.5 0.13 1 EN ENB VDDA VDDA}
+        {mch pmos 1 0.13 1 TY CD VDDA VDDA} {mo1p pmos 1 0.13 1 DZ ON VDDA VDDA}
+        {mo2p pmos 1 0.13 1 ENB OUT ON VDDA} {mi2p pmos 0.5 0.13 1 TX TY VDDA VDDA}
+        {mi3p pmos 0.5 0.13 1 DX DY VDDA VDDA} {mi4p pmos 0.5 0.13 1 DY DZ VDDA VDDA}
+    }
+    {}
+}
+set number 0
+foreach specs $detector_rows neighbours $detector_neighbours {
+    set y [build_pair detector$number $y 0.8 [concat $neighbours $specs]]
+    incr number
+}
+
+# the rest of both oscillators
+set osc_rows {
+    {
+        {mck pmos 4 4 1 VCP VDDA VDDA VDDA}
+        {mv1 pmos 4 2 1 V1 V1 VDDA VDDA} {mv2 pmos 4 2 1 V2 V2 V1 V1} {mv3 pmos 4 2 1 V3 V3 V2 V2}
+        {mv4 pmos 4 2 1 VR VR V3 V3} {mv5 pmos 4 2 1 V5 V5 VR VR} {mv6 pmos 4 2 1 V6 V6 V5 V5}
+        {mv7 pmos 4 2 1 VSS VSS V6 V6}
+    }
+    {
+        {cvt mim 6.9 VDDA VR} {cvb mim 8 VR VSS} {cd mim 6.2 CD VSS}
+    }
+    {
+        {mnd nmos 2 2 1 TN TN VSS VSS}
+        {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
+        {mg2na nmos 0.3 0.13 1 EN S2 G2 VSS} {mg2nb nmos 0.3 0.13 1 D2 G2 VSS VSS}
+        {mg1na nmos 0.3 0.13 1 EN S1 G1 VSS} {mg1nb nmos 0.3 0.13 1 D1 G1 VSS VSS}
+        {mg0na nmos 0.3 0.13 1 EN S0 G0 VSS} {mg0nb nmos 0.3 0.13 1 D0 G0 VSS VSS}
+    }
+    {
+        {mnm nmos 4 2 3 TN CD VSS VSS}
+        {mde nmos 0.3 0.13 1 ENB CD VSS VSS} {mdn nmos 0.15 1 1 CD DX VSS VSS}
+        {mi1n nmos 0.3 0.13 1 EN ENB VSS VSS} {mi2n nmos 0.3 0.13 1 TX TY VSS VSS}
+        {mi3n nmos 0.3 0.13 1 DX DY VSS VSS} {mi4n nmos 0.3 0.13 1 DY DZ VSS VSS}
+        {mr1n nmos 0.3 0.13 1 DZ RST RN VSS} {mr2n nmos 0.3 0.13 1 EN RN VSS VSS}
+        {mo1n nmos 0.5 0.13 1 DZ OUT VSS VSS} {mo2n nmos 0.5 0.13 1 ENB OUT VSS VSS}
+        {mcn nmos 1 4 2 NB VSS VCP VSS}
+    }
+    {
+        {mdp pmos 0.15 1 1 CD DX VDDA VDDA}
+        {mr1p pmos 0.5 0.13 1 DZ RST VDDA VDDA} {mr2p pmos 0.5 0.13 1 EN RST VDDA VDDA}
+        {mw3 pmos 0.3 1 1 S3 A3 VDDA VDDA} {mw2 pmos 0.3 1 1 S2 A2 VDDA VDDA}
+        {mw1 pmos 0.3 1 1 S1 A1 VDDA VDDA} {mw0 pmos 0.3 1 1 S0 A0 VDDA VDDA}
+        {mg3pa pmos 0.5 0.13 1 EN S3 VDDA VDDA} {mg3pb pmos 0.5 0.13 1 D3 S3 VDDA VDDA}
+        {mg2pa pmos 0.5 0.13 1 EN S2 VDDA VDDA} {mg2pb pmos 0.5 0.13 1 D2 S2 VDDA VDDA}
+        {mg1pa pmos 0.5 0.13 1 EN S1 VDDA VDDA} {mg1pb pmos 0.5 0.13 1 D1 S1 VDDA VDDA}
+        {mg0pa pmos 0.5 0.13 1 EN S0 VDDA VDDA} {mg0pb pmos 0.5 0.13 1 D0 S0 VDDA VDDA}
+    }
+}
+set number 0
+foreach specs $osc_rows {
+    # The ladder's wells sit on different nets and need the wider gap.
+    set gap [expr {[lsearch -index 0 $specs mv1] >= 0 ? 1.6 : 0.8}]
+    set y [build_pair osc$number $y $gap $specs 26]
+    incr number
+}
+
+# trim legs: 15 unit PMOS a side in series chains into CM, T1 and T2 units alternating
+set chain {
+    mb3 CM A3  mb2a B21 A2  mb2b CM B21  mb1a B11 A1  mb1b B12 B11  mb1c B13 B12  mb1d CM B13
+    mb0a B01 A0  mb0b B02 B01  mb0c B03 B02  mb0d B04 B03  mb0e B05 B04  mb0f B06 B05
+    mb0g B07 B06  mb0h CM B07
+}
+set units {}
+foreach {unit drain source} $chain { lappend units [list $unit $drain $source] }
+proc unit {side unit drain source} {
+    global unit_w unit_l
+    return [list t${side}_$unit pmos $unit_w $unit_l 1 PB [net $side $drain] [net $side $source] VDDA]
+}
+
+# Each row is mirrored about the axis, a unit of one leg facing the same unit of the other.
+# The slot left over on each side takes the cascode bias device, which has the same size.
+lappend units {mcb VCP VDDA}
+for {set index 0} {$index < 4} {incr index} {
+    set order {}
+    set twins {}
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set a [expr {($index + $slot) % 2 ? 2 : 1}]
+        lassign [lindex $units [expr {4 * $index + $slot}]] name drain source
+        if {$name eq "mcb"} {
+            lappend order [list mcb_$a pmos 0.15 $unit_l 1 [net $a VCP] [net $a VCP] VDDA VDDA]
+            set twins [linsert $twins 0 [list mcb_[expr {3 - $a}] pmos 0.15 $unit_l 1 \
+                [net [expr {3 - $a}] VCP] [net [expr {3 - $a}] VCP] VDDA VDDA]]
+        } else {
+            lappend order [unit $a $name $drain $source]
+            set twins [linsert $twins 0 [unit [expr {3 - $a}] $name $drain $source]]
+        }
+    }
+    foreach spec $twins { set flip([lindex $spec 0]) 1 }
+    set y [build_row trim$index 0 $y 0.8 [concat $order $twins]]
+}
+
 # chargers and pulse-timer sources, one common-centroid group of two-finger parts
 # LVS merges the parallel parts back into the schematic's single devices.
 proc part {kind side index} {
@@ -544,126 +719,6 @@ foreach spec $rows {
     incr number
 }
 
-# trim legs: 15 unit PMOS a side in series chains, T1 and T2 units alternating
-set chain {
-    mb3 T A3  mb2a B21 A2  mb2b T B21  mb1a B11 A1  mb1b B12 B11  mb1c B13 B12  mb1d T B13
-    mb0a B01 A0  mb0b B02 B01  mb0c B03 B02  mb0d B04 B03  mb0e B05 B04  mb0f B06 B05
-    mb0g B07 B06  mb0h T B07
-}
-set units {}
-foreach {unit drain source} $chain { lappend units [list $unit $drain $source] }
-proc unit {side unit drain source} {
-    global unit_w unit_l
-    return [list t${side}_$unit pmos $unit_w $unit_l 1 PB [net $side $drain] [net $side $source] VDDA]
-}
-
-# Each row is mirrored about the axis, a unit of one leg facing the same unit of the other.
-# The slot left over on each side takes the cascode bias device, which has the same size.
-lappend units {mcb VCP VDDA}
-for {set index 0} {$index < 4} {incr index} {
-    set order {}
-    set twins {}
-    for {set slot 0} {$slot < 4} {incr slot} {
-        set a [expr {($index + $slot) % 2 ? 2 : 1}]
-        lassign [lindex $units [expr {4 * $index + $slot}]] name drain source
-        if {$name eq "mcb"} {
-            lappend order [list mcb_$a pmos 0.15 $unit_l 1 [net $a VCP] [net $a VCP] VDDA VDDA]
-            set twins [linsert $twins 0 [list mcb_[expr {3 - $a}] pmos 0.15 $unit_l 1 \
-                [net [expr {3 - $a}] VCP] [net [expr {3 - $a}] VCP] VDDA VDDA]]
-        } else {
-            lappend order [unit $a $name $drain $source]
-            set twins [linsert $twins 0 [unit [expr {3 - $a}] $name $drain $source]]
-        }
-    }
-    foreach spec $twins { set flip([lindex $spec 0]) 1 }
-    set y [build_row trim$index 0 $y 0.8 [concat $order $twins]]
-}
-
-# the rest of both oscillators, OSC1 left of the axis and OSC2 mirrored on the right
-# Entries are {name type w l nf G D S B} or {name mim w top bottom}, with OSC1's net names.
-set osc_rows {
-    {
-        {mck pmos 4 4 1 VCP VDDA VDDA VDDA} {mcc pmos 4 0.5 2 VCP CM T VDDA}
-        {mcs pmos 1 0.13 1 ENB CS VDDA VDDA} {mi1p pmos 0.5 0.13 1 EN ENB VDDA VDDA}
-        {mch pmos 1 0.13 1 TY CD VDDA VDDA} {mo1p pmos 1 0.13 1 DZ ON VDDA VDDA}
-        {mo2p pmos 1 0.13 1 ENB OUT ON VDDA}
-        {mp3 pmos 0.3 1.2 1 A A VDDA VDDA} {mp4 pmos 0.3 1.2 1 B B VDDA VDDA}
-        {mp5 pmos 0.24 1.2 1 A B VDDA VDDA} {mp6 pmos 0.24 1.2 1 B A VDDA VDDA}
-        {mp7 pmos 0.6 1.2 1 A TX VDDA VDDA} {mi2p pmos 0.5 0.13 1 TX TY VDDA VDDA}
-        {mi3p pmos 0.5 0.13 1 DX DY VDDA VDDA} {mi4p pmos 0.5 0.13 1 DY DZ VDDA VDDA}
-    }
-    {
-        {mv1 pmos 4 2 1 V1 V1 VDDA VDDA} {mv2 pmos 4 2 1 V2 V2 V1 V1} {mv3 pmos 4 2 1 V3 V3 V2 V2}
-        {mv4 pmos 4 2 1 VR VR V3 V3} {mv5 pmos 4 2 1 V5 V5 VR VR} {mv6 pmos 4 2 1 V6 V6 V5 V5}
-        {mv7 pmos 4 2 1 VSS VSS V6 V6} {mp8 pmos 0.15 2.4 1 B C VDDA VDDA}
-    }
-    {
-        {mtl1 nmos 4 4 2 NB VSS TS VSS} {mtl2 nmos 4 4 2 NB VSS TS VSS}
-        {mtl3 nmos 4 4 2 NB VSS TS VSS} {mtl4 nmos 4 4 2 NB VSS TS VSS}
-    }
-    {
-        {mn1 nmos 2 1.5 1 T A TS VSS} {mn2 nmos 2 1.5 1 VR B TS VSS}
-        {mnd nmos 2 2 1 TN TN VSS VSS}
-        {mn8 nmos 0.3 2 1 C C VSS VSS} {mn7 nmos 1.2 1 1 C TX VSS VSS}
-        {mr nmos 2 0.13 2 RST VSS T VSS}
-        {mg3na nmos 0.3 0.13 1 EN S3 G3 VSS} {mg3nb nmos 0.3 0.13 1 D3 G3 VSS VSS}
-        {mg2na nmos 0.3 0.13 1 EN S2 G2 VSS} {mg2nb nmos 0.3 0.13 1 D2 G2 VSS VSS}
-        {mg1na nmos 0.3 0.13 1 EN S1 G1 VSS} {mg1nb nmos 0.3 0.13 1 D1 G1 VSS VSS}
-        {mg0na nmos 0.3 0.13 1 EN S0 G0 VSS} {mg0nb nmos 0.3 0.13 1 D0 G0 VSS VSS}
-    }
-    {
-        {mnm nmos 4 2 3 TN CD VSS VSS}
-        {mde nmos 0.3 0.13 1 ENB CD VSS VSS} {mdn nmos 0.15 1 1 CD DX VSS VSS}
-        {mi1n nmos 0.3 0.13 1 EN ENB VSS VSS} {mi2n nmos 0.3 0.13 1 TX TY VSS VSS}
-        {mi3n nmos 0.3 0.13 1 DX DY VSS VSS} {mi4n nmos 0.3 0.13 1 DY DZ VSS VSS}
-        {mr1n nmos 0.3 0.13 1 DZ RST RN VSS} {mr2n nmos 0.3 0.13 1 EN RN VSS VSS}
-        {mo1n nmos 0.5 0.13 1 DZ OUT VSS VSS} {mo2n nmos 0.5 0.13 1 ENB OUT VSS VSS}
-        {mcn nmos 1 4 2 NB VSS VCP VSS}
-    }
-    {
-        {mdp pmos 0.15 1 1 CD DX VDDA VDDA}
-        {mr1p pmos 0.5 0.13 1 DZ RST VDDA VDDA} {mr2p pmos 0.5 0.13 1 EN RST VDDA VDDA}
-        {mw3 pmos 0.3 1 1 S3 A3 VDDA VDDA} {mw2 pmos 0.3 1 1 S2 A2 VDDA VDDA}
-        {mw1 pmos 0.3 1 1 S1 A1 VDDA VDDA} {mw0 pmos 0.3 1 1 S0 A0 VDDA VDDA}
-        {mg3pa pmos 0.5 0.13 1 EN S3 VDDA VDDA} {mg3pb pmos 0.5 0.13 1 D3 S3 VDDA VDDA}
-        {mg2pa pmos 0.5 0.13 1 EN S2 VDDA VDDA} {mg2pb pmos 0.5 0.13 1 D2 S2 VDDA VDDA}
-        {mg1pa pmos 0.5 0.13 1 EN S1 VDDA VDDA} {mg1pb pmos 0.5 0.13 1 D1 S1 VDDA VDDA}
-        {mg0pa pmos 0.5 0.13 1 EN S0 VDDA VDDA} {mg0pb pmos 0.5 0.13 1 D0 S0 VDDA VDDA}
-    }
-    {
-        {cvt mim 6.9 VDDA VR} {cvb mim 8 VR VSS} {cd mim 6.2 CD VSS}
-    }
-}
-
-proc side_row {side specs} {
-    global flip
-    set row {}
-    foreach spec $specs {
-        set name [lindex $spec 0]_$side
-        if {[lindex $spec 1] eq "mim"} {
-            lassign $spec - type w top bottom
-            lappend row [list $name mim $w [net $side $top] [net $side $bottom]]
-        } else {
-            lassign $spec - type w l nf gate drain source bulk
-            lappend row [list $name $type $w $l $nf [net $side $gate] [net $side $drain] \
-                [net $side $source] [net $side $bulk]]
-        }
-        if {$side == 2} { set flip($name) 1 }
-    }
-    if {$side == 2} { set row [lreverse $row] }
-    return $row
-}
-
-set number 0
-foreach specs $osc_rows {
-    # The ladder's wells sit on different nets and need the wider gap.
-    set gap [expr {$number == 1 ? 1.6 : 0.8}]
-    set left [build_row osc${number}a -26 $y $gap [side_row 1 $specs]]
-    set right [build_row osc${number}b 26 $y $gap [side_row 2 $specs] 1]
-    set y [expr {min($left, $right)}]
-    incr number
-}
-
 # risers: shared nets first, then each oscillator's nets in mirrored columns
 foreach name {VSS VDDA PB NB CREF CX SWAP SWAP_B} {
     riser $name -0.6
@@ -681,7 +736,8 @@ foreach key [array names track_y] {
         lappend names $name
     }
 }
-foreach name [lsort -unique $names] {
+# The timing node takes its column first, next to its switches.
+foreach name [concat T_1 [lsort -unique [lsearch -all -inline -not $names T_1]]] {
     riser $name -0.6 [twin $name]
 }
 
