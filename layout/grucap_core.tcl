@@ -720,8 +720,13 @@ foreach spec $rows {
 }
 
 # risers: shared nets first, then each oscillator's nets in mirrored columns
-foreach name {VSS VDDA PB NB CREF CX SWAP SWAP_B} {
+foreach name {VSS VDDA PB NB CREF CX} {
     riser $name -0.6
+}
+# The swap controls rise right of the axis, away from the CREF riser: beside it they put
+# 6.2 fF on CREF.
+foreach name {SWAP SWAP_B} {
+    riser $name 0.6
 }
 proc twin {name} {
     if {[regexp {^TRIM1_(\d)$} $name -> bit]} { return TRIM2_$bit }
