@@ -151,9 +151,7 @@ proc mim {name xc yc w} {
     lappend obstacles [list [expr {$xc - 0.4}] [expr {$bottom}] [expr {$xc + 0.4}] [expr {$bottom + 1.0}]]
 }
 
-# A row centred on x0 under the channel line ytop. Each entry is {name type w l nf G D S B},
-# or {name mim w top bottom}. Gates and top plates go to the channel above, everything else
-# to the channel below. Returns the line for the next row.
+# device widths in a row, guard rings included
 proc widths {devices} {
     set widths {}
     foreach spec $devices {
@@ -172,6 +170,9 @@ proc row_width {devices gap} {
     return [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
 }
 
+# A row centred on x0 under the channel line ytop. Each entry is {name type w l nf G D S B},
+# or {name mim w top bottom}. Gates and top plates go to the channel above, everything else
+# to the channel below. Returns the line for the next row.
 proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     global hh track_pitch
     set widths [widths $devices]
@@ -264,7 +265,8 @@ proc build_row {tag x0 ytop gap devices {mirrored 0}} {
     if {$gap < 1.6 && [lsearch -index 1 -not $devices pmos] < 0} {
         set first [lindex $devices 0 0]
         set last [lindex $devices end 0]
-        set well($tag) [list [expr {[lindex $centres 0] - $hw($first) - 0.46}] [expr {$yc - $tallest - 0.46}] \
+        set well($tag) [list \
+            [expr {[lindex $centres 0] - $hw($first) - 0.46}] [expr {$yc - $tallest - 0.46}] \
             [expr {[lindex $centres end] + $hw($last) + 0.46}] [expr {$yc + $tallest + 0.46}]]
         rect nwell {*}$well($tag)
     }
@@ -570,9 +572,10 @@ proc build_pair {tag y gap specs {x0 ""}} {
     return [expr {min($left, $right)}]
 }
 
-# timing node cluster: every device on T, with the whole trip detector, right under the swap
-# matrix, so that T's tracks span only the swap rows and the first two rows here. The rows
-# with T come first and the tail with NB last, so that no T track or riser meets a bias track.
+# timing node cluster
+# Every device on T and the whole trip detector sit right under the swap matrix, so that T's
+# tracks span only the swap rows and the first two rows here. The tail on NB comes last, so
+# that no T track or riser meets a bias track.
 set detector_rows {
     {
         {mn2 nmos 2 1.5 1 VR B TS VSS} {mn1 nmos 2 1.5 1 T A TS VSS}
