@@ -6,17 +6,18 @@ The core is drawn by a Magic Tcl script, layout/grucap_core.tcl, from the kit's 
 netlist that LVS compares against (the core's SPICE level and its four leaves, without the
 cparasitic wire loads that the drawn wires replace). The sizes that follow the oscillator
 design are Tcl variables at the top of the script, and each oscillator device is one entry
-in the table of rows near its end, so a new oscillator size is a one-word edit. The layout
+in a table of rows near its end (the timing node's cluster in detector_rows, the rest in
+osc_rows), so a new oscillator size is a one-word edit. The layout
 follows the final grucap_osc schematic (2 um / 1.5 um detector pair, 0.3 um / 1.2 um loads,
 the longer output mirror, the 32-unit detector tail, and the 6.2 um timer cap with its
 three-finger sink).
 
 .. figure:: grucap_core_layout.png
 
-   The drawn core from `make layout` (drawn layout, not extracted), 99.6 x 297.3 um, drawn by
-   doc/layout_figure.py (`make layout_figure`). From
-   the top: the Cref array, the swap matrix, the charger rows, the trim rows and the rest of
-   both oscillators.
+   The drawn core from `make layout` (drawn layout, not extracted), 98.7 x 301.5 um, drawn by
+   doc/layout_figure.py (`make layout_figure`). From the top: the Cref array, the swap
+   matrix, the timing node's cluster, the rest of both oscillators, the trim rows and the
+   charger rows.
 
 Floorplan
 ---------
@@ -31,39 +32,49 @@ OSC2 with T2 on the right. From the top down:
   leaves the sheet on TopMetal2 over the bottom dummies.
 - The swap matrix sits on the axis, NMOS row over PMOS row. The four switches are placed
   symmetrically and the SWAP inverter sits at the right end of each row.
-- The chargers (MC, 28 fingers of 1 um / 10 um) and the pulse-timer sources (MT, 8 such
-  fingers) are split into two-finger parts, placed in rows of four as ABBA and BAAB, so each
-  pair shares one centroid on the axis. LVS merges the parts back into one device.
+- Right under the swap matrix, each timing node has its own cluster of three rows, OSC1's
+  left of the axis under its T1 switches and OSC2's mirrored on the right. It holds every
+  device on T (the charger cascode MCC, the reset switch MR and the detector input MN1) and
+  the rest of the trip detector, so T1 and T2 reach only the two swap rows and the first two
+  cluster rows. The detector tail, the one cluster row on NB, comes last, and no T track or
+  riser meets a PB or NB track.
+- The rest of each oscillator follows in five rows, listed below with the cluster. Each row
+  of OSC2 is the mirror image of the same row of OSC1, so the detector pairs, the pulse
+  timers and the reset switches of both oscillators sit at the same distance from the axis.
 - The trim legs follow in four rows of eight units, each unit of one leg facing the same unit
   of the other leg across the axis. The spare slot on each side holds MCB, which has the
-  same 10 um length.
-- The rest of each oscillator takes seven rows, listed below. Each row of OSC2 is the mirror
-  image of the same row of OSC1, so the detector pairs, the pulse timers and the reset
-  switches of both oscillators sit at the same distance from the axis.
+  same 10 um length. Each leg sums its current at CM, the source of the charger cascode.
+- The chargers (MC, 28 fingers of 1 um / 10 um) and the pulse-timer sources (MT, 8 such
+  fingers) are split into two-finger parts, placed in rows of four as ABBA and BAAB, so each
+  pair shares one centroid on the axis. LVS merges the parts back into one device. Only
+  quiet nodes run from here up to the cluster: CM, VCP and the bias.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Devices of each oscillator
-   * - 1
-     - charger cascode and its decoupling (MCC, MCK), enable and output stages, the
-       detector loads MP3 to MP6 and the output mirror MP7
-   * - 2
-     - the VR ladder (MV1 to MV7, 1.6 um apart because each well sits on its own source)
-       and MP8
-   * - 3
+   * - cluster 1
+     - the detector pair MN1 and MN2 side by side, the output mirror MN8 and MN7, and the
+       reset switch MR next to the axis
+   * - cluster 2
+     - the charger cascode MCC next to the axis, the detector loads MP3 to MP6, the output
+       mirrors MP7 and MP8, and on the outer side the enable and output stages and the
+       detector and timer inverter PMOS
+   * - cluster 3
      - the detector tail MTL as four parts of two 4 um / 4 um fingers
+   * - 1
+     - the cascode decoupling MCK and the VR ladder (MV1 to MV7, 1.6 um apart because each
+       well sits on its own source)
+   * - 2
+     - the three MIM capacitors CVT, CVB and CD
+   * - 3
+     - the timer mirror's diode MND and the trim NANDs
    * - 4
-     - the detector pair MN1 and MN2 side by side, the timer mirror's diode MND, the
-       output mirror MN7 and MN8, the reset switch MR and the trim NANDs
-   * - 5
      - the timer sink MNM, the timer and detector inverters, the reset latch NMOS, the output
        stage NMOS and MCN
-   * - 6
+   * - 5
      - the timer inverter PMOS, the reset latch PMOS, the trim switches and the NAND PMOS
-   * - 7
-     - the three MIM capacitors CVT, CVB and CD
 
 Routing
 -------
@@ -77,15 +88,16 @@ middle of its pads, and its twin in the other oscillator takes the mirrored colu
 the slow nodes (T, VR, the detector's A, B and TX, and CD and DX of the pulse timer) keep a
 gap of 1.5 um to each other and to every riser that switches at the edge, where other risers
 sit 0.6 um apart. In every
-source-drain channel that T1 or T2 reaches, the timing node takes the first track with one
-track below it, so both trunks have the same neighbours. Where both T1 and T2 run along one
-row (the trim rows), the track between them is VDDA's, which shields one timing node from
-the other's reset. In the swap matrix every pair of T1, T2, CX and CREF couples one
+channel that T1 or T2 reaches, the timing node takes the first track with one track below
+it, so both trunks have the same neighbours, and its riser takes its column before any other
+net of the oscillator. Where both T1 and T2 run along one row of devices, the track between
+them is VDDA's, which shields one timing node from the other's reset. In the swap matrix every pair of T1, T2, CX and CREF couples one
 oscillator's reset into the other's load in one of the two states, so there T1 and T2 take the
 first two tracks and CX and CREF the fifth and seventh, with a supply track between them. CX
 and CREF are each a kind of their own for the riser gap, which keeps their Metal4 risers
 1.5 um apart (side by side they coupled 1.9 fF). The risers of T1 and T2 run on Metal5, one
-layer further from the bias tracks that they cross. MIM plates are brought to Metal2 pads
+layer further from the tracks that they cross. SWAP and SWAP_B rise right of the axis, away
+from CREF's riser; beside it they put 6.2 fF on CREF. MIM plates are brought to Metal2 pads
 through via stacks above and below each capacitor.
 
 Fingers of 1 um and wider take their Metal2 over the lower tenth of the source and drain
@@ -95,8 +107,9 @@ coupling carries one oscillator's reset into the other's load. With short strips
 CREF and T2 to CX couplings fell from 2.4 and 2.7 fF to 1.5 and 1.8 fF, and the wiring of T1
 and T2 from 64 and 68 fF to 56 and 59 fF.
 
-PMOS in a row with a 0.8 um gap share one drawn NWell. The VR ladder keeps a 1.6 um gap,
-because each of its wells is tied to its own source.
+PMOS in a row with a 0.8 um gap share one drawn NWell, and the two cluster PMOS rows that
+meet on the axis share theirs across it. The VR ladder keeps a 1.6 um gap, because each of
+its wells is tied to its own source.
 
 Ports
 -----
@@ -124,10 +137,11 @@ Every port is labelled on one of its Metal3 tracks in the top cell.
 Results
 -------
 
-The checks below come from `signoff run signoff/grucap_core.toml` on this layout, which ends
-SIGNOFF PASS. The core
-bench runs the extracted layout, one ngspice run for each load, and checks that every
-oscillator edge comes at its trip level.
+DRC, LVS, the area and the planted fault below come from `signoff run
+signoff/grucap_core.toml --only drc,lvs,faults` on this layout. The core bench, which runs
+the extracted layout, one ngspice run for each load, and checks that every oscillator edge
+comes at its trip level, and the whole-IP figures further down were run on the previous
+floorplan, where T ran the height of the core, and have not been run on this one yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,29 +156,38 @@ oscillator edge comes at its trip level.
      - match
      - drawn layout
    * - grucap_core.area_um2
-     - 29649 um² (budget 30000 um²)
+     - 29753 um² (budget 30000 um²)
      - drawn layout
    * - inl_core at typ, slow and fast (at most 1.5 LSB)
      - 0.021, 0.086 and 0.027 LSB
-     - core bench, extracted layout
+     - core bench, extracted layout, previous floorplan
    * - planted fault cref_via (CREF wire without its TopVia1)
      - caught by LVS
      - drawn layout
 
-The extraction gives T1 56.2 fF and T2 59.0 fF of wiring capacitance, where the schematic
-estimated 13 fF. 12 fF of each is the VDDA shield, which brought the coupling between T1 and
-T2 from 3.7 fF to 0.13 fF (see the note on coupling between the oscillators). The 4 fF between
-them comes from the trim rows, where the two legs are not wired alike. Inside the rest of the
-two oscillators, every net agrees with its twin within 2 fF, except the charger nodes of the
-shared common-centroid rows. The slow nodes of each oscillator carry 12 to 31 fF (CD 29.0,
-A 27.0, B 22.9, TX 16.9 and VR 29.9 fF in OSC1), since each riser now sits in the middle of
-its pads; with the risers packed from the axis outwards they carried 30 to 63 fF, which doubled
-C0 (see the failure note on the ratio gain spread).
+The extraction (`signoff extract`) gives T1 14.3 fF and T2 15.0 fF of wiring capacitance,
+where the schematic estimated 13 fF; with T running the height of the core past the charger
+and trim rows they carried 56.2 and 59.0 fF. T1 and T2 couple 0.02 fF to each other and
+nothing to PB or NB, where T1 coupled 2.9 fF to PB before. Most of what is left is the swap
+matrix: about 6 fF to the guard rings and VSS, 2.7 fF to VDDA and 1.5 to 1.8 fF each to CX
+and CREF. CREF carries 46.2 fF, nearly all of it (39 fF to VSS) in the Cref array, where the
+TopMetal1 sheet lies over the Metal5 bottom plates between the units; the floorplan leaves
+the array as it was. CM, now the summing node of the charger and the trim leg, runs from
+the charger rows up to MCC and carries 152.5 and 144.5 fF.
 
-On the extracted core the whole IP converts at typical with an INL of 0.67 LSB, an error of
-3.41 LSB at 4.7 pF, 623 us at 6.8 pF and 2.63 uW at 4.7 pF (convert, typ, extracted layout,
-from `signoff run signoff/grucap.toml`). Its codes at 1.0, 2.2, 4.7 and 6.8 pF are 10.24, 18,
-36 and 51 LSB.
+Inside the rest of the two oscillators, every net agrees with its twin within 0.3 fF, except
+the charger and timer nodes CS and TN of the shared common-centroid rows (within 3 fF). The
+slow nodes of OSC1 carry 10 to 32 fF (CD 21.1, A 13.3, B 13.3, C 9.7, TX 17.0 and VR 31.7
+fF); before the cluster they carried 14 to 30 fF (CD 29.0, A 27.0, B 22.8, TX 16.9 and
+VR 29.9 fF). RST, which now reaches from the reset latch up to MR in the cluster, carries
+37.2 fF against 12.8 fF before. With the risers packed from the axis outwards instead of in
+the middle of their pads, the slow nodes carried 30 to 63 fF, which doubled C0 (see the
+failure note on the ratio gain spread).
+
+On the extracted core of the previous floorplan the whole IP converts at typical with an INL
+of 0.67 LSB, an error of 3.41 LSB at 4.7 pF, 623 us at 6.8 pF and 2.63 uW at 4.7 pF (convert,
+typ, extracted layout, from `signoff run signoff/grucap.toml`). Its codes at 1.0, 2.2, 4.7
+and 6.8 pF are 10.24, 18, 36 and 51 LSB.
 
 At slow, the Cx-loaded period of the core bench still grows by about 0.17% a cycle over the
 cycles that it measures (26.28 to 26.46 us at 4.7 pF), and the Cref-loaded one by about
