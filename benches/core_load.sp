@@ -1,4 +1,4 @@
-* one load of the core bench, as core.py runs it
+* one load of the extracted core, as core.py and coupling.py run it
 
 * supplies, ramped in 1 us from 0 V as every node starts
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -28,12 +28,11 @@ xl1 l1 osc1 vddd 0 sg13g2_buf_1
 xl2 l2 osc2 vddd 0 sg13g2_buf_1
 
 {edge_stop}
-* the run ends once both outputs have risen six times after the release, or at the time that
-* seven periods at the 70 us budget of the 6.8 pF period take
+* the run ends at the counted edges, or at the bench's time limit if they do not come
 .control
 set num_threads=1
 save v(xcore.t1) v(osc1) v(xcore.t2) v(osc2) v(edges_done)
 stop when v(edges_done) > 0.5
-tran 20n 520u 0 200n uic
+tran 20n {tstop} 0 200n uic
 wrdata {trips} v(xcore.t1) v(osc1) v(xcore.t2) v(osc2)
 .endc

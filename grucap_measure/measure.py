@@ -147,6 +147,68 @@ def period(times, min_cycles=4):
     return float((times[-1] - times[0]) / (times.size - 1))
 
 
+class Coupling(NamedTuple):
+    shift_pct: float
+    low_pct: float
+    high_pct: float
+    mean_pct: float
+    scatter_pct: float
+    phase_gap: float
+    held: int
+    clean: int
+
+
+def coupling_shift(victim, aggressor, least=12):
+    """How far the other oscillator's resets move the victim's periods, in percent.
+
+    A victim period holds a reset when an aggressor edge falls strictly between its two edges,
+    and is clean otherwise. Each period is compared with a median line through the clean
+    periods against their mid-times (Theil-Sen), which is their median when they do not drift.
+    The shift is that of the single worst period that holds a reset, as one reset moves one
+    period. The scatter is the range of the clean periods about the line, and the phase gap the
+    largest gap between the resets' places in their periods, as a share of a period.
+    """
+    victim = _finite_array("victim", victim)
+    aggressor = _finite_array("aggressor", aggressor)
+    for name, edges in (("victim", victim), ("aggressor", aggressor)):
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name} edge times must be strictly ascending")
+    if victim.size < 2:
+        raise ValueError(f"{victim.size} victim edges give no period")
+
+    # periods and the resets inside them
+    starts, ends = victim[:-1], victim[1:]
+    periods = ends - starts
+    middles = (starts + ends) / 2
+    first = np.searchsorted(aggressor, starts, side="right")
+    last = np.searchsorted(aggressor, ends, side="left")
+    held = last > first
+    counts = {"holding a reset": int(held.sum()), "clean": int((~held).sum())}
+    for name, count in counts.items():
+        if count < least:
+            raise ValueError(f"{count} victim periods {name}, {least} needed")
+
+    # median line through the clean periods
+    times, clean = middles[~held], periods[~held]
+    pairs = np.triu_indices(times.size, 1)
+    slope = float(np.median((clean[pairs[1]] - clean[pairs[0]]) / (times[pairs[1]] - times[pairs[0]])))
+    offset = float(np.median(clean - slope * times))
+    if offset + slope * middles.min() <= 0 or offset + slope * middles.max() <= 0:
+        raise ValueError("the clean periods do not trend to a positive period")
+    ratios = periods / (offset + slope * middles) - 1
+
+    # where the resets fall
+    resets = aggressor[(aggressor > victim[0]) & (aggressor < victim[-1])]
+    index = np.searchsorted(victim, resets, side="right") - 1
+    phases = np.sort((resets - victim[index]) / periods[index])
+    phase_gap = float(np.max(np.diff(np.concatenate([phases, [phases[0] + 1]]))))
+
+    shifted, scatter = ratios[held] * 100, ratios[~held] * 100
+    return Coupling(float(np.max(np.abs(shifted))), float(shifted.min()), float(shifted.max()),
+                    float(shifted.mean()), float(scatter.max() - scatter.min()), phase_gap,
+                    counts["holding a reset"], counts["clean"])
+
+
 def gain_slope(x, y):
     """Least-squares slope of y against x."""
     x = _finite_array("x", x)
