@@ -90,11 +90,12 @@ def edge_stop(counts, release):
 
 
 def with_gear(text):
-    """The deck with gear integration in place of the header's method, set just before its .end."""
+    """The deck with gear integration and a charge tolerance of 1e-16 in place of the header's,
+    set just before its .end."""
     body = text.rstrip()
     if not body.endswith("\n.end"):
         raise ValueError("the deck does not end with .end")
-    return body[:-len(".end")] + ".option method=gear\n.end\n"
+    return body[:-len(".end")] + ".option method=gear chgtol=1e-16\n.end\n"
 
 
 def ngspice(folder, name, text):
@@ -117,8 +118,8 @@ def run(name, text, names, released=None, idle=()):
     text = text.replace("{trips}", f"{name}.trips")
     code, output = ngspice(folder, name, text)
     # The trapezoidal rule can stall where a detector trips, on the femtosecond node of the pad
-    # diode's series resistance. The deck then runs once more with gear, and says so; its first
-    # log is kept beside it.
+    # diode's series resistance. The deck then runs once more with gear and the tighter charge
+    # tolerance, and says so; its first log is kept beside it.
     if STALL.search(output):
         (folder / f"{name}.trap.log").write_text(output)
         print(f"{name}_gear_rerun = 1")

@@ -53,7 +53,7 @@ def test_only_a_stall_asks_for_a_rerun():
 
 def test_gear_goes_in_before_the_end():
     deck = "title\n.include header.spice\nv1 a 0 1\n.end\n"
-    assert with_gear(deck) == "title\n.include header.spice\nv1 a 0 1\n.option method=gear\n.end\n"
+    assert with_gear(deck) == "title\n.include header.spice\nv1 a 0 1\n.option method=gear chgtol=1e-16\n.end\n"
 
 
 def test_a_deck_without_its_end_is_refused():

@@ -49,3 +49,14 @@ typ and 0.9 V stopped the same way at 109 us with 4.7 pF, as OSC2's detector swi
 the undamped rule had run through. A deck that stalls now runs once more with gear, and the
 bench prints NAME_gear_rerun = 1 and keeps the first log as NAME.trap.log. The failing typ, 0.9 V
 deck ran through that way. The sensor model keeps the kit's ESD diodes.
+
+With gear as well
+-----------------
+
+On the core with the timing node's cluster under the swap matrix, ratio_gain at slow process
+and 1.32 V stalled at 187 us with 6.8 pF under the trapezoidal rule, and its gear rerun
+stalled again at 357 us, both named in diodevdd_2kv, with T2 at 0.566 V against its trip level
+of about 0.57 V (signoff sim, extracted layout). The same deck ran through with gear and each
+of: a step limit of 100 ns, reltol=5e-5, chgtol=1e-16, and rshunt=1e15. The rerun now takes
+gear with chgtol=1e-16, the tolerance under which the benches ran clean before the note on CI
+time eased it, so a deck that stalls twice is one that stalls under the tighter tolerance too.
