@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from grucap_measure import CAP_AREA_FACTOR, CPAD_NOMINAL, check_trips, cref_corner, read_wrdata, rising_edges
+from grucap_measure import (CAP_AREA_FACTOR, CPAD_NOMINAL, check_trips, cref_corner, read_raw_last, read_wrdata,
+                            rising_edges)
 from grucap_model import Model, Noise, Oscillator
 from simulate import ROOT, deck, edge_stop, run
 
@@ -179,26 +180,55 @@ def model_from(direct, swapped, cref_value):
 
 # ---- trip level, charge current and noise, on the leaf
 
+def settled_nodes(name, text):
+    """Node voltages at the end of a deck's transient, run up to its first .noise."""
+    head, noise, _ = text.partition("\nnoise ")
+    if not noise:
+        raise RuntimeError("the deck holds no .noise analysis")
+    raw = f"{name}.raw"
+    run(name, head + f"\nset filetype=ascii\nwrite {raw} allv\n.endc\n\n.end\n", [])
+    return read_raw_last(folder() / raw)
+
+
+def with_nodesets(text, voltages):
+    """The deck with a .nodeset of every named node in voltages, ahead of its .control."""
+    lines = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items()) if "#" not in node]
+    if not lines or text.count("\n.control") != 1:
+        raise RuntimeError("no node voltages to seed, or no single .control in the deck")
+    return text.replace("\n.control", "\n" + "\n".join(lines) + "\n.control", 1)
+
+
 def leaf_run(name, vdd):
     """Static trip level and VR, the charge current with T held, and both noise spectra.
 
     The detector's noise is taken just below its trip, where its output is at a tenth of VDDA,
-    and is kept as its output noise over its low-frequency gain.
+    and is kept as its output noise over its low-frequency gain. The chargers run in a deck of
+    their own with T held at half the trip level.
+
+    With the trim legs on CM, ngspice's own operating point of the chargers at slow and 0.9 V
+    gave 89.5 nA after its gmin and source stepping failed, and a transient from it settled at
+    70.5 nA. The charger deck therefore seeds its operating point with the node voltages at the
+    end of a first transient, and a transient from that point must keep its current.
 
     The extraction adds capacitance only, so the leaf's operating point and low-frequency noise
     are those of the drawn core.
     """
     body = ((ROOT / "benches/model_leaf.sp").read_text().replace("{detector}", f"{name}.detector")
-            .replace("{charger}", f"{name}.charger").replace("{charger_diff}", f"{name}.charger_diff")
-            .replace("{sweep_top}", f"{0.75 * vdd:.4g}")
-            .replace("{hold_share}", f"{HOLD_SHARE:g}"))
-    text = block_deck(f"grucap model: oscillator leaf at {vdd:g} V", body, {}, vdd)
-    values = run(name, text, ["vtrip_v", "vr_v", "vnoise_v", "vhold_v", "tx_op_v", "i_op_na", "i_held_na",
-                              "i_held2_na"])
+            .replace("{sweep_top}", f"{0.75 * vdd:.4g}"))
+    text = block_deck(f"grucap model: trip detector at {vdd:g} V", body, {}, vdd)
+    values = run(name, text, ["vtrip_v", "vr_v", "vnoise_v", "tx_op_v"])
     # the operating point of .noise must be on the detector's low branch, with gain
     if not 0.02 * vdd < values["tx_op_v"] < 0.3 * vdd:
         raise RuntimeError(f"{name}: the detector output sits at {values['tx_op_v']:.3g} V at the noise point, "
                            "off the low branch below its trip")
+
+    vhold = values["vtrip_v"] * HOLD_SHARE
+    print(f"{name}_vhold_v = {vhold:.6g}")
+    body = ((ROOT / "benches/model_charger.sp").read_text().replace("{charger}", f"{name}.charger")
+            .replace("{charger_diff}", f"{name}.charger_diff").replace("{vhold}", f"{vhold:.6g}"))
+    text = block_deck(f"grucap model: chargers at {vdd:g} V", body, {}, vdd)
+    text = with_nodesets(text, settled_nodes(f"{name}_settle", text))
+    values.update(run(f"{name}_charger", text, ["i_op_na", "i_held_na", "i_held2_na"]))
     held, at_op = values["i_held_na"], values["i_op_na"]
     # .noise linearises at the operating point, which must be the running bias and not a stalled one
     if held <= 0 or abs(at_op / held - 1) > 0.01:

@@ -23,7 +23,7 @@ from .measure import (
     trim_step,
     trim_within_half_step,
 )
-from .trips import check_trips, read_wrdata, rising_edges, window_periods
+from .trips import check_trips, read_raw_last, read_wrdata, rising_edges, window_periods
 
 __all__ = [
     "CAP_AREA_FACTOR",
@@ -48,6 +48,7 @@ __all__ = [
     "trim_step",
     "trim_within_half_step",
     "check_trips",
+    "read_raw_last",
     "read_wrdata",
     "rising_edges",
     "window_periods",

@@ -1,5 +1,7 @@
 """Oscillator edges checked against the level that their timing node reached."""
 
+from pathlib import Path
+
 import numpy as np
 
 # An edge counts as a trip when its ramp peaked within this share of the median peak, and
@@ -27,6 +29,45 @@ def read_wrdata(path, count):
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not strictly ascending")
     return time, [table[:, column] for column in range(1, 2 * count, 2)]
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ngspice ASCII raw file, by node name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    heads = {}
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            heads[key] = int(value)
+        if key in ("Variables", "Values") and not value.strip():
+            heads[key] = number
+    if len(heads) != 4 or heads["No. Variables"] < 1 or heads["No. Points"] < 1:
+        raise ValueError(f"{path}: not an ngspice ASCII raw file")
+
+    count, points, start = heads["No. Variables"], heads["No. Points"], heads["Variables"] + 1
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise ValueError(f"{path}: unreadable variable line {line!r}")
+        names.append(fields[1])
+    tokens = " ".join(lines[heads["Values"] + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values where {points} points of {count} are due")
+    try:
+        last = [float(token) for token in tokens[-count:]]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if int(tokens[-count - 1]) != points - 1 or not np.all(np.isfinite(last)):
+        raise ValueError(f"{path}: the last point is garbled")
+    voltages = {}
+    for name, value in zip(names, last):
+        if name.startswith("v(") and name.endswith(")"):
+            voltages[name[2:-1]] = value
+    return voltages
 
 
 def rising_edges(time, values, level):

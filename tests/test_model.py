@@ -16,7 +16,7 @@ import pytest  # noqa: E402
 from grucap_model import (BOLTZMANN, Model, Noise, Oscillator, averaged_variance, edges_before,  # noqa: E402
                           endpoint_inl, jitter_parts, read_parameters, reading_noise, sampled_variance,
                           window_jitter, write_parameters)
-from model_blocks import direct_gain, fit_oscillator, model_from, split_charger  # noqa: E402
+from model_blocks import direct_gain, fit_oscillator, model_from, split_charger, with_nodesets  # noqa: E402
 
 # 100 nA into 0.5 V is 5 us per pF
 PLAIN = Oscillator(current=100e-9, trip=0.5, cp_sensor=0.0, cp_reference=0.0, delay=0.0, pulse=0.2e-6)
@@ -378,4 +378,16 @@ def test_split_charger_by_hand():
 def test_split_charger_refuses_a_broken_spectrum(single, difference):
     with pytest.raises(ValueError):
         split_charger(single, difference)
+
+
+
+def test_nodesets_go_ahead_of_the_control():
+    deck = "title\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    seeded = with_nodesets(deck, {"xtrimc.a0": 0.7842, "pbc": 0.5411, "n.xbias.xr1.nr1#i1": 0.06})
+    assert seeded == ("title\nv1 a 0 1\n.nodeset v(pbc)=0.5411\n.nodeset v(xtrimc.a0)=0.7842\n"
+                      ".control\nop\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        with_nodesets(deck, {})
+    with pytest.raises(RuntimeError):
+        with_nodesets("title\nv1 a 0 1\n.end\n", {"pbc": 0.5})
 

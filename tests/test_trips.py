@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from grucap_measure import check_trips, read_wrdata, rising_edges, window_periods
+from grucap_measure import check_trips, read_raw_last, read_wrdata, rising_edges, window_periods
 
 PERIOD = 10e-6
 TRIP = 0.6
@@ -181,3 +181,50 @@ def test_window_periods_refuse_short_input():
         window_periods([1e-6, 2e-6, 3e-6], 1e-7 * np.arange(100))
     with pytest.raises(ValueError):
         window_periods(10e-6 * np.arange(8), [[1e-6]])
+
+
+RAW = """Title: leaf
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(pbc)\tvoltage
+\t2\tv(xtrimc.a0)\tvoltage
+\t3\ti(vhold)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t5.332e-01
+\t8.547e-01
+\t-8.95e-08
+ 1\t2.000000000000000e-05
+\t5.411e-01
+\t7.842e-01
+\t-7.07e-08
+"""
+
+
+def test_raw_last_point_by_node(tmp_path):
+    path = tmp_path / "leaf.raw"
+    path.write_text(RAW)
+    assert read_raw_last(path) == {"pbc": pytest.approx(0.5411), "xtrimc.a0": pytest.approx(0.7842)}
+
+
+def test_raw_refuses_a_short_or_garbled_file(tmp_path):
+    path = tmp_path / "leaf.raw"
+    with pytest.raises(ValueError):
+        read_raw_last(path)
+    path.write_text(RAW.replace("\t-7.07e-08\n", ""))
+    with pytest.raises(ValueError, match="values where"):
+        read_raw_last(path)
+    path.write_text(RAW.replace("7.842e-01", "garbled"))
+    with pytest.raises(ValueError):
+        read_raw_last(path)
+    path.write_text(RAW.replace(" 1\t2.0", " 0\t2.0"))
+    with pytest.raises(ValueError, match="garbled"):
+        read_raw_last(path)
+    path.write_text(RAW.replace("No. Points: 2\n", ""))
+    with pytest.raises(ValueError, match="not an ngspice"):
+        read_raw_last(path)
