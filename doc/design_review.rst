@@ -320,3 +320,82 @@ and from the block runs' waveforms and spectra.
      - model bench, tx_op_v and the charger current checks in every leaf run
      - runs at typ, slow and fast (model)
 
+
+Review of the drawn core's offset
+---------------------------------
+
+Read from the netlists and the extraction of the core, where T ran the height of the core, and
+from the ratio_gain runs on it. C0 was about 210 fF at typ, the gain spread 3.04%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 20 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - Wiring on T and CREF. T2 carried 59 fF of wiring and CREF 50 fF, fixed capacitance
+       that the MIM corner moves against, where the architecture allows 60 fF of C0 that does
+       not follow the MIM.
+     - blocks ratio_gain_spread_pct
+     - Every device on T and the whole trip detector sit in a cluster under the swap matrix,
+       and only quiet nodes (CM, VCP and the bias) run down to the charger rows. The Cref
+       array was left as drawn.
+     - `signoff extract` of the drawn core; ratio_gain at the seven points
+     - T1 and T2 14.3 and 15.0 fF against an aim of 15 fF; CREF 46.2 fF against 25 fF,
+       open (cref_wiring); C0 about 147 fF at typ (ratio_gain, extracted layout)
+   * - The swap PMOS. Its 4 um halves put 9.7 fF on T, while below the trip level the NMOS
+       carries most of the current.
+     - adds to the fixed C0
+     - Not resized. At slow and 0.9 V the switch already reaches 253 kOhm at mid-rail with
+       both halves (swap_ron_slow), and a narrower PMOS would raise that.
+     - swap_ron at the crossings
+     - open
+   * - Trim legs on T. Four trim-leg drains sat on T, 2.5 fF, with a drain voltage that
+       followed the ramp.
+     - adds to C0; trim step moves with T
+     - The legs sum their currents at CM, the charger cascode's source, so one cascode drain
+       is on T and the legs see the cascode's VDS.
+     - LVS of the drawn core; osc_block trim_lsb_pct; trim over 30 seeds
+     - done; trim step 0.433% at typ (osc_block, schematic); mismatch_trimmed 0.208% worst of
+       30 seeds (trim, extracted layout)
+   * - Detector headroom and tail spread. The NMOS pair at 3/7 VDDA leaves 89 mV on its tail
+       at slow and 0.9 V, and its tail carries 390 to 846 nA over the corners, so the
+       detector's delay, and with it C0, drifts by about 70 fF.
+     - blocks ratio_gain_spread_pct and c0_budget
+     - PMOS-input pairs with a tail from PB and three pulse timers were run on the schematic
+       at the seven points. None held C0 within 10 fF and still drew or simulated soundly;
+       a set-dominant latch in the timer held the pulse's share within 0.2 fF over the supply
+       at typ, but flipped in long ngspice steps on the extracted core. The NMOS detector
+       stays.
+     - osc_block at the seven points (exploration copies); ratio_gain, extracted layout
+     - open: gain within -3.00% and +1.37% of typ (ratio_gain, extracted layout)
+   * - VR drive. The trip ladder carries 12 pA at slow and 0.9 V, so VR settles over
+       milliseconds and the periods at slow drift by 0.17% a cycle.
+     - moves periods within a conversion; blocks a switched detector tail
+     - A ladder of rhigh resistors with a defined current (4.2 MOhm, 0.29 uA at 1.2 V) was run
+       on the schematic. It needs 1.42 mm of rhigh for each oscillator, which the core's area
+       does not hold.
+     - osc_block with the rhigh ladder (exploration copy); ratio_gain
+     - open (slow_period_drift); the Cref-loaded period still rises by 1.7% between the
+       2.2 and 6.8 pF decks at slow and 1.32 V (ratio_gain, extracted layout)
+   * - Standby. With EN high the detector tails draw 1870 nA at typ, and with EN low the
+       tails leak and the ladders draw 19.2 nA at typ and 366 nA at fast.
+     - idle current above the bias alone
+     - Gating the tail needs a stiff VR, which waits for the ladder above.
+     - standby at typ, slow and fast
+     - open (idle_en_high, idle_en_low); EN high 1870, 1113 and 3336 nA, EN low 19.2, 1.07
+       and 366 nA at typ, slow and fast (standby, extracted layout)
+   * - Coupling. A Cref-loaded period that holds a reset of the other oscillator was up to
+       0.20% longer at fast, through the open swap switches (3.5 fF) and T1 crossing PB
+       (2.9 fF).
+     - a single period moves; the count at a window's close moves by 0.002 LSB
+     - T1 and T2 cross no bias track in the cluster floorplan (no capacitance to PB or NB in
+       the extraction). A command bench measures the shift on every extracted core, and its
+       row osc_coupling holds it at 0.1%.
+     - coupling at typ, slow and fast, extracted layout; its deck at fast with the swap
+       matrix's 3.9 fF between the two oscillators moved to VSS
+     - open (osc_coupling): 0.323% at fast, 0.201% at typ, 0.195% at slow; 0.121% at fast
+       with the 3.9 fF moved, so the open swap switches are the path left

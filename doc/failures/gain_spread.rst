@@ -212,3 +212,95 @@ None beats the present detector at typ, and the one run at fast and 0.9 V drifts
 low-supply growth of the pulse's share does not depend on the detector. The attempts stay on
 record here; the detector and the pulse timer are still to be designed for a C0 that holds
 within 10 fF over the seven points.
+
+A cluster at each timing node
+-----------------------------
+
+The core was drawn again so that T is short (see the core layout note): every device on T and
+the whole trip detector sit in three rows right under the swap matrix, and the trim legs sum
+their currents at CM, the source of the charger cascode, so that one cascode drain sits on T.
+The wiring of T1 and T2 fell from 56.2 and 59.0 fF to 14.3 and 15.0 fF, that of A and B from
+27.0 and 22.8 fF to 13.3 fF each and that of CD from 29.0 to 21.1 fF; CREF, most of which lies
+in the Cref array, went from 50.1 to 46.2 fF (`signoff extract`). C0 at typ fell from about
+213 to 147 fF, but the spread stayed at 3.0% (ratio_gain, extracted layout, `signoff sim
+signoff/grucap.toml ratio_gain` on this core, the slow and 1.32 V point with the gear rerun
+of the note on pad diode stalls). C0 is worked back as Cref (1 / gain - 1), with Cref at its
+corner's area:
+
+================  ========  ===================  ==============  ==============
+Corner, supply    Gain      Difference from typ  C0 (fF)         C0 before (fF)
+================  ========  ===================  ==============  ==============
+typ, 1.2 V        0.9320    0                    146.7           213.0
+typ, 0.9 V        0.9227    -1.00%               168.5           234.9
+typ, 1.32 V       0.9332    +0.12%               144.0           208.9
+slow, 0.9 V       0.9271    -0.53%               173.9           239.2
+slow, 1.32 V      0.9448    +1.37%               129.1           195.8
+fast, 1.32 V      0.9130    -2.04%               172.8           221.0
+fast, 0.9 V       0.9040    -3.00%               192.4           254.6
+================  ========  ===================  ==============  ==============
+
+The floorplan took 65 to 67 fF out of C0 at six of the seven points, but only 48 fF at fast
+and 1.32 V, so the span of C0 over the points (63 fF) is as wide as before (59 fF), and the
+fixed part that is left (about 147 fF at typ) still moves the gain by about 0.7% against the
+MIM corner. What grew at fast and 1.32 V has not been separated; CM, which now carries the
+trim legs, holds 152 fF of wiring on the cascode's source. In the same runs the
+Cref-loaded period rose by 1.6% at typ and 0.9 V and by 1.7% at slow and 1.32 V from the
+2.2 pF deck to the 6.8 pF deck, whose windows lie later: the trip levels were still settling.
+
+On the schematic, the oscillator block bench with the trim leg on CM gives (exploration
+options as above, in fF):
+
+==============  =====  =====  ========  ==========================
+Point           C0     Pulse  Detector  Rest (wiring and junctions)
+==============  =====  =====  ========  ==========================
+typ, 1.2 V      100.0  29.2   19.2      51.6
+typ, 0.9 V      113.0  34.9   23.6      54.5
+typ, 1.32 V     97.8   27.9   17.3      52.7
+fast, 1.32 V    104.2  28.5   19.7      56.0
+fast, 0.9 V     132.5  35.2   32.9      64.4
+==============  =====  =====  ========  ==========================
+
+At slow and 1.32 V the bench's detector delay reads 0 ns, because the trip level in the
+transient run is not yet the swept copy's, and the point is left out.
+
+Pulse timers tried on the schematic
+-----------------------------------
+
+The pulse's share grows by a fifth at 0.9 V, because CD is filled by the detector's output for
+as long as the trip lasts, not to a fixed level. Timers tried in a copy of the netlist
+(oscillator block bench, exploration options), none kept:
+
+- An SR latch set by the trip, with CD precharged and a switched sink from the timer mirror.
+  With the switch at the sink's source, its gate kicked the mirror node TN by 67 mV, and the
+  pulse share still grew at 0.9 V (68.5 to 75.5 fF). With the switch at the drain, CD emptied
+  in 10 ns through the gate coupling. A reset-dominant latch had no DC solution in the
+  benches' copy that holds T high.
+- A set-dominant latch (TY a NOR of TX and HOLD, HOLD a NOR of TY, DY and the inverse of EN)
+  holding a fill of CD from 0 V by the timer mirror's current up to the threshold of the
+  timer inverter (0.38 VDDA). The pulse share held at 60.5, 60.6 and 60.4 fF at typ over
+  1.2, 0.9 and 1.32 V, and C0 at 130.9, 137.8 and 130.1 fF there, 119.9 fF at slow and
+  1.32 V, 125.5 fF at fast and 135.0 fF at fast and 0.9 V: a gain within -0.84% and +1.01%
+  of typ on the schematic. It was drawn (DRC and LVS clean, 29146 um²), but ratio_gain on the
+  extracted core failed at five of the seven points: at the 6.8 pF deck one oscillator's trip
+  flipped the other's latch, so OSC1 fired with T1 at 0.465 V and OSC2 with T2 at 0.10 V.
+  The same deck with a 2 ns step limit fired at the trip level, which is the flip of a
+  bistable element in a long step that the note on false trips describes. The oscillator
+  keeps CD as its only memory.
+- Without a latch, a wider fill switch (MCH 4 um in two fingers) with 15 fF estimated on T and
+  20 fF on CD: the pulse share still grew at 0.9 V (26.6 to 32.8 fF at typ), and C0 came to
+  102.4 fF at typ and 114.7 fF at typ and 0.9 V. A sink of eight times the diode made the
+  pulse too short again (0.68 to 1.63 mV left on the 6.8 pF sensor).
+
+PMOS-input detectors with a tail mirrored from PB were also run with a ladder of seven rhigh
+resistors of 203 um (4.2 MOhm, 0.29 uA at 1.2 V), which holds VR stiff. With cross-coupled
+loads at 1.5 the detector gave C0 of 106.2 fF at typ, 149.7 fF at fast and 0.9 V and 119.5 fF
+at slow; at 0.8, 111.7, 163.6 and 120.2 fF. A pair with a 750 nA tail and small loads held
+the detector's share at 16.2 fF at typ and 25.1 fF at fast and 0.9 V, but left its pulse too
+short (5.8 to 11.5 mV on the 6.8 pF sensor). With the diode ladder the PMOS pair's gate kicked
+VR up by 17 mV (0.5256 V against 0.5088 V at DC, typ), which the ladder cannot take back
+within a period. The rhigh ladder needs 1.42 mm of rhigh for each oscillator, more than the
+core's area allows beside the Cref array. The NMOS detector and the diode ladder stay.
+
+The goal stays open with its best figure, 3.0% on the extracted core (fast and 0.9 V). What is
+left is a detector and pulse timer whose delays follow VT / I at every point, and a trip level
+with a defined current; with 147 fF of fixed C0, the delays may drift by about 7 fF.

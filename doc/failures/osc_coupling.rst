@@ -143,3 +143,47 @@ OSC2 periods at the close of a 16-period window moved by 0.002 periods when the 
 moved to VSS (40.1920 against 40.1898, same runs), which is 0.002 LSB in fast mode. The
 single period still moves by more than the 0.1% of the plan, and the figure stays open in
 signoff/pending.
+
+The cluster floorplan, and a bench for the shift
+------------------------------------------------
+
+The coupling bench (benches/coupling.py, `signoff sim signoff/grucap_core.toml coupling`)
+now gives this figure on every extracted core. It runs the core bench's deck in the direct
+state with 5.4 pF on CX, where the Cx-loaded period is 2.4 to 2.9 times the Cref-loaded one,
+so the 13 OSC1 resets of its run fall across the whole OSC2 period, and prints the largest
+move of an OSC2 period that holds a reset against the median line of the clean periods; its
+row osc_coupling asks for at most 0.1%. On the previous floorplan it gave 0.247% at fast.
+
+With every device on T in a cluster under the swap matrix (see the core layout note), T1 and
+T2 cross no bias track: the extraction holds no capacitance from either to PB or NB, and
+0.02 fF between them. Yet the shift grew (coupling, extracted layout):
+
+======  =============================  ========  ===========================
+Corner  Periods that hold a reset      Mean      Scatter of the clean periods
+======  =============================  ========  ===========================
+typ     -0.079 to +0.201%              +0.167%   0.123%
+slow    +0.069 to +0.195%              +0.147%   0.106%
+fast    +0.186 to +0.323%              +0.300%   0.146%
+======  =============================  ========  ===========================
+
+The bench's own deck at fast (5.4 pF), with one change to the extracted netlist of the core,
+splits the shift. The capacitors are moved to VSS on both sides, so every node keeps its load:
+
+=========================================================================  ==========  =======
+Extracted netlist                                                          Shift       Mean
+=========================================================================  ==========  =======
+As extracted                                                               +0.323%     +0.300%
+T1 to CREF, CX to T2, CX to CREF and T1 to T2 (3.9 fF) moved to VSS        +0.121%     +0.100%
+Every capacitor between the two oscillators (63 fF) moved to VSS           +0.141%     +0.101%
+Those between the trim legs and CMs of the two (39 fF) moved to VSS        +0.344%     +0.302%
+Those between one oscillator and PB or NB moved to VSS                     +0.329%     +0.302%
+=========================================================================  ==========  =======
+
+So the path left is the 3.9 fF in the swap matrix, as in the runs above with OSC2's PB on a
+bias of its own (+0.25 to +0.33%). A reset drops T1 and CX by the trip level within one OSC2
+period, while the charge comes back spread over the whole OSC1 ramp, so the period that holds
+the reset stands out by about 3.9 fF over the 2.15 pF on T2. T1's pull on PB, which shortened
+that period before, is gone, so the shift is now larger than on the previous floorplan. It
+needs less capacitance across the open switches, for example switches split in two with the
+middle held to VSS while open, which the swap matrix does not have. The row stays open in
+signoff/pending with its figure.

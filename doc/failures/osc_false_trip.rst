@@ -57,3 +57,8 @@ after a reset borrowed the peak of the trip before it and passed. A trial rerout
 gave exactly that at fast: the output fell at the end of the reset and rose again for about
 2 ns with T near 0 V, and the logic counted both edges. The check's tests hold that case.
 
+
+A pulse timer with a set-dominant latch, tried later to make the pulse's share follow the
+supply, flipped the same way: in ratio_gain on its extracted core, one oscillator's trip
+flipped the other's latch in a 200 ns step, and a 2 ns limit did not reproduce it (see the
+note on the ratio gain spread). It was not kept.
