@@ -137,11 +137,10 @@ Every port is labelled on one of its Metal3 tracks in the top cell.
 Results
 -------
 
-DRC, LVS, the area and the planted fault below come from `signoff run
-signoff/grucap_core.toml --only drc,lvs,faults` on this layout. The core bench, which runs
-the extracted layout, one ngspice run for each load, and checks that every oscillator edge
-comes at its trip level, and the whole-IP figures further down were run on the previous
-floorplan, where T ran the height of the core, and have not been run on this one yet.
+DRC, LVS, the area, the planted fault and inl_core below come from `signoff run
+signoff/grucap_core.toml` on this layout (commit af0deec with the gear rerun of commit
+2d943db). The core bench runs the extracted layout, one ngspice run for each load, and checks
+that every oscillator edge comes at its trip level.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +158,11 @@ floorplan, where T ran the height of the core, and have not been run on this one
      - 29753 um² (budget 30000 um²)
      - drawn layout
    * - inl_core at typ, slow and fast (at most 1.5 LSB)
-     - 0.021, 0.086 and 0.027 LSB
-     - core bench, extracted layout, previous floorplan
+     - 0.015, 0.081 and 0.170 LSB
+     - core bench, extracted layout
+   * - osc_coupling, the move of a Cref-loaded period that holds a reset (at most 0.1%)
+     - 0.201, 0.195 and 0.323% at typ, slow and fast, open
+     - coupling, extracted layout
    * - planted fault cref_via (CREF wire without its TopVia1)
      - caught by LVS
      - drawn layout
@@ -184,15 +186,16 @@ VR 29.9 fF). RST, which now reaches from the reset latch up to MR in the cluster
 the middle of their pads, the slow nodes carried 30 to 63 fF, which doubled C0 (see the
 failure note on the ratio gain spread).
 
-On the extracted core of the previous floorplan the whole IP converts at typical with an INL
-of 0.67 LSB, an error of 3.41 LSB at 4.7 pF, 623 us at 6.8 pF and 2.63 uW at 4.7 pF (convert,
-typ, extracted layout, from `signoff run signoff/grucap.toml`). Its codes at 1.0, 2.2, 4.7
-and 6.8 pF are 10.24, 18, 36 and 51 LSB.
+On this extracted core the whole IP converts at typical with an INL of 0.38 LSB, an error of
+2.41 LSB at 4.7 pF, 618 us at 6.8 pF and 2.61 uW at 4.7 pF (convert, typ, extracted layout,
+from `signoff run signoff/grucap.toml` at the same commits). Its codes at 1.0, 2.2, 4.7 and
+6.8 pF are 9.85, 19, 37 and 53 LSB, against 10.24, 18, 36 and 51 on the previous floorplan.
 
-At slow, the Cx-loaded period of the core bench still grows by about 0.17% a cycle over the
-cycles that it measures (26.28 to 26.46 us at 4.7 pF), and the Cref-loaded one by about
-0.06% a cycle (12.47 to 12.54 us). In ratio_gain at slow and 1.32 V both trip levels rise by 16 to 25 mV over the first
-280 us (6.8 pF deck with VR saved), so VR is still settling there. It has not been separated
-from the 0.086 LSB of inl_core at slow yet. At typ, too, VR rises by about 7 mV over the first
+At slow, the Cx-loaded period of the core bench still grows by about 0.16% a cycle over the
+cycles that it measures (26.04 to 26.20 us at 4.7 pF), and the Cref-loaded one by about 0.05%
+a cycle (12.16 to 12.22 us). On the previous floorplan, in ratio_gain at slow and 1.32 V, both
+trip levels rose by 16 to 25 mV over the first 280 us (6.8 pF deck with VR saved), so VR is
+still settling there. It has not been separated
+from the 0.081 LSB of inl_core at slow yet. At typ, too, VR rises by about 7 mV over the first
 50 to 100 us of oscillation (507 to 514 mV, core bench deck at 2.2 pF with VR saved), against
 a ladder that carries about a nanoampere there. What drives it has not been separated.

@@ -34,8 +34,8 @@ pulse ends. The up-counter is preset to 1, which gives N = ceil(M Tref / Tx). Th
 Cx / Cref = N / M in the direct state and M / N in the swapped one. Both cases put every
 quantization error in (-1, 0] LSB.
 
-Each oscillator charges its node T through a cascoded PMOS mirror of the bias current, with
-its trim leg beside it. A differential pair compares T with VR, a trip level of 3/7 of VDDA
+Each oscillator charges its node T through a cascoded PMOS mirror of the bias current. Its trim
+leg adds its current at the cascode's source, so that one cascode drain sits on T. A differential pair compares T with VR, a trip level of 3/7 of VDDA
 from a ladder of seven PMOS diodes. When T crosses VR the detector fills a small cap_cmim
 (CD), which turns on the reset NMOS until a mirror of the charger current has emptied it
 again, so the pulse's share of the period follows the MIM corner. The period is
@@ -70,22 +70,22 @@ The whole-IP benches run the core as Magic extracts it from layout/grucap_core.t
 bias and the test-pin buffers on their schematics and the logic in d_cosim through kit standard
 cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
 70 C, bcs). Each figure names the bench and its source. The extracted figures, the model's,
-the flow's (logic area and power included) and logic_path's come from `.ci/run` on a clean
-clone at commit d234ed1, whose `signoff run signoff/grucap.toml` ended SIGNOFF OPEN with only
-the ratio gain spread failing, and whose `signoff run signoff/grucap_core.toml` ended SIGNOFF
-PASS. The datasheet's record holds a later CI run of the same circuits, at commit 3308933,
-where the start-up bench interpolates its band crossing (9.43 us at typ where this run read 9.28). The schematic figures come from
-`signoff run signoff/grucap.toml` at commit 8249989, before the core was drawn in, with every
-leaf on its schematic with estimated wire loads; the oscillator then had a 15 fF timer cap
-where it now has 58 fF (the crossings of the ranges give the present oscillator on its
-schematic).
+the flow's (logic area and power included) and logic_path's come from `signoff run
+signoff/grucap.toml` and `signoff run signoff/grucap_core.toml` on the core with the timing
+node's cluster under the swap matrix (commit af0deec with the gear rerun of commit 2d943db),
+and the model's at slow from `signoff sim` of model and model_check at commit a851b30, where the
+chargers' operating point is seeded (see the failure note on the model leaf's operating
+point). The schematic figures come from `signoff run signoff/grucap.toml` at commit 8249989,
+before the core was drawn in, with every leaf on its schematic with estimated wire loads; the
+oscillator then had a 15 fF timer cap where it now has 58 fF (the crossings of the ranges give
+the present oscillator on its schematic).
 
 | Row | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| inl_fast, INL of four fast conversions | 1.5 LSB | 0.67 | 0.42 | 0.41 | convert, extracted layout |
-| function_typ and function_all, error at 4.7 pF | 4 LSB | 3.41 | 2.86 | 3.73 | convert, extracted layout |
-| conv_time, fast conversion at 6.8 pF | 1500 us | 623 | 715 | 377 | convert, extracted layout |
-| power, analog power at 4.7 pF | 8 uW | 2.63 | | | convert, extracted layout |
+| inl_fast, INL of four fast conversions | 1.5 LSB | 0.38 | 0.45 | 0.78 | convert, extracted layout |
+| function_typ and function_all, error at 4.7 pF | 4 LSB | 2.41 | 1.86 | 2.73 | convert, extracted layout |
+| conv_time, fast conversion at 6.8 pF | 1500 us | 618 | 710 | 372 | convert, extracted layout |
+| power, analog power at 4.7 pF | 8 uW | 2.61 | | | convert, extracted layout |
 | inl_fast | 1.5 LSB | 0.02 | 0.69 | 0.67 | convert, schematic |
 | function_typ and function_all | 4 LSB | 1.41 | 1.86 | 2.73 | convert, schematic |
 | conv_time | 1500 us | 617 | 723 | 372 | convert, schematic |
@@ -94,15 +94,15 @@ schematic).
 | ratio gain at 0.9 V and 1.32 V | reported | 0.9463, 0.9506 | - (1.32 V) | 0.9302 (0.9 V) | ratio_gain, schematic |
 | mismatch_untrimmed, sigma over 30 seeds | reported | 1.20 % | | | trim, schematic |
 | mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.23 % | | | trim, schematic |
-| gain rows | reported | 0.9042 | 0.9023 | 0.8913 | ratio_gain, extracted layout |
-| ratio gain at 0.9 V and 1.32 V | reported | 0.8954, 0.9059 | 0.9186 (1.32 V) | 0.8768 (0.9 V) | ratio_gain, extracted layout |
-| mismatch_untrimmed, sigma over 30 seeds | reported | 1.02 % | | | trim, extracted layout |
-| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.213 % | | | trim, extracted layout |
-| bias_startup, from a supply ramp and from EN | 100 us | 9.3 | 15.7 | 6.6 | startup, schematic |
+| gain rows | reported | 0.9320 | 0.9271 | 0.9130 | ratio_gain, extracted layout |
+| ratio gain at 0.9 V and 1.32 V | reported | 0.9226, 0.9332 | 0.9448 (1.32 V) | 0.9040 (0.9 V) | ratio_gain, extracted layout |
+| mismatch_untrimmed, sigma over 30 seeds | reported | 1.12 % | | | trim, extracted layout |
+| mismatch_trimmed, worst of 30 seeds | 0.3 % | 0.208 % | | | trim, extracted layout |
+| bias_startup, from a supply ramp and from EN | 100 us | 9.4 | 15.9 | 6.8 | startup, schematic |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | logic, RTL in Icarus |
-| noise_fine, fine mode at 4.7 pF, rms without quantization (estimate) | 8 fF | 0.69 | 1.71 | 0.71 | model, extracted layout and leaf schematic |
-| inl_fine, fine-mode INL over 24 loads (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
-| model_agreement, model against four fast conversions | 1 LSB | 0 | 0 | 0 | model_check, extracted layout |
+| noise_fine, fine mode at 4.7 pF, rms without quantization (estimate) | 8 fF | 0.69 | 1.69 | 0.70 | model, extracted layout and leaf schematic |
+| inl_fine, fine-mode INL over 24 loads (stretch) | 1.5 LSB | 0.97 | 0.90 | 0.62 | model, extracted layout |
+| model_agreement, model against four fast conversions | 1 LSB | 0 | 0 | 1 | model_check, extracted layout |
 | flow_setup, worst setup slack of slow_1p08V_125C and fast_1p32V_m40C | 0 ns | 97.77 | | | flow |
 | flow_hold, worst hold slack of both | 0 ns | 0.182 | | | flow |
 | flow_drc, violations after detailed routing | 0 | 0 | | | flow |
@@ -111,41 +111,37 @@ schematic).
 | gate_bench and gate_reset, the logic bench on the routed netlist | 0 | 0 and 0 | | | flow, gates in Icarus |
 | logic_path_margin, worst domain path against its 100 ns half period | 0 ns | 99.03 | 97.08 | 99.35 | logic_path, kit cell netlists |
 
-The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 10.24, 18, 36 and 51 LSB at
-typ, 9.48, 17, 33 and 47 at slow, and 11.13, 20, 40 and 56 at fast (the 1.0 pF conversion
+The codes at 1.0, 2.2, 4.7 and 6.8 pF on the extracted core are 9.85, 19, 37 and 53 LSB at
+typ, 9.48, 17, 34 and 48 at slow, and 10.67, 20, 41 and 57 at fast (the 1.0 pF conversion
 swaps at every corner). Every oscillator edge of these runs came at its trip level. The error
-at 4.7 pF is the offset C0 of both oscillators, which pulls every code towards M: about 210 fF
-at typ on the extracted core against 105 fF on the schematic, because the drawn T1 and T2
-carry 56 and 59 fF of wiring where the schematic estimated 13 fF (12 fF of each from the VDDA
-track that shields them from each other; see the note on coupling between the oscillators),
-and CREF 50 fF.
+at 4.7 pF is the offset C0 of both oscillators, which pulls every code towards M: about 147 fF
+at typ on the extracted core against 103 fF on the schematic. Every device on T now sits in a
+cluster under the swap matrix, so T1 and T2 carry 14.3 and 15.0 fF of wiring, and CREF 46.2 fF,
+most of it inside the Cref array (see the core layout note).
 
-The ratio gain spread misses its 1% goal. On the schematic it reaches -2.1% at fast and
-0.9 V against typ, where the detector delay and the junctions on T add to C0. On the extracted
-core it reaches -3.0% there, and +1.6% at slow and 1.32 V. At fast and 0.9 V about 1.4% of
-it is the MIM corner against the fixed wiring on T and CREF, and the rest the delays of the
-detector and the pulse logic, which grow at low supply (see the failure note on the ratio gain
-spread, which also gives the wiring of each node before and after the risers were moved to
-the middle of their pads, and why the goal is out of reach with this floorplan). The
-extracted gains come from ratio_gain, with Tref taken over at
-least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five OSC1 periods hold
-only four whole OSC2 periods).
+The ratio gain spread misses its 1% goal. On the extracted core it reaches -3.0% at fast and
+0.9 V against typ, and +1.4% at slow and 1.32 V; on the schematic -2.0% at fast and 0.9 V. The
+fixed part of C0 moves the gain by about 0.7% against the MIM corner, and the rest is the delay
+of the detector and the pulse timer, which grows at low supply and at fast. The floorplan took
+some 65 fF of wiring out of C0 at typ, but C0 still spans 63 fF over the seven points (see the
+failure note on the ratio gain spread, which records the floorplan and the pulse timers and
+detectors tried on the schematic). The extracted gains come from ratio_gain, with Tref taken
+over at least four OSC2 periods inside five OSC1 periods (at slow with 2.2 pF five OSC1 periods
+hold only four whole OSC2 periods).
 
 The trim procedure holds CX at VSS, so that only the Cref-loaded oscillator runs, and
 measures each state's period at its test pin over four cycles from the second edge after
-TEST_EN. Before the core had a VDDA track between T1 and T2, each reset of the Cx-loaded
-oscillator lengthened the other's period by about 0.27% on the extracted core (0.026% with
-it; see the note on coupling between the oscillators); with the sensor on CX the procedure
-then needed eight cycles a period and reached 0.255% over the first 22 seeds, and with four
-cycles 0.359% (see the failure note on the trim residual). On the present layout a period that
-holds a reset of the other oscillator is 0 to 0.20% longer at fast and -0.16 to +0.18% of the
-median at typ, where the other periods scatter by 0.06% (long core bench decks, extracted
-layout). That misses the plan's 0.1% and stands open in signoff/pending, although the count
-at the close of a window moves by only 0.002 LSB (see the note on coupling).
+TEST_EN (see the failure note on the trim residual). The coupling bench measures how far a
+reset of the Cx-loaded oscillator moves the Cref-loaded period that holds it: up to 0.323% at
+fast, 0.201% at typ and 0.195% at slow against the plan's 0.1% (coupling, extracted layout). The
+path left is the 3.9 fF across the open swap switches, and the row stands open in
+signoff/pending. Each reset's charge comes back along the next ramp, so the count at the close
+of a window moves by far less (0.002 LSB on the previous floorplan; see the note on coupling).
 
-`signoff run signoff/grucap_core.toml` passes on the drawn core: no DRC violation, an LVS
-match, 29649 um² against a budget of 30000 um², inl_core of 0.021, 0.086 and 0.027 LSB at
-typ, slow and fast (core bench, extracted layout), and the planted cref_via fault caught by LVS.
+`signoff run signoff/grucap_core.toml` gives no DRC violation, an LVS match, 29753 um² against
+a budget of 30000 um², inl_core of 0.015, 0.081 and 0.170 LSB at typ, slow and fast (core
+bench, extracted layout), and the planted cref_via fault caught by LVS. It ends SIGNOFF OPEN
+on the coupling row alone.
 
 With EN high and no conversion the analog supply draws 1870 nA at typ, most of it in the two
 detector tails. With EN low it draws 19.2 nA at typ, 1.07 nA at slow and 366 nA at fast
@@ -202,23 +198,23 @@ difference.
 
 | Figure | Limit | typ | slow | fast | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| noise_fine, rms at 4.7 pF in fine mode without quantization (estimate) | 8 fF | 0.69 | 1.71 | 0.71 | model, extracted layout and leaf schematic |
-| inl_fine, endpoint INL of 24 fine conversions (stretch) | 1.5 LSB | 0.66 | 0.87 | 0.75 | model, extracted layout |
-| fast-mode INL of the same 24 loads | reported | 0.77 | 0.69 | 0.79 | model, extracted layout |
-| INL without quantization, fine mode | reported | 0.096 | 0.083 | 0.068 | model, extracted layout |
-| model_agreement, largest code difference at four loads | 1 LSB | 0 | 0 | 0 | model_check, extracted layout |
-| C0 of OSC1 and OSC2 on the sensor path | reported | 171, 174 fF | 229, 226 fF | 164, 160 fF | model, extracted layout |
-| gain mismatch of the two oscillators (VT / I) | reported | -0.02 % | -0.34 % | -0.18 % | model, extracted layout |
-| rms of a 64-period window of OSC1 at 4.7 pF, own noise | reported | 100 ppm | 239 ppm | 104 ppm | model, extracted layout and leaf schematic |
+| noise_fine, rms at 4.7 pF in fine mode without quantization (estimate) | 8 fF | 0.69 | 1.69 | 0.70 | model, extracted layout and leaf schematic |
+| inl_fine, endpoint INL of 24 fine conversions (stretch) | 1.5 LSB | 0.97 | 0.90 | 0.62 | model, extracted layout |
+| fast-mode INL of the same 24 loads | reported | 0.74 | 0.86 | 0.88 | model, extracted layout |
+| INL without quantization, fine mode | reported | 0.150 | 0.092 | 0.055 | model, extracted layout |
+| model_agreement, largest code difference at four loads | 1 LSB | 0 | 0 | 1 | model_check, extracted layout |
+| C0 of OSC1 and OSC2 on the sensor path | reported | 102, 109 fF | 161, 158 fF | 103, 99 fF | model, extracted layout |
+| gain mismatch of the two oscillators (VT / I) | reported | +0.15 % | -0.33 % | -0.18 % | model, extracted layout |
+| rms of a 64-period window of OSC1 at 4.7 pF, own noise | reported | 101 ppm | 239 ppm | 105 ppm | model, extracted layout and leaf schematic |
 
-At typ the 64-period window at 4.7 pF takes 76 ns rms from the charger's own noise, 127 ns
-from the detector and 10 ns from the reset; at slow the detector's 389 ns is the largest. The charger's
-own noise is 0.50 pA/rtHz at 100 Hz at typ, against 0.91 pA/rtHz that the bias adds to both
-chargers alike. Taking both chargers as independent would have given 0.96 fF at typ. The INL with
-quantization is that of the floor and the ceiling of the counts; without them it stays under
-0.1 LSB. These figures come from model and model_check at each corner in the CI run named under
-Results; `make model CORNER=slow` prints the transfer, INL and noise at one corner with the
-paths of its two plots.
+At typ the 64-period window at 4.7 pF takes 77 ns rms from the charger's own noise, 127 ns from
+the detector and 10 ns from the reset; at slow the detector's 386 ns is the largest. The
+charger's own noise is 0.50 pA/rtHz at 100 Hz at typ, against 0.91 pA/rtHz that the bias adds
+to both chargers alike. Taking both chargers as independent gave 0.96 fF at typ on the previous
+floorplan. The INL with quantization is that of the floor and the ceiling of the counts;
+without them it stays under 0.15 LSB. These figures come from model and model_check at each
+corner in the runs named under Results; `make model CORNER=slow` prints the transfer, INL and
+noise at one corner with the paths of its two plots.
 
 The planted fault pulse_sink (tests/faults/osc_pulse_sink.patch) draws the pulse timer's sink
 MNM of both oscillators with 12 um fingers where they have 4 um, in the layout and the
