@@ -242,8 +242,21 @@ fast, 0.9 V       0.9040    -3.00%               192.4           254.6
 The floorplan took 65 to 67 fF out of C0 at six of the seven points, but only 48 fF at fast
 and 1.32 V, so the span of C0 over the points (63 fF) is as wide as before (59 fF), and the
 fixed part that is left (about 147 fF at typ) still moves the gain by about 0.7% against the
-MIM corner. What grew at fast and 1.32 V has not been separated; CM, which now carries the
-trim legs, holds 152 fF of wiring on the cascode's source. In the same runs the
+MIM corner. The core bench's 2.2 pF deck, run with the extracted capacitors of some of OSC2's
+nets taken out, gives the share of their wiring in the Cref-loaded period, converted to
+capacitance (core bench deck, extracted layout):
+
+==================================  ===========  ===========  ==========  ===========
+Capacitors taken out (fF)           typ          typ, 0.9 V   fast        fast, 0.9 V
+==================================  ===========  ===========  ==========  ===========
+A, B, C, TS, TX and TY              19.8         36.1         22.2        35.0
+CD, DX, DY, DZ, RST and RN          4.2          2.0          6.8         15.2
+==================================  ===========  ===========  ==========  ===========
+
+The detector's wiring accounts for 16 fF of the growth at 0.9 V and the pulse logic's for
+11 fF at fast and 0.9 V, but neither explains the 26 fF by which C0 at fast and 1.32 V exceeds
+typ; that part has not been separated. CM, which now carries the trim legs, holds 152 fF of
+wiring on the cascode's source. In the same runs the
 Cref-loaded period rose by 1.6% at typ and 0.9 V and by 1.7% at slow and 1.32 V from the
 2.2 pF deck to the 6.8 pF deck, whose windows lie later: the trip levels were still settling.
 

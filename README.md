@@ -218,11 +218,11 @@ noise at one corner with the paths of its two plots.
 
 The planted fault pulse_sink (tests/faults/osc_pulse_sink.patch) draws the pulse timer's sink
 MNM of both oscillators with 12 um fingers where they have 4 um, in the layout and the
-schematic alike. The reset pulse falls from 171 ns to 41 ns at typ, and the 6.8 pF sensor keeps
-about 16 mV, 3% of the trip level, after it, so its period shortens where the model, fitted at
-1.0 and 2.2 pF, does not foresee it: model_check reads 2 LSB (the model 52 and 37 at 6.8 and
-4.7 pF, the transistors 50 and 36; `signoff sim` of model_check at typ on a patched copy);
-`signoff run` plants it in a copy and needs model_agreement to fail there. noise_fine has no
+schematic alike. The reset pulse falls from 121 ns to 24 ns at typ, too short to empty the
+larger sensors through their series resistance, so their periods shorten where the model, fitted
+at 1.0 and 2.2 pF, does not foresee it: model_check reads 9 LSB at typ (the model 53 and 37 at
+6.8 and 4.7 pF, the transistors 44 and 35) and 16 LSB at fast (`signoff sim` of model_check on
+a patched copy of the cluster floorplan); `signoff run` plants it in a copy and needs model_agreement to fail there. noise_fine has no
 planted fault. A screening run outside the benches (the model bench's leaf deck at typ with
 each device of grucap_osc in turn ten times wider, narrower, longer or shorter, doubled, or at
 the kit's default length of 0.13 um, its noise put through the model's equations with the typ
