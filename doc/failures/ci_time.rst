@@ -163,5 +163,8 @@ stalls cost, so both stay.
   drawn core, so it was withdrawn.
 
 CI time stays over its 40 minutes: 3010 s at commit e27b261 and 2909 s at commit 3308933,
-with the merged netlist withdrawn, the best figure with the extraction that signoff makes. It stays open with the core's redraw, which changes the
-devices that every whole-IP run evaluates.
+with the merged netlist withdrawn, the best figure with the extraction that signoff makes. On
+the cluster floorplan, with the coupling bench added to the drawn core's run, CI took 3127 s
+on a clean clone of commit 0914c61: the whole IP's rows 2248 s and its planted faults 856 s,
+with the drawn core's rows (1523 s, two jobs) running beside them on the same 8 cores. It stays
+open.

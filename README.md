@@ -71,11 +71,10 @@ bias and the test-pin buffers on their schematics and the logic in d_cosim throu
 cells. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V,
 70 C, bcs). Each figure names the bench and its source. The extracted figures, the model's,
 the flow's (logic area and power included) and logic_path's come from `signoff run
-signoff/grucap.toml` and `signoff run signoff/grucap_core.toml` on the core with the timing
-node's cluster under the swap matrix (commit af0deec with the gear rerun of commit 2d943db),
-and the model's at slow from `signoff sim` of model and model_check at commit a851b30, where the
-chargers' operating point is seeded (see the failure note on the model leaf's operating
-point). The schematic figures come from `signoff run signoff/grucap.toml` at commit 8249989,
+signoff/grucap.toml` and `signoff run signoff/grucap_core.toml` in CI on a clean clone of
+commit 0914c61, on the core with the timing node's cluster under the swap matrix. The model's
+figures at slow rest on the seeded operating point of the chargers (see the failure note on the
+model leaf's operating point). The schematic figures come from `signoff run signoff/grucap.toml` at commit 8249989,
 before the core was drawn in, with every leaf on its schematic with estimated wire loads; the
 oscillator then had a 15 fF timer cap where it now has 58 fF (the crossings of the ranges give
 the present oscillator on its schematic).

@@ -113,10 +113,10 @@ and the model gives C0 of each oscillator.
 
 | Cx (pF) | Code typ | Code slow | Code fast | Time typ (us) | Time slow (us) | Time fast (us) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1.0 | 10.24 | 9.481 | 11.13 | 337 | 410 | 193 |
-| 2.2 | 18 | 17 | 20 | 226 | 273 | 144 |
-| 4.7 | 36 | 33 | 40 | 442 | 506 | 267 |
-| 6.8 | 51 | 47 | 56 | 623 | 714 | 376 |
+| 1.0 | 9.846 | 9.481 | 10.67 | 336 | 398 | 188 |
+| 2.2 | 19 | 17 | 20 | 233 | 268 | 134 |
+| 4.7 | 37 | 34 | 41 | 437 | 501 | 264 |
+| 6.8 | 53 | 48 | 57 | 618 | 710 | 372 |
 
 The codes and conversion times above are fast-mode conversions on transistors, from
 convert at typ, slow and fast, extracted core, run 1. An ideal converter with C0 = 0 would give 39.4 LSB at 4.7 pF.
@@ -154,12 +154,12 @@ Cx and corner, and the plot below gives the periods.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Bias start-up after EN rises, supply settled | 6.78 (fast) | 9.43 | 12.3 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
-| Bias start-up after a 10 us supply ramp, EN tied high | 5.76 (fast) | 8.44 | 13.9 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
-| Bias start-up after a 1 ms supply ramp, EN tied high | 0 (typ) | 0 | 15.8 (slow) | us | startup at typ, slow and fast (ramp=0.001), schematic, run 1 |
+| Bias start-up after EN rises, supply settled | 6.76 (fast) | 9.42 | 12.3 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
+| Bias start-up after a 10 us supply ramp, EN tied high | 5.77 (fast) | 8.42 | 13.9 (slow) | us | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
+| Bias start-up after a 1 ms supply ramp, EN tied high | 0 (typ) | 0 | 15.9 (slow) | us | startup at typ, slow and fast (ramp=0.001), schematic, run 1 |
 | START high time | 1 | | | us | logic testbench, RTL in Icarus |
 | DONE or RST_N rising to START rising | 0.5 | | | ns | logic testbench, RTL in Icarus |
-| Fast conversion at 6.8 pF, START falling to DONE | 376 (fast) | 623 | 714 (slow) | us | convert at typ, slow and fast, extracted core, run 1 |
+| Fast conversion at 6.8 pF, START falling to DONE | 372 (fast) | 618 | 710 (slow) | us | convert at typ, slow and fast, extracted core, run 1 |
 
 The start-up times run from the supply at 90 % (or from the last EN edge) until the reference
 current stays within 2 % of its settled value.
@@ -175,42 +175,42 @@ specification column gives the specification's limit where it sets one.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| INL, endpoint fit, with quantization | fast mode, Cx = 1.0, 2.2, 4.7, 6.8 pF | 0.414 (fast) | 0.673 | 0.673 (typ) | LSB | at most 1.5 | convert at typ, slow and fast, extracted core, run 1 |
-| Code error against M (Cx + Cpad) / Cref | fast mode, Cx = 4.7 pF | 2.86 (slow) | 3.41 | 3.73 (fast) | LSB | at most 4 | convert at typ, slow and fast, extracted core, run 1 |
-| Ratio gain, slope of Tx / Tref against Cx / Cref | 2.2 to 6.8 pF, the corner's supply | 0.8913 (fast) | 0.9042 | 0.9042 (typ) | | within 1 % of typ | ratio_gain at typ, slow and fast, extracted core, run 1 |
-| Ratio gain | 2.2 to 6.8 pF, 0.9 V | 0.8768 (fast) | 0.8954 | 0.8954 (typ) | | within 1 % of typ | ratio_gain at typ and fast (vdd=0.9), extracted core, run 1 |
-| Ratio gain | 2.2 to 6.8 pF, 1.32 V | 0.9059 (typ) | 0.9059 | 0.9186 (slow) | | within 1 % of typ | ratio_gain at typ and slow (vdd=1.32), extracted core, run 1 |
+| INL, endpoint fit, with quantization | fast mode, Cx = 1.0, 2.2, 4.7, 6.8 pF | 0.375 (typ) | 0.375 | 0.776 (fast) | LSB | at most 1.5 | convert at typ, slow and fast, extracted core, run 1 |
+| Code error against M (Cx + Cpad) / Cref | fast mode, Cx = 4.7 pF | 1.86 (slow) | 2.41 | 2.73 (fast) | LSB | at most 4 | convert at typ, slow and fast, extracted core, run 1 |
+| Ratio gain, slope of Tx / Tref against Cx / Cref | 2.2 to 6.8 pF, the corner's supply | 0.913 (fast) | 0.932 | 0.932 (typ) | | within 1 % of typ | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Ratio gain | 2.2 to 6.8 pF, 0.9 V | 0.904 (fast) | 0.9226 | 0.9226 (typ) | | within 1 % of typ | ratio_gain at typ and fast (vdd=0.9), extracted core, run 1 |
+| Ratio gain | 2.2 to 6.8 pF, 1.32 V | 0.9332 (typ) | 0.9332 | 0.9448 (slow) | | within 1 % of typ | ratio_gain at typ and slow (vdd=1.32), extracted core, run 1 |
 | Cref at the corner | from the kit's MIM corner | 1.812 (fast) | 2.011 | 2.209 (slow) | pF | | ratio_gain at typ, slow and fast, extracted core, run 1 |
-| Reference period Tref | direct state | 5.58 (fast) | 10.1 | 12.5 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
-| Sensor period Tx | Cx = 6.8 pF | 19.8 (fast) | 32.7 | 37.2 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
-| Offset capacitance C0 of OSC1 | | 164 (fast) | 171 | 230 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
-| Offset capacitance C0 of OSC2 | | 160 (fast) | 174 | 226 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
-| INL, endpoint fit | fast mode, 1 to 6.8 pF | 0.688 (slow) | 0.772 | 0.786 (fast) | LSB | | model at typ, slow and fast, model on extracted core parameters, run 1 |
-| INL, endpoint fit | fine mode, 1 to 6.8 pF | 0.657 (typ) | 0.657 | 0.865 (slow) | LSB | at most 1.5 (stretch) | model at typ, slow and fast, model on extracted core parameters, run 1 |
-| Model code against transistors | fast mode, the four Cx of convert | 0 (typ) | 0 | 0 (typ) | LSB | within 1 | model_check at typ, slow and fast, model on extracted core parameters, run 1 |
+| Reference period Tref | direct state | 5.4 (fast) | 9.79 | 12.2 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Sensor period Tx | Cx = 6.8 pF | 19.5 (fast) | 32.5 | 37 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
+| Offset capacitance C0 of OSC1 | | 102 (typ) | 102 | 161 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| Offset capacitance C0 of OSC2 | | 98.5 (fast) | 109 | 158 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| INL, endpoint fit | fast mode, 1 to 6.8 pF | 0.742 (typ) | 0.742 | 0.884 (fast) | LSB | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| INL, endpoint fit | fine mode, 1 to 6.8 pF | 0.615 (fast) | 0.97 | 0.97 (typ) | LSB | at most 1.5 (stretch) | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| Model code against transistors | fast mode, the four Cx of convert | 0 (typ) | 0 | 1 (fast) | LSB | within 1 | model_check at typ, slow and fast, model on extracted core parameters, run 1 |
 | Bias reference current | | 59.4 (slow) | 95.2 | 175 (fast) | nA | | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
 
 The ratio gain spread is the largest departure of a ratio gain from the one at typ and 1.2 V,
-over every corner and supply of the runs. It is 3.03 % (at fast vdd=0.9) against the
+over every corner and supply of the runs. It is 3 % (at fast vdd=0.9) against the
 specification's goal of 1 % (ratio_gain at typ, typ vdd=0.9, typ vdd=1.32, slow, slow vdd=1.32, fast and fast vdd=0.9, extracted core, run 1).
 
 ### Oscillator mismatch and trim
 
 | Parameter | Value | Unit | Specification | Source |
 | --- | --- | --- | --- | --- |
-| Period mismatch at mid-scale trim, sigma | 1.02 | % | reported | trim, 30 samples at typ, extracted core, run 1 |
-| Period mismatch after trim, worst sample | 0.214 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
-| Trim step measured on the part, mean | 0.428 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
+| Period mismatch at mid-scale trim, sigma | 1.12 | % | reported | trim, 30 samples at typ, extracted core, run 1 |
+| Period mismatch after trim, worst sample | 0.208 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
+| Trim step measured on the part, mean | 0.42 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
 | Mismatch samples | 30 | | 30 | |
 
 ## Power
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Analog supply power, START to DONE | fast mode, Cx = 4.7 pF | 1.15 (slow) | 2.63 | 5.36 (fast) | uW | at most 8 at typ, 4 as a stretch | convert at typ, slow and fast, extracted core, run 1 |
-| Analog supply power, START to DONE | fast mode, Cx = 1.0 pF | 1.17 (slow) | 2.71 | 5.63 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
-| Analog supply power, START to DONE | fast mode, Cx = 6.8 pF | 1.15 (slow) | 2.62 | 5.34 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
-| VDDA current, EN high, no conversion | | 1085 (slow) | 1870 | 3336 (fast) | nA | | standby at typ, slow and fast, extracted core, run 3 |
+| Analog supply power, START to DONE | fast mode, Cx = 4.7 pF | 1.15 (slow) | 2.61 | 5.31 (fast) | uW | at most 8 at typ, 4 as a stretch | convert at typ, slow and fast, extracted core, run 1 |
+| Analog supply power, START to DONE | fast mode, Cx = 1.0 pF | 1.17 (slow) | 2.69 | 5.56 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
+| Analog supply power, START to DONE | fast mode, Cx = 6.8 pF | 1.15 (slow) | 2.6 | 5.29 (fast) | uW | | convert at typ, slow and fast, extracted core, run 1 |
+| VDDA current, EN high, no conversion | | 1113 (slow) | 1870 | 3336 (fast) | nA | | standby at typ, slow and fast, extracted core, run 3 |
 | VDDA current, EN low | | 1.07 (slow) | 19.2 | 366 (fast) | nA | | standby at typ, slow and fast, extracted core, run 3 |
 | Logic power of the routed netlist | | | 0.322 | | uW | reported | flow at typ, flow, run 1 |
 
@@ -223,7 +223,7 @@ corner they take milliseconds to settle again once let go.
 
 | Block | Area | Unit | Source |
 | --- | --- | --- | --- |
-| grucap_core (oscillators, trim legs, swap matrix, Cref array) | 29649 | um² | grucap_core at the bounding box of grucap_core, drawn layout, run 1 |
+| grucap_core (oscillators, trim legs, swap matrix, Cref array) | 29753 | um² | grucap_core at the bounding box of grucap_core, drawn layout, run 1 |
 | grucap_ctrl, standard cells | 5186 | um² | flow at typ, flow, run 1 |
 
 The bias and the two test-pin buffers are not drawn yet, so their area is not given. The drawn
@@ -235,7 +235,7 @@ core is shown below (drawn layout, from the core's Magic script).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Capacitance noise, rms, without quantization (estimate) | fine mode, Cx = 4.7 pF | 0.688 (typ) | 0.688 | 1.71 (slow) | fF | at most 8 | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| Capacitance noise, rms, without quantization (estimate) | fine mode, Cx = 4.7 pF | 0.686 (typ) | 0.686 | 1.69 (slow) | fF | at most 8 | model at typ, slow and fast, model on extracted core parameters, run 1 |
 
 This figure is an estimate. ngspice has no periodic noise analysis and its devices make no
 noise in a transient run, so the model estimates the jitter of each oscillator from .noise of
@@ -300,28 +300,31 @@ TEST_EN is high has been simulated.
 ### Worked example
 
 The trim bench printed the following for typ sample 1 (run 1, extracted core). At mid-scale it measured
-T1 = 10.034 us and T2 = 10.187 us, a mismatch e of
--1.52 %. Divided by 0.437 % per LSB and rounded, this gives the
-first pick of TRIM1 = 6, TRIM2 = 9. The bench then measured a step of 0.395 %
-per LSB on this part and kept TRIM1 = 6 and
-TRIM2 = 10, which leave a mismatch of
-0.0608 %.
+T1 = 9.7865 us and T2 = 9.7292 us, a mismatch e of
+0.588 %. Divided by 0.437 % per LSB and rounded, this gives the
+first pick of TRIM1 = 9, TRIM2 = 8. The bench then measured a step of 0.42 %
+per LSB on this part and kept TRIM1 = 9 and
+TRIM2 = 8, which leave a mismatch of
+0.168 %.
 
 ## Known limitations
 
-- The ratio gain moves by up to about 3 % over corners and supplies on the extracted core
-  (ratio_gain at fast and 0.9 V against typ, from a whole sign-off run outside the runs below),
-  against the specification's goal of 1 %. The part of C0 that does not follow the MIM corner,
-  mostly the wiring of T and CREF and the delays of the detector, is larger than the design
-  budget of 60 fF. The humidity calibration takes out the gain of each part, but a change of
-  supply or temperature after calibration can move it again by up to that spread.
-- A reset of one oscillator lengthens the other one's period by up to 0.2 % (long core bench
-  decks at 4.7 pF, typ and fast, extracted layout, outside the runs below). The count at the
-  close of a window moves by about 0.002 LSB.
+- The ratio gain moves by up to 3 % (at fast vdd=0.9) over corners and supplies on the
+  extracted core (ratio_gain at typ, typ vdd=0.9, typ vdd=1.32, slow, slow vdd=1.32, fast and fast vdd=0.9, extracted core, run 1), against the specification's goal of 1 %. The
+  part of C0 that does not follow the MIM corner, mostly the delays of the detector and the
+  pulse timer and the wiring of CREF, is larger than the design budget of 60 fF and moves with
+  the corner and the supply. The humidity calibration takes out the gain of each part, but a
+  change of supply or temperature after calibration can move it again by up to that spread.
+- A reset of one oscillator lengthens a Cref-loaded period of the other by up to
+  0.323 % at fast and 0.201 % at typ
+  (coupling at typ, slow and fast, extracted core, run 2), against 0.1 %. On the previous floorplan, taking the
+  capacitance between the oscillators out moved the count at the close of a window by
+  0.002 LSB (core bench decks at 4.7 pF, extracted layout, outside the runs below).
 - At the slow corner the trip level settles over milliseconds after the supply first comes up,
-  and the Cx-loaded period grows by about 0.17 % a cycle in that time (core bench deck at
-  4.7 pF, slow, extracted layout, outside the runs below). Conversions right after power-up at
-  the slow corner should be discarded.
+  and the Cx-loaded period grows by about 0.16 % a cycle in that time (26.04 to 26.20 us,
+  read from the OSC1 edges of the core bench's 4.7 pF deck at slow, extracted core, in the
+  grucap_core run below). Conversions right after power-up at the slow corner should be
+  discarded.
 - With EN high and no conversion the detector tails keep drawing current. Drop EN between
   bursts of conversions where the idle current matters, and wait the start-up time after
   raising it again.
@@ -330,9 +333,9 @@ TRIM2 = 10, which leave a mismatch of
 
 | Run | Folder | Written | Commit | Verdict | Benches |
 | --- | --- | --- | --- | --- | --- |
-| 1 | /work/ciclone8/build/signoff/grucap | 2026-12-25 03:14 UTC | 3308933dc3 of the checkout that ran it | SIGNOFF OPEN | convert flow grucap_core logic logic_path model model_check ratio_gain startup trim |
-| 2 | /work/ciclone8/build/signoff/grucap_core | 2026-12-25 02:50 UTC | 3308933dc3 of the checkout that ran it | SIGNOFF PASS | core |
-| 3 | build/standby | 2026-12-25 02:53 UTC | 40f25eee25 when read (the folder holds no report.json) | signoff sim (no verdict) | standby |
+| 1 | /work/ciclone10/build/signoff/grucap | 2026-12-25 09:25 UTC | 0914c61daf of the checkout that ran it | SIGNOFF OPEN | convert flow grucap_core logic logic_path model model_check ratio_gain startup trim |
+| 2 | /work/ciclone10/build/signoff/grucap_core | 2026-12-25 09:13 UTC | 0914c61daf of the checkout that ran it | SIGNOFF OPEN | core coupling |
+| 3 | build/standby | 2026-12-25 09:42 UTC | 0914c61daf when read (the folder holds no report.json) | signoff sim (no verdict) | standby |
 
 The commit is that of the checkout that read the run. Where the run folder holds the sign-off
 report, the commit is checked against the run's inputs.
@@ -351,92 +354,92 @@ with `make datasheet RUN="build/signoff/grucap DIR"`, each bench from one folder
 
 | Bench | Figure | Where | Value | Source | Run |
 | --- | --- | --- | --- | --- | --- |
-| core | code_1p0 | typ | 10.27 | extracted core | 2 |
-| core | code_2p2 | typ | 18.88 | extracted core | 2 |
-| core | code_4p7 | typ | 36.88 | extracted core | 2 |
-| core | code_6p8 | typ | 51.98 | extracted core | 2 |
+| core | code_1p0 | typ | 10.09 | extracted core | 2 |
+| core | code_2p2 | typ | 19.01 | extracted core | 2 |
+| core | code_4p7 | typ | 37.59 | extracted core | 2 |
+| core | code_6p8 | typ | 53.18 | extracted core | 2 |
 | core | cx1p0_osc1_trip_edges | typ | 6 | extracted core | 2 |
-| core | cx1p0_osc1_trip_high | typ | 0.5282 | extracted core | 2 |
-| core | cx1p0_osc1_trip_low | typ | 0.5252 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | typ | 0.5254 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | typ | 0.518 | extracted core | 2 |
 | core | cx1p0_osc2_trip_edges | typ | 9 | extracted core | 2 |
-| core | cx1p0_osc2_trip_high | typ | 0.5319 | extracted core | 2 |
-| core | cx1p0_osc2_trip_low | typ | 0.528 | extracted core | 2 |
-| core | cx2p2_gear_rerun | typ | 1 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | typ | 0.5295 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | typ | 0.519 | extracted core | 2 |
 | core | cx2p2_osc1_trip_edges | typ | 6 | extracted core | 2 |
-| core | cx2p2_osc1_trip_high | typ | 0.5271 | extracted core | 2 |
-| core | cx2p2_osc1_trip_low | typ | 0.5248 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | typ | 0.5256 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | typ | 0.5183 | extracted core | 2 |
 | core | cx2p2_osc2_trip_edges | typ | 7 | extracted core | 2 |
-| core | cx2p2_osc2_trip_high | typ | 0.528 | extracted core | 2 |
-| core | cx2p2_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | typ | 0.5252 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | typ | 0.5181 | extracted core | 2 |
 | core | cx4p7_osc1_trip_edges | typ | 6 | extracted core | 2 |
-| core | cx4p7_osc1_trip_high | typ | 0.5241 | extracted core | 2 |
-| core | cx4p7_osc1_trip_low | typ | 0.5226 | extracted core | 2 |
-| core | cx4p7_osc2_trip_edges | typ | 13 | extracted core | 2 |
-| core | cx4p7_osc2_trip_high | typ | 0.5282 | extracted core | 2 |
-| core | cx4p7_osc2_trip_low | typ | 0.5253 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | typ | 0.5231 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | typ | 0.5199 | extracted core | 2 |
+| core | cx4p7_osc2_trip_edges | typ | 14 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | typ | 0.5262 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | typ | 0.5181 | extracted core | 2 |
 | core | cx6p8_osc1_trip_edges | typ | 6 | extracted core | 2 |
-| core | cx6p8_osc1_trip_high | typ | 0.5227 | extracted core | 2 |
-| core | cx6p8_osc1_trip_low | typ | 0.5223 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | typ | 0.5222 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | typ | 0.5203 | extracted core | 2 |
 | core | cx6p8_osc2_trip_edges | typ | 19 | extracted core | 2 |
-| core | cx6p8_osc2_trip_high | typ | 0.5281 | extracted core | 2 |
-| core | cx6p8_osc2_trip_low | typ | 0.5254 | extracted core | 2 |
-| core | inl_lsb | typ | 0.02009 | extracted core | 2 |
-| core | code_1p0 | slow | 9.658 | extracted core | 2 |
-| core | code_2p2 | slow | 17.45 | extracted core | 2 |
-| core | code_4p7 | slow | 33.88 | extracted core | 2 |
-| core | code_6p8 | slow | 47.75 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | typ | 0.5262 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | typ | 0.5185 | extracted core | 2 |
+| core | inl_lsb | typ | 0.0146 | extracted core | 2 |
+| core | code_1p0 | slow | 9.476 | extracted core | 2 |
+| core | code_2p2 | slow | 17.52 | extracted core | 2 |
+| core | code_4p7 | slow | 34.41 | extracted core | 2 |
+| core | code_6p8 | slow | 48.7 | extracted core | 2 |
 | core | cx1p0_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx1p0_osc1_trip_high | slow | 0.3743 | extracted core | 2 |
-| core | cx1p0_osc1_trip_low | slow | 0.3716 | extracted core | 2 |
-| core | cx1p0_osc2_trip_edges | slow | 9 | extracted core | 2 |
-| core | cx1p0_osc2_trip_high | slow | 0.3782 | extracted core | 2 |
-| core | cx1p0_osc2_trip_low | slow | 0.3771 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | slow | 0.3727 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | slow | 0.3702 | extracted core | 2 |
+| core | cx1p0_osc2_trip_edges | slow | 10 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | slow | 0.3759 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | slow | 0.3738 | extracted core | 2 |
 | core | cx2p2_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx2p2_osc1_trip_high | slow | 0.3744 | extracted core | 2 |
-| core | cx2p2_osc1_trip_low | slow | 0.3724 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | slow | 0.3736 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | slow | 0.3712 | extracted core | 2 |
 | core | cx2p2_osc2_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx2p2_osc2_trip_high | slow | 0.3739 | extracted core | 2 |
-| core | cx2p2_osc2_trip_low | slow | 0.3711 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | slow | 0.3726 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | slow | 0.3708 | extracted core | 2 |
+| core | cx4p7_gear_rerun | slow | 1 | extracted core | 2 |
 | core | cx4p7_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx4p7_osc1_trip_high | slow | 0.3729 | extracted core | 2 |
-| core | cx4p7_osc1_trip_low | slow | 0.369 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | slow | 0.3742 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | slow | 0.3709 | extracted core | 2 |
 | core | cx4p7_osc2_trip_edges | slow | 12 | extracted core | 2 |
-| core | cx4p7_osc2_trip_high | slow | 0.3749 | extracted core | 2 |
-| core | cx4p7_osc2_trip_low | slow | 0.3715 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | slow | 0.3752 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | slow | 0.372 | extracted core | 2 |
+| core | cx6p8_gear_rerun | slow | 1 | extracted core | 2 |
 | core | cx6p8_osc1_trip_edges | slow | 6 | extracted core | 2 |
-| core | cx6p8_osc1_trip_high | slow | 0.3744 | extracted core | 2 |
-| core | cx6p8_osc1_trip_low | slow | 0.3691 | extracted core | 2 |
-| core | cx6p8_osc2_trip_edges | slow | 17 | extracted core | 2 |
-| core | cx6p8_osc2_trip_high | slow | 0.3771 | extracted core | 2 |
-| core | cx6p8_osc2_trip_low | slow | 0.3711 | extracted core | 2 |
-| core | inl_lsb | slow | 0.08638 | extracted core | 2 |
-| core | code_1p0 | fast | 11.15 | extracted core | 2 |
-| core | code_2p2 | fast | 20.56 | extracted core | 2 |
-| core | code_4p7 | fast | 40.24 | extracted core | 2 |
-| core | code_6p8 | fast | 56.75 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | slow | 0.3751 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | slow | 0.3701 | extracted core | 2 |
+| core | cx6p8_osc2_trip_edges | slow | 18 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | slow | 0.3778 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | slow | 0.3721 | extracted core | 2 |
+| core | inl_lsb | slow | 0.08121 | extracted core | 2 |
+| core | code_1p0 | fast | 11.01 | extracted core | 2 |
+| core | code_2p2 | fast | 20.75 | extracted core | 2 |
+| core | code_4p7 | fast | 41.04 | extracted core | 2 |
+| core | code_6p8 | fast | 57.81 | extracted core | 2 |
 | core | cx1p0_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx1p0_osc1_trip_high | fast | 0.5806 | extracted core | 2 |
-| core | cx1p0_osc1_trip_low | fast | 0.5802 | extracted core | 2 |
+| core | cx1p0_osc1_trip_high | fast | 0.5794 | extracted core | 2 |
+| core | cx1p0_osc1_trip_low | fast | 0.5792 | extracted core | 2 |
 | core | cx1p0_osc2_trip_edges | fast | 8 | extracted core | 2 |
-| core | cx1p0_osc2_trip_high | fast | 0.5851 | extracted core | 2 |
-| core | cx1p0_osc2_trip_low | fast | 0.5846 | extracted core | 2 |
+| core | cx1p0_osc2_trip_high | fast | 0.5837 | extracted core | 2 |
+| core | cx1p0_osc2_trip_low | fast | 0.5832 | extracted core | 2 |
 | core | cx2p2_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx2p2_osc1_trip_high | fast | 0.5784 | extracted core | 2 |
-| core | cx2p2_osc1_trip_low | fast | 0.5781 | extracted core | 2 |
+| core | cx2p2_osc1_trip_high | fast | 0.5778 | extracted core | 2 |
+| core | cx2p2_osc1_trip_low | fast | 0.5776 | extracted core | 2 |
 | core | cx2p2_osc2_trip_edges | fast | 7 | extracted core | 2 |
-| core | cx2p2_osc2_trip_high | fast | 0.5806 | extracted core | 2 |
-| core | cx2p2_osc2_trip_low | fast | 0.5802 | extracted core | 2 |
-| core | cx4p7_gear_rerun | fast | 1 | extracted core | 2 |
+| core | cx2p2_osc2_trip_high | fast | 0.5793 | extracted core | 2 |
+| core | cx2p2_osc2_trip_low | fast | 0.5791 | extracted core | 2 |
 | core | cx4p7_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx4p7_osc1_trip_high | fast | 0.574 | extracted core | 2 |
-| core | cx4p7_osc1_trip_low | fast | 0.5739 | extracted core | 2 |
+| core | cx4p7_osc1_trip_high | fast | 0.5741 | extracted core | 2 |
+| core | cx4p7_osc1_trip_low | fast | 0.574 | extracted core | 2 |
 | core | cx4p7_osc2_trip_edges | fast | 15 | extracted core | 2 |
-| core | cx4p7_osc2_trip_high | fast | 0.5805 | extracted core | 2 |
-| core | cx4p7_osc2_trip_low | fast | 0.5804 | extracted core | 2 |
+| core | cx4p7_osc2_trip_high | fast | 0.5793 | extracted core | 2 |
+| core | cx4p7_osc2_trip_low | fast | 0.5791 | extracted core | 2 |
 | core | cx6p8_osc1_trip_edges | fast | 6 | extracted core | 2 |
-| core | cx6p8_osc1_trip_high | fast | 0.5725 | extracted core | 2 |
-| core | cx6p8_osc1_trip_low | fast | 0.5724 | extracted core | 2 |
+| core | cx6p8_osc1_trip_high | fast | 0.5728 | extracted core | 2 |
+| core | cx6p8_osc1_trip_low | fast | 0.5722 | extracted core | 2 |
 | core | cx6p8_osc2_trip_edges | fast | 21 | extracted core | 2 |
-| core | cx6p8_osc2_trip_high | fast | 0.5806 | extracted core | 2 |
-| core | cx6p8_osc2_trip_low | fast | 0.5801 | extracted core | 2 |
-| core | inl_lsb | fast | 0.02717 | extracted core | 2 |
+| core | cx6p8_osc2_trip_high | fast | 0.5793 | extracted core | 2 |
+| core | cx6p8_osc2_trip_low | fast | 0.5791 | extracted core | 2 |
+| core | inl_lsb | fast | 0.1697 | extracted core | 2 |

@@ -308,19 +308,22 @@ run that holds it.
 
 ## Known limitations
 
-- The ratio gain moves by up to about 3 % over corners and supplies on the extracted core
-  (ratio_gain at fast and 0.9 V against typ, from a whole sign-off run outside the runs below),
-  against the specification's goal of 1 %. The part of C0 that does not follow the MIM corner,
-  mostly the wiring of T and CREF and the delays of the detector, is larger than the design
-  budget of 60 fF. The humidity calibration takes out the gain of each part, but a change of
-  supply or temperature after calibration can move it again by up to that spread.
-- A reset of one oscillator lengthens the other one's period by up to 0.2 % (long core bench
-  decks at 4.7 pF, typ and fast, extracted layout, outside the runs below). The count at the
-  close of a window moves by about 0.002 LSB.
+- The ratio gain moves by up to {{spread ratio_gain.gain}} over corners and supplies on the
+  extracted core ({{from ratio_gain.gain *}}), against the specification's goal of 1 %. The
+  part of C0 that does not follow the MIM corner, mostly the delays of the detector and the
+  pulse timer and the wiring of CREF, is larger than the design budget of 60 fF and moves with
+  the corner and the supply. The humidity calibration takes out the gain of each part, but a
+  change of supply or temperature after calibration can move it again by up to that spread.
+- A reset of one oscillator lengthens a Cref-loaded period of the other by up to
+  {{value coupling.shift_pct fast}} % at fast and {{value coupling.shift_pct typ}} % at typ
+  ({{from coupling.shift_pct}}), against 0.1 %. On the previous floorplan, taking the
+  capacitance between the oscillators out moved the count at the close of a window by
+  0.002 LSB (core bench decks at 4.7 pF, extracted layout, outside the runs below).
 - At the slow corner the trip level settles over milliseconds after the supply first comes up,
-  and the Cx-loaded period grows by about 0.17 % a cycle in that time (core bench deck at
-  4.7 pF, slow, extracted layout, outside the runs below). Conversions right after power-up at
-  the slow corner should be discarded.
+  and the Cx-loaded period grows by about 0.16 % a cycle in that time (26.04 to 26.20 us,
+  read from the OSC1 edges of the core bench's 4.7 pF deck at slow, extracted core, in the
+  grucap_core run below). Conversions right after power-up at the slow corner should be
+  discarded.
 - With EN high and no conversion the detector tails keep drawing current. Drop EN between
   bursts of conversions where the idle current matters, and wait the start-up time after
   raising it again.
