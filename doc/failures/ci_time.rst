@@ -166,5 +166,7 @@ CI time stays over its 40 minutes: 3010 s at commit e27b261 and 2909 s at commit
 with the merged netlist withdrawn, the best figure with the extraction that signoff makes. On
 the cluster floorplan, with the coupling bench added to the drawn core's run, CI took 3127 s
 on a clean clone of commit 0914c61: the whole IP's rows 2248 s and its planted faults 856 s,
-with the drawn core's rows (1523 s, two jobs) running beside them on the same 8 cores. It stays
-open.
+with the drawn core's rows (1523 s, two jobs) running beside them on the same 8 cores. A clean
+clone of commit 3575d1d, which changes only documents, ran the same decks to the same figures
+in 3794 s (whole IP's rows 2833 s, faults 944 s), so the CI time of the same decks moves
+by a fifth between runs. It stays open.
