@@ -61,7 +61,7 @@ def read_raw_last(path):
         last = [float(token) for token in tokens[-count:]]
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if int(tokens[-count - 1]) != points - 1 or not np.all(np.isfinite(last)):
+    if tokens[-count - 1] != str(points - 1) or not np.all(np.isfinite(last)):
         raise ValueError(f"{path}: the last point is garbled")
     voltages = {}
     for name, value in zip(names, last):

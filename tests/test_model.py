@@ -380,7 +380,6 @@ def test_split_charger_refuses_a_broken_spectrum(single, difference):
         split_charger(single, difference)
 
 
-
 def test_nodesets_go_ahead_of_the_control():
     deck = "title\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     seeded = with_nodesets(deck, {"xtrimc.a0": 0.7842, "pbc": 0.5411, "n.xbias.xr1.nr1#i1": 0.06})
@@ -390,4 +389,3 @@ def test_nodesets_go_ahead_of_the_control():
         with_nodesets(deck, {})
     with pytest.raises(RuntimeError):
         with_nodesets("title\nv1 a 0 1\n.end\n", {"pbc": 0.5})
-

@@ -212,19 +212,20 @@ def test_raw_last_point_by_node(tmp_path):
     assert read_raw_last(path) == {"pbc": pytest.approx(0.5411), "xtrimc.a0": pytest.approx(0.7842)}
 
 
-def test_raw_refuses_a_short_or_garbled_file(tmp_path):
+def test_raw_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        read_raw_last(tmp_path / "leaf.raw")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("\t-7.07e-08\n", "", "values where"),
+    ("7.842e-01", "garbled", "could not convert"),
+    (" 1\t2.0", " 0\t2.0", "garbled"),
+    (" 1\t2.0", " x\t2.0", "the last point"),
+    ("No. Points: 2\n", "", "not an ngspice"),
+])
+def test_raw_refuses_a_short_or_garbled_file(tmp_path, old, new, match):
     path = tmp_path / "leaf.raw"
-    with pytest.raises(ValueError):
-        read_raw_last(path)
-    path.write_text(RAW.replace("\t-7.07e-08\n", ""))
-    with pytest.raises(ValueError, match="values where"):
-        read_raw_last(path)
-    path.write_text(RAW.replace("7.842e-01", "garbled"))
-    with pytest.raises(ValueError):
-        read_raw_last(path)
-    path.write_text(RAW.replace(" 1\t2.0", " 0\t2.0"))
-    with pytest.raises(ValueError, match="garbled"):
-        read_raw_last(path)
-    path.write_text(RAW.replace("No. Points: 2\n", ""))
-    with pytest.raises(ValueError, match="not an ngspice"):
+    path.write_text(RAW.replace(old, new))
+    with pytest.raises(ValueError, match=match):
         read_raw_last(path)
