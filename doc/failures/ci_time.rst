@@ -168,5 +168,7 @@ the cluster floorplan, with the coupling bench added to the drawn core's run, CI
 on a clean clone of commit 0914c61: the whole IP's rows 2248 s and its planted faults 856 s,
 with the drawn core's rows (1523 s, two jobs) running beside them on the same 8 cores. A clean
 clone of commit 3575d1d, which changes only documents, ran the same decks to the same figures
-in 3794 s (whole IP's rows 2833 s, faults 944 s), so the CI time of the same decks moves
-by a fifth between runs. It stays open.
+in 3794 s (whole IP's rows 2833 s, faults 944 s), and a clean clone of commit 250e6de, whose
+one change to the benches' code reads the same raw files alike, in 4104 s (rows 3179 s,
+faults 898 s) to the same figures, so the CI time of the same decks moves by a third between
+runs. It stays open.
