@@ -257,7 +257,8 @@ analog macro. The state column names the run behind each figure.
        3010 s at commit e27b261 and 2909 s at commit 3308933; still over 40 minutes, and open. A merged netlist of the core
        took it to 2170 s but moved trim's untrimmed mismatch from about 1.0 to 1.4%, and was
        withdrawn. On the cluster floorplan with the coupling bench it took 3127 s at commit
-       0914c61
+       0914c61, and 3794 to 5360 s on later clean clones that ran the same decks to the same
+       figures
    * - `make typ` reads 4.6498 pF for 4.7 pF and does not say that the reading carries C0's
        gain error.
      - misleads a user

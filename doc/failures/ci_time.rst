@@ -170,5 +170,7 @@ with the drawn core's rows (1523 s, two jobs) running beside them on the same 8 
 clone of commit 3575d1d, which changes only documents, ran the same decks to the same figures
 in 3794 s (whole IP's rows 2833 s, faults 944 s), and a clean clone of commit 250e6de, whose
 one change to the benches' code reads the same raw files alike, in 4104 s (rows 3179 s,
-faults 898 s) to the same figures, so the CI time of the same decks moves by a third between
-runs. It stays open.
+faults 898 s) to the same figures. A clean clone of commit efe81b3, which changes only the
+description of a planted patch, ran them in 5360 s (rows 4123 s, faults 1210 s, the drawn
+core's rows 2922 s), again to the same figures, so the CI time of the same decks moves by more
+than two thirds between runs. It stays open.
