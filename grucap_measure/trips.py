@@ -41,7 +41,10 @@ def read_raw_last(path):
     for number, line in enumerate(lines):
         key, _, value = line.partition(":")
         if key in ("No. Variables", "No. Points"):
-            heads[key] = int(value)
+            try:
+                heads[key] = int(value)
+            except ValueError:
+                raise ValueError(f"{path}: unreadable line {line!r}") from None
         if key in ("Variables", "Values") and not value.strip():
             heads[key] = number
     if len(heads) != 4 or heads["No. Variables"] < 1 or heads["No. Points"] < 1:

@@ -223,6 +223,7 @@ def test_raw_refuses_a_missing_file(tmp_path):
     (" 1\t2.0", " 0\t2.0", "garbled"),
     (" 1\t2.0", " x\t2.0", "the last point"),
     ("No. Points: 2\n", "", "not an ngspice"),
+    ("No. Points: 2\n", "No. Points: two\n", "unreadable line"),
 ])
 def test_raw_refuses_a_short_or_garbled_file(tmp_path, old, new, match):
     path = tmp_path / "leaf.raw"
