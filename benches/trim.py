@@ -63,9 +63,10 @@ def code_lines(code1, code2):
     return "\n".join(lines)
 
 
-# With the other oscillator held, the period is steady from cycle to cycle, so four cycles
-# are enough. They start at the second edge after the release: the first period after TEST_EN
-# is about 0.25% longer while the oscillator settles.
+# The other oscillator is held, so four cycles are enough. They start at the second edge after
+# the release, past the oscillator's start. Each state runs from power-up, and the codes are
+# picked and checked with this one reading, since on the extracted core what OSC1 reads after
+# an enable depends on TRIM1 and on how long TEST_EN was low (datasheet, Trim).
 CYCLES = 4
 BUDGET = 70e-6
 

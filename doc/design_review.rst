@@ -401,3 +401,9 @@ from the ratio_gain runs on it. C0 was about 210 fF at typ, the gain spread 3.04
        matrix's 3.9 fF between the two oscillators moved to VSS
      - open (osc_coupling): 0.323% at fast, 0.201% at typ, 0.195% at slow; 0.121% at fast
        with the 3.9 fF moved, so the open swap switches are the path left
+   * - Trim reading. With TRIM1's LSB set, OSC1 on the drawn core runs long for several
+       periods after each enable.
+     - misleads trim
+     - Stated in the datasheet's Trim section; circuit unchanged.
+     - whole IP at typ, extracted core
+     - documented; no CI bench

@@ -78,7 +78,8 @@ def test_source_and_run_are_named(tmp_path):
     text = render(tmp_path, CASE)
     assert table_row(text, "INL, endpoint fit, with quantization")[-1] == "convert at typ, slow and fast, extracted core, run 1"
     assert table_row(text, "Bias reference current")[-1] == "startup at typ, slow and fast (ramp=1e-05), schematic, run 1"
-    assert "| Period mismatch after trim, worst sample | 0.21 | % | at most 0.3 | trim, 2 samples at typ, extracted core, run 1 |" in text
+    assert table_row(text, "Period mismatch after trim, worst sample")[2:] == [
+        "0.21", "%", "at most 0.3", "trim, 2 samples at typ, extracted core, run 1"]
     assert "| 1 | tests/cases/datasheet_run |" in text
     assert "SIGNOFF OPEN" in text
 

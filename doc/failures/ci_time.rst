@@ -35,13 +35,12 @@ Fix
   ratio_gain stops at the seventh OSC1 edge after the release, the core bench when both
   outputs have risen six times, and each trim run at the sixth edge of its test pin. The time
   of the old fixed runs stays as the limit, so a run whose edges don't come still ends.
-- trim holds CX at VSS, so the oscillator on CX stays reset and the Cref-loaded period is
-  steady from cycle to cycle. Each state is its own run with TEST_SWAP held, the two side by
-  side, over four cycles each from the second edge after TEST_EN (the first period is about
-  0.25% longer while the oscillator settles; a first version of this change took it in,
-  and the trim timings below come from that version). Both runs check that the held
-  oscillator gives no edge. The
-  first run no longer assumes a period, which had made the bench right at typ only.
+- trim holds CX at VSS, so the oscillator on CX stays reset and no reset of it stretches the
+  Cref-loaded period. Each state is its own run with TEST_SWAP held, the two side by side,
+  over four cycles each from the second edge after TEST_EN (a first version of this change
+  took the first period in, and the trim timings below come from that version). Both runs
+  check that the held oscillator gives no edge. The first run no longer assumes a period,
+  which had made the bench right at typ only.
 - Every simulation runs with trap and chgtol=1e-16 (abstol=1e-15 and reltol=1e-4 as before).
   A deck on which the trapezoidal rule stalls runs once more with gear (see the note on the
   stalls named in the pad diode).

@@ -71,7 +71,8 @@ Its first version took the four cycles from the first edge after TEST_EN. The fi
 there is about 0.25% longer than the ones after it, while the oscillator settles, and by a
 share that moved with the codes, so the steps implied came to 0.25% to 0.56% an LSB, the
 smallest wherever TRIM1 moved between 8 and 9, which looked like a short lowest leg of TRIM1.
-The cycles now start at the second edge. With the VDDA track between T1 and T2 (see the note
+The cycles now start at the second edge, which does not reach the end of the lag of OSC1
+that the datasheet's Trim section describes. With the VDDA track between T1 and T2 (see the note
 on coupling between the oscillators), over 30 seeds (signoff sim trim at typical, extracted
 layout, trap and chgtol=1e-16) the worst trimmed seed came to 0.221% (seed 30), the untrimmed
 sigma to 1.32%, the implied steps to 0.34% to 0.45% an LSB, those at TRIM1 8 and 9 among

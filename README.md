@@ -130,7 +130,9 @@ hold only four whole OSC2 periods).
 
 The trim procedure holds CX at VSS, so that only the Cref-loaded oscillator runs, and
 measures each state's period at its test pin over four cycles from the second edge after
-TEST_EN (see the failure note on the trim residual). The coupling bench measures how far a
+TEST_EN, each state in a run of its own from power-up (see the failure note on the trim
+residual). The mismatch rows hold for that reading, and the datasheet's Trim section says how
+the procedure's other readings differ on the drawn core. The coupling bench measures how far a
 reset of the Cx-loaded oscillator moves the Cref-loaded period that holds it: up to 0.323% at
 fast, 0.201% at typ and 0.195% at slow against the plan's 0.1% (coupling, extracted layout). The
 path left is the 3.9 fF across the open swap switches, and the row stands open in

@@ -185,8 +185,8 @@ specification column gives the specification's limit where it sets one.
 | Sensor period Tx | Cx = 6.8 pF | 19.5 (fast) | 32.5 | 37 (slow) | us | | ratio_gain at typ, slow and fast, extracted core, run 1 |
 | Offset capacitance C0 of OSC1 | | 102 (typ) | 102 | 161 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
 | Offset capacitance C0 of OSC2 | | 98.5 (fast) | 109 | 158 (slow) | fF | | model at typ, slow and fast, model on extracted core parameters, run 1 |
-| INL, endpoint fit | fast mode, 1 to 6.8 pF | 0.742 (typ) | 0.742 | 0.884 (fast) | LSB | | model at typ, slow and fast, model on extracted core parameters, run 1 |
-| INL, endpoint fit | fine mode, 1 to 6.8 pF | 0.615 (fast) | 0.97 | 0.97 (typ) | LSB | at most 1.5 (stretch) | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| INL, endpoint fit | fast mode, 24 loads from 1 to 6.8 pF | 0.742 (typ) | 0.742 | 0.884 (fast) | LSB | | model at typ, slow and fast, model on extracted core parameters, run 1 |
+| INL, endpoint fit | fine mode, 24 loads from 1 to 6.8 pF | 0.615 (fast) | 0.97 | 0.97 (typ) | LSB | at most 1.5 (stretch) | model at typ, slow and fast, model on extracted core parameters, run 1 |
 | Model code against transistors | fast mode, the four Cx of convert | 0 (typ) | 0 | 1 (fast) | LSB | within 1 | model_check at typ, slow and fast, model on extracted core parameters, run 1 |
 | Bias reference current | | 59.4 (slow) | 95.2 | 175 (fast) | nA | | startup at typ, slow and fast (ramp=1e-05), schematic, run 1 |
 
@@ -196,12 +196,12 @@ specification's goal of 1 % (ratio_gain at typ, typ vdd=0.9, typ vdd=1.32, slow,
 
 ### Oscillator mismatch and trim
 
-| Parameter | Value | Unit | Specification | Source |
-| --- | --- | --- | --- | --- |
-| Period mismatch at mid-scale trim, sigma | 1.12 | % | reported | trim, 30 samples at typ, extracted core, run 1 |
-| Period mismatch after trim, worst sample | 0.208 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
-| Trim step measured on the part, mean | 0.42 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
-| Mismatch samples | 30 | | 30 | |
+| Parameter | Conditions | Value | Unit | Specification | Source |
+| --- | --- | --- | --- | --- | --- |
+| Period mismatch at mid-scale trim, sigma | TRIM1 = TRIM2 = 1000b, read as in the row below | 1.12 | % | reported | trim, 30 samples at typ, extracted core, run 1 |
+| Period mismatch after trim, worst sample | periods 2 to 5 after TEST_EN rises from power-up, each state in its own run, at the codes picked from that reading | 0.208 | % | at most 0.3 | trim, 30 samples at typ, extracted core, run 1 |
+| Trim step measured on the part, mean | read as in the row above | 0.42 | % per LSB | | trim, 30 samples at typ, extracted core, run 1 |
+| Mismatch samples | | 30 | | 30 | |
 
 ## Power
 
@@ -280,8 +280,9 @@ The procedure measures the Cref-loaded oscillator in both states through the tes
    CX the other oscillator's resets couple into the period.
 2. Set TRIM1 and TRIM2 to 1000b, raise EN and wait for the bias.
 3. With TEST_SWAP low, raise TEST_EN. OSC2 now carries Cref. Average the four periods that
-   follow the second rising edge at TP2, because the first period after TEST_EN runs about
-   0.25 % long. This is T2.
+   follow the second rising edge at TP2. This is T2. On the drawn core, with TRIM1's LSB set,
+   OSC1's first periods after TEST_EN rises run long by more than a trim step, so what this
+   reading gives for T1 in steps 4 and 6 depends on how long TEST_EN was low before.
 4. Drop TEST_EN, set TEST_SWAP high and raise TEST_EN again. OSC1 now carries Cref, and the
    same measurement at TP1 gives T1.
 5. The mismatch is e = (T1 - T2) / ((T1 + T2) / 2). Divide it by the nominal step of 0.437 %
@@ -294,8 +295,10 @@ The procedure measures the Cref-loaded oscillator in both states through the tes
    smaller residual.
 
 The trim bench measures each state in its own simulation from power-up, with TEST_SWAP already
-set when TEST_EN rises. Neither dropping TEST_EN between the states nor changing TEST_SWAP while
-TEST_EN is high has been simulated.
+set when TEST_EN rises, and picks and checks its codes with that reading. On the drawn core the
+steps as listed, with TEST_EN dropped briefly between the states, pick codes whose mismatch,
+read after a fresh enable, fails the 0.3 % figure in most samples. The trim bench never changes
+TEST_SWAP while TEST_EN is high.
 
 ### Worked example
 

@@ -179,8 +179,8 @@ specification column gives the specification's limit where it sets one.
 | Sensor period Tx | Cx = 6.8 pF | {{row ratio_gain.tx_us_3}} | us | | {{from ratio_gain.tx_us_3}} |
 | Offset capacitance C0 of OSC1 | | {{row model.c0_ff_1}} | fF | | {{from model.c0_ff_1}} |
 | Offset capacitance C0 of OSC2 | | {{row model.c0_ff_2}} | fF | | {{from model.c0_ff_2}} |
-| INL, endpoint fit | fast mode, 1 to 6.8 pF | {{row model.fast_inl_lsb}} | LSB | | {{from model.fast_inl_lsb}} |
-| INL, endpoint fit | fine mode, 1 to 6.8 pF | {{row model.inl_fine_lsb}} | LSB | at most 1.5 (stretch) | {{from model.inl_fine_lsb}} |
+| INL, endpoint fit | fast mode, 24 loads from 1 to 6.8 pF | {{row model.fast_inl_lsb}} | LSB | | {{from model.fast_inl_lsb}} |
+| INL, endpoint fit | fine mode, 24 loads from 1 to 6.8 pF | {{row model.inl_fine_lsb}} | LSB | at most 1.5 (stretch) | {{from model.inl_fine_lsb}} |
 | Model code against transistors | fast mode, the four Cx of convert | {{row model_check.code_diff_lsb}} | LSB | within 1 | {{from model_check.code_diff_lsb}} |
 | Bias reference current | | {{row startup.iref_na ramp=1e-05}} | nA | | {{from startup.iref_na ramp=1e-05}} |
 
@@ -190,12 +190,12 @@ specification's goal of 1 % ({{from ratio_gain.gain *}}).
 
 ### Oscillator mismatch and trim
 
-| Parameter | Value | Unit | Specification | Source |
-| --- | --- | --- | --- | --- |
-| Period mismatch at mid-scale trim, sigma | {{samples trim.mismatch_untrimmed_pct sigma}} | % | reported | {{from trim.mismatch_untrimmed_pct}} |
-| Period mismatch after trim, worst sample | {{samples trim.mismatch_trimmed_pct maxabs}} | % | at most 0.3 | {{from trim.mismatch_trimmed_pct}} |
-| Trim step measured on the part, mean | {{samples trim.trim_step_pct mean}} | % per LSB | | {{from trim.trim_step_pct}} |
-| Mismatch samples | {{samples trim.mismatch_trimmed_pct count}} | | 30 | |
+| Parameter | Conditions | Value | Unit | Specification | Source |
+| --- | --- | --- | --- | --- | --- |
+| Period mismatch at mid-scale trim, sigma | TRIM1 = TRIM2 = 1000b, read as in the row below | {{samples trim.mismatch_untrimmed_pct sigma}} | % | reported | {{from trim.mismatch_untrimmed_pct}} |
+| Period mismatch after trim, worst sample | periods 2 to 5 after TEST_EN rises from power-up, each state in its own run, at the codes picked from that reading | {{samples trim.mismatch_trimmed_pct maxabs}} | % | at most 0.3 | {{from trim.mismatch_trimmed_pct}} |
+| Trim step measured on the part, mean | read as in the row above | {{samples trim.trim_step_pct mean}} | % per LSB | | {{from trim.trim_step_pct}} |
+| Mismatch samples | | {{samples trim.mismatch_trimmed_pct count}} | | 30 | |
 
 ## Power
 
@@ -274,8 +274,9 @@ The procedure measures the Cref-loaded oscillator in both states through the tes
    CX the other oscillator's resets couple into the period.
 2. Set TRIM1 and TRIM2 to 1000b, raise EN and wait for the bias.
 3. With TEST_SWAP low, raise TEST_EN. OSC2 now carries Cref. Average the four periods that
-   follow the second rising edge at TP2, because the first period after TEST_EN runs about
-   0.25 % long. This is T2.
+   follow the second rising edge at TP2. This is T2. On the drawn core, with TRIM1's LSB set,
+   OSC1's first periods after TEST_EN rises run long by more than a trim step, so what this
+   reading gives for T1 in steps 4 and 6 depends on how long TEST_EN was low before.
 4. Drop TEST_EN, set TEST_SWAP high and raise TEST_EN again. OSC1 now carries Cref, and the
    same measurement at TP1 gives T1.
 5. The mismatch is e = (T1 - T2) / ((T1 + T2) / 2). Divide it by the nominal step of 0.437 %
@@ -288,8 +289,10 @@ The procedure measures the Cref-loaded oscillator in both states through the tes
    smaller residual.
 
 The trim bench measures each state in its own simulation from power-up, with TEST_SWAP already
-set when TEST_EN rises. Neither dropping TEST_EN between the states nor changing TEST_SWAP while
-TEST_EN is high has been simulated.
+set when TEST_EN rises, and picks and checks its codes with that reading. On the drawn core the
+steps as listed, with TEST_EN dropped briefly between the states, pick codes whose mismatch,
+read after a fresh enable, fails the 0.3 % figure in most samples. The trim bench never changes
+TEST_SWAP while TEST_EN is high.
 
 ### Worked example
 
